@@ -1,0 +1,47 @@
+* bias_loop: tramp19 replica gate-bias loop gain, broken at the follower gate
+* ============================================================================
+* bias_loop.sp    Loop gain of the output replica bias loop
+* ============================================================================
+.include ../spice/tramp19_coil.spice
+.include ../spice/tramp19_coil_ct.spice
+.include ../spice/tramp19_input.spice
+.include ../spice/tramp19_driver.spice
+.include ../spice/tramp19_interstage.spice
+.include ../spice/tramp19_output_stage.spice
+.include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_cascode_bias.spice
+.include ../spice/tramp19_output_network.spice
+.include ../spice/tramp19.spice
+
+.param vdd=3.3
+
+* Amplifier, whose gate lines load vgo
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+iref   vdd    iref  50u
+
+* Quiet 100 ohm source and 50 ohm load
+rsp    inp  0  50
+rsn    inn  0  50
+rload  out  0  50
+
+.control
+set num_threads=1
+
+* Voltage injection through the probe vloop (ls to fg) of the gate bias.
+* The follower gate fg is the high-impedance side, so T = -v(ls)/v(fg).
+alter @v.xdut.xgb.vloop[acmag] = 1
+ac dec 20 1e3 10e9
+let loop_gain = -v(xdut.xgb.ls)/v(xdut.xgb.fg)
+let gain_db = db(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac dc_gain_db find gain_db at=1e3
+meas ac unity_hz when gain_db=0 fall=1
+meas ac phase_at_unity find phase_deg at=unity_hz
+let phase_margin_deg = 180 + phase_at_unity
+print dc_gain_db unity_hz phase_margin_deg
+.endc
+.end

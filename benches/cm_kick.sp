@@ -1,0 +1,54 @@
+* cm_kick: tramp19 common-mode current step into both output drains
+* ============================================================================
+* cm_kick.sp    Common-mode kick at the drains, no drive
+* ============================================================================
+* The blocks are wired here as in tramp19.spice, so that the bench can reach
+* the drain nets pa_dp and pa_dn.
+.include ../spice/tramp19_coil.spice
+.include ../spice/tramp19_coil_ct.spice
+.include ../spice/tramp19_input.spice
+.include ../spice/tramp19_driver.spice
+.include ../spice/tramp19_interstage.spice
+.include ../spice/tramp19_output_stage.spice
+.include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_cascode_bias.spice
+.include ../spice/tramp19_output_network.spice
+
+.param vdd=3.3
+.param tkick=20n ikick=10m
+
+* Amplifier from its blocks
+xin   inp     inn     drv_gp  drv_gn  vgd     0                    tramp19_input
+xdrv  drv_gp  drv_gn  vtb     drv_dp  drv_dn  0                    tramp19_driver
+xist  vdd     drv_dp  drv_dn  pa_gp   pa_gn   vgo     0            tramp19_interstage
+xpa   pa_gp   pa_gn   vcg     pa_dp   pa_dn   0                    tramp19_output_stage
+xnet  vddpa   pa_dp   pa_dn   out     0                            tramp19_output_network
+xgb   vdd     iref    vcg     vgd     vtb     vgo     0            tramp19_gate_bias
+xcb   vdd     vcg     0                                            tramp19_cascode_bias
+
+* Supplies and reference
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+iref   vdd    iref  50u
+
+* Quiet 100 ohm source and 50 ohm load
+rsp    inp  0  50
+rsn    inn  0  50
+rload  out  0  50
+
+* Kick: equal current steps into both drains, 100 ps edges
+ikp  0  pa_dp  pwl(0 0 {tkick} 0 {tkick+100p} {ikick})
+ikn  0  pa_dn  pwl(0 0 {tkick} 0 {tkick+100p} {ikick})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let tstop = 60n
+save v(pa_dp) v(pa_dn)
+tran 2p $&tstop 0 5p
+wrdata cm_kick.dat v(pa_dp) v(pa_dn)
+echo "tstop = $&tstop" > cm_kick.meta
+echo "tkick = 20e-9" >> cm_kick.meta
+.endc
+.end

@@ -1,0 +1,88 @@
+* compression: tramp19 output 1 dB compression from six stepped transients
+* ============================================================================
+* compression.sp    Stepped-drive transients for the 1 dB compression point
+* ============================================================================
+.include ../spice/tramp19_coil.spice
+.include ../spice/tramp19_coil_ct.spice
+.include ../spice/tramp19_input.spice
+.include ../spice/tramp19_driver.spice
+.include ../spice/tramp19_interstage.spice
+.include ../spice/tramp19_output_stage.spice
+.include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_cascode_bias.spice
+.include ../spice/tramp19_output_network.spice
+.include ../spice/tramp19.spice
+
+.param vdd=3.3
+.param f0=1.9e9 pavs=-25 tramp=2n
+.param vsource={sqrt(0.8*pwr(10, pavs/10))}
+
+* Amplifier
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+iref   vdd    iref  50u
+
+* Source from 100 ohm differential, envelope ramped over tramp
+bsp  sp  0  v = 0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
+bsn  sn  0  v = -0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
+rsp  sp  inp  50
+rsn  sn  inn  50
+
+* Load
+rload  out  0  50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Available power in dBm: one step far below compression, five 1.9 dB
+* apart across it, which covers an input 1 dB point from -3.8 to 3.8 dBm
+let steps  = 6
+let tstart = 45n
+let tstop  = 51n
+let cycles = 10
+save v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = -25
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_1.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = -3.8
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_2.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = -1.9
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_3.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = 0
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_4.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = 1.9
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_5.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+alterparam pavs = 3.8
+reset
+tran 2p $&tstop 0 2p
+wrdata compression_6.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
+
+echo "tstop = $&tstop" > compression.meta
+echo "tstart = $&tstart" >> compression.meta
+echo "f0 = 1.9e9" >> compression.meta
+echo "cycles = $&cycles" >> compression.meta
+echo "rload = 50" >> compression.meta
+echo "rsource = 50" >> compression.meta
+echo "steps = $&steps" >> compression.meta
+.endc
+.end

@@ -1,0 +1,44 @@
+* sparam: tramp19 small-signal S-parameters on three 50 ohm ports
+* ============================================================================
+* sparam.sp    Three-port S-parameters from 0.1 to 10 GHz
+* ============================================================================
+.include ../spice/tramp19_coil.spice
+.include ../spice/tramp19_coil_ct.spice
+.include ../spice/tramp19_input.spice
+.include ../spice/tramp19_driver.spice
+.include ../spice/tramp19_interstage.spice
+.include ../spice/tramp19_output_stage.spice
+.include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_cascode_bias.spice
+.include ../spice/tramp19_output_network.spice
+.include ../spice/tramp19.spice
+
+.param vdd=3.3
+
+* Amplifier
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+iref   vdd    iref  50u
+
+* Ports: 1 inp, 2 inn, 3 out, each single-ended 50 ohm. The mixed-mode
+* two-port with a 100 ohm differential input is formed in the post.
+vp1  inp  0  dc 0 ac 1 portnum 1 z0 50
+vp2  inn  0  dc 0 ac 1 portnum 2 z0 50
+vp3  out  0  dc 0 ac 1 portnum 3 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 50 MHz steps, so 1.9 GHz is a grid point
+sp lin 199 0.1e9 10e9
+wrdata sparam.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
+echo "f0 = 1.9e9" > sparam.meta
+echo "fmin = 0.1e9" >> sparam.meta
+echo "fmax = 10e9" >> sparam.meta
+.endc
+.end

@@ -1,0 +1,57 @@
+* startup: tramp19 bias lines after a 10 us supply ramp and 5 us hold
+* ============================================================================
+* startup.sp    Supply and reference ramp against the final operating point
+* ============================================================================
+.include ../spice/tramp19_coil.spice
+.include ../spice/tramp19_coil_ct.spice
+.include ../spice/tramp19_input.spice
+.include ../spice/tramp19_driver.spice
+.include ../spice/tramp19_interstage.spice
+.include ../spice/tramp19_output_stage.spice
+.include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_cascode_bias.spice
+.include ../spice/tramp19_output_network.spice
+.include ../spice/tramp19.spice
+
+.param vdd=3.3
+
+* Amplifier
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference: the DC values serve the operating point, the
+* ramps the transient
+vcore  vdd    0     dc {vdd} pwl(0 0 10u {vdd})
+vpa    vddpa  0     dc {vdd} pwl(0 0 10u {vdd})
+iref   vdd    iref  dc 50u   pwl(0 0 10u 50u)
+
+* Quiet 100 ohm source and 50 ohm load
+rsp    inp  0  50
+rsn    inn  0  50
+rload  out  0  50
+
+.control
+set num_threads=1
+
+* Reference: operating point with the sources at their final values
+op
+let ref_vgo = v(xdut.vgo)
+let ref_vgd = v(xdut.vgd)
+let ref_vtb = v(xdut.vtb)
+let ref_vcg = v(xdut.vcg)
+print ref_vgo ref_vgd ref_vtb ref_vcg
+
+* Ramp from zero over 10 us, hold 5 us
+save v(xdut.vgo) v(xdut.vgd) v(xdut.vtb) v(xdut.vcg)
+tran 10n 15u
+meas tran end_vgo avg v(xdut.vgo) from=14.9u to=15u
+meas tran end_vgd avg v(xdut.vgd) from=14.9u to=15u
+meas tran end_vtb avg v(xdut.vtb) from=14.9u to=15u
+meas tran end_vcg avg v(xdut.vcg) from=14.9u to=15u
+let error_vgo = 100*abs(end_vgo/op1.ref_vgo - 1)
+let error_vgd = 100*abs(end_vgd/op1.ref_vgd - 1)
+let error_vtb = 100*abs(end_vtb/op1.ref_vtb - 1)
+let error_vcg = 100*abs(end_vcg/op1.ref_vcg - 1)
+let bias_error_pct = max(max(error_vgo, error_vgd), max(error_vtb, error_vcg))
+print error_vgo error_vgd error_vtb error_vcg bias_error_pct
+.endc
+.end

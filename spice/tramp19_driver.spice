@@ -1,0 +1,28 @@
+* ============================================================================
+* tramp19_driver.spice    Driver pair on a mirrored tail source
+* ============================================================================
+* The tail bounds the swing of the tanks, so the thin output gates stay
+* within their oxide limit however hard the input is driven.
+
+.subckt tramp19_driver gp gn vtb dp dn vss
+
+* Device geometry
+.param wfp=5  nfp=56  lp=0.5
+.param wft=5  nft=28  lt=1
+.param sd=0.5
+
+* Pair 280/0.5: 1.75 mA each at gm/ID near 10, switches fully at 0.3 V differential
+xmp  dp    gp    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
++ ad={(nfp+1)/2*wfp*sd} as={(nfp+1)/2*wfp*sd} pd={(nfp+1)*(wfp+sd)} ps={(nfp+1)*(wfp+sd)}
+xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
++ ad={(nfp+1)/2*wfp*sd} as={(nfp+1)/2*wfp*sd} pd={(nfp+1)*(wfp+sd)} ps={(nfp+1)*(wfp+sd)}
+
+* Tail 140/1: 70 x iref, 3.5 mA
+xmt  tail  vtb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={wft*nft} l={lt} nf={nft}
++ ad={nft/2*wft*sd} as={(nft/2+1)*wft*sd} pd={nft*(wft+sd)} ps={(nft+2)*(wft+sd)}
+
+* Wire estimates
+cw_dp    dp    vss  30f
+cw_dn    dn    vss  30f
+cw_tail  tail  vss  20f
+.ends tramp19_driver

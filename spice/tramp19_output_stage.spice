@@ -1,0 +1,45 @@
+* ============================================================================
+* tramp19_output_stage.spice    Stacked thin-oxide and cascode output pair
+* ============================================================================
+* Each half is a thin nfet_01v8 common-source device (M1) under two parallel
+* nfet_g5v0d10v5 cascodes (M2). The cascodes take the drain swing, so M1 sees
+* vcg less the cascode's gate-source voltage at most. No tail source: the
+* pair idles just above threshold and the current follows the drive.
+
+.subckt tramp19_output_stage gp gn vcg dp dn vss
+
+* Device geometry
+.param wf1=5    nf1=80  l1=0.15
+.param wf2=10   nf2=60  l2=0.5
+.param sd1=0.29 sd2=0.5
+
+* Positive half
+* M1 400/0.15: 80 mA at vgs 1.3 V, 3 mA idle at vgs 0.70 V
+* M2 2 x 600/0.5: holds mid above 0.5 V at 80 mA
+* rg 5 ohm: damps each cascode gate against the vcg decoupling; 20 ohm let
+* the drain reach the thin gate through the cascode and cut Rollett k below 1
+xm1p  midp  gp    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
++ ad={nf1/2*wf1*sd1} as={(nf1/2+1)*wf1*sd1} pd={nf1*(wf1+sd1)} ps={(nf1+2)*(wf1+sd1)}
+xm2p1 dp    cgp   midp  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
++ ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
+xm2p2 dp    cgp   midp  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
++ ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
+xrgp  vcg   cgp   sky130_fd_pr__res_generic_po  w=4 l=0.42
+
+* Negative half
+xm1n  midn  gn    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
++ ad={nf1/2*wf1*sd1} as={(nf1/2+1)*wf1*sd1} pd={nf1*(wf1+sd1)} ps={(nf1+2)*(wf1+sd1)}
+xm2n1 dn    cgn   midn  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
++ ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
+xm2n2 dn    cgn   midn  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
++ ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
+xrgn  vcg   cgn   sky130_fd_pr__res_generic_po  w=4 l=0.42
+
+* Wire estimates
+cw_gp    gp    vss  40f
+cw_gn    gn    vss  40f
+cw_midp  midp  vss  30f
+cw_midn  midn  vss  30f
+cw_dp    dp    vss  80f
+cw_dn    dn    vss  80f
+.ends tramp19_output_stage

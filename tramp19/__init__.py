@@ -1,0 +1,1 @@
+"""Measurements and sizing tables of the tramp19 power amplifier."""
