@@ -4,15 +4,7 @@
 * ============================================================================
 * The blocks are wired here as in tramp19.spice, so that the bench can reach
 * the drain nets pa_dp and pa_dn.
-.include ../spice/tramp19_coil.spice
-.include ../spice/tramp19_coil_ct.spice
-.include ../spice/tramp19_input.spice
-.include ../spice/tramp19_driver.spice
-.include ../spice/tramp19_interstage.spice
-.include ../spice/tramp19_output_stage.spice
-.include ../spice/tramp19_gate_bias.spice
-.include ../spice/tramp19_cascode_bias.spice
-.include ../spice/tramp19_output_network.spice
+.include blocks.inc
 
 .param vdd=3.3
 .param tkick=20n ikick=10m

@@ -2,15 +2,7 @@
 * ============================================================================
 * full.sp    Full-drive transient of the whole amplifier
 * ============================================================================
-.include ../spice/tramp19_coil.spice
-.include ../spice/tramp19_coil_ct.spice
-.include ../spice/tramp19_input.spice
-.include ../spice/tramp19_driver.spice
-.include ../spice/tramp19_interstage.spice
-.include ../spice/tramp19_output_stage.spice
-.include ../spice/tramp19_gate_bias.spice
-.include ../spice/tramp19_cascode_bias.spice
-.include ../spice/tramp19_output_network.spice
+.include blocks.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3

@@ -11,13 +11,15 @@
 .param wft=5  nft=28  lt=1
 .param sd=0.5
 
-* Pair 280/0.5: 1.75 mA each at gm/ID near 10, switches fully at 0.3 V differential
+* Pair 280/0.5: 1.75 mA each, gm/ID 10.5 with the source 1.4 V up
+* (gm/ID table, vsb 1.2 V), switches fully at 0.3 V differential
 xmp  dp    gp    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
-+ ad={(nfp+1)/2*wfp*sd} as={(nfp+1)/2*wfp*sd} pd={(nfp+1)*(wfp+sd)} ps={(nfp+1)*(wfp+sd)}
++ ad={nfp/2*wfp*sd} as={(nfp/2+1)*wfp*sd} pd={nfp*(wfp+sd)} ps={(nfp+2)*(wfp+sd)}
 xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
-+ ad={(nfp+1)/2*wfp*sd} as={(nfp+1)/2*wfp*sd} pd={(nfp+1)*(wfp+sd)} ps={(nfp+1)*(wfp+sd)}
++ ad={nfp/2*wfp*sd} as={(nfp/2+1)*wfp*sd} pd={nfp*(wfp+sd)} ps={(nfp+2)*(wfp+sd)}
 
-* Tail 140/1: 70 x iref, 3.5 mA
+* Tail 140/1: 70 x iref, 3.5 mA at gm/ID 2.5, L = 1 um for the mirror
+* ratio over corners
 xmt  tail  vtb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={wft*nft} l={lt} nf={nft}
 + ad={nft/2*wft*sd} as={(nft/2+1)*wft*sd} pd={nft*(wft+sd)} ps={(nft+2)*(wft+sd)}
 

@@ -14,8 +14,8 @@
 .param sd1=0.29 sd2=0.5
 
 * Positive half
-* M1 400/0.15: 80 mA at vgs 1.3 V, 3 mA idle at vgs 0.70 V
-* M2 2 x 600/0.5: holds mid above 0.5 V at 80 mA
+* M1 400/0.15: 3 mA idle at gm/ID 14.8 (vgs 0.70 V), 80 mA at vgs 1.3 V
+* M2 2 x 600/0.5: gm/ID 14.8 idle, holds mid above 0.5 V at 80 mA
 * rg 5 ohm: damps each cascode gate against the vcg decoupling; 20 ohm let
 * the drain reach the thin gate through the cascode and cut Rollett k below 1
 xm1p  midp  gp    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
