@@ -81,8 +81,9 @@ revision, with BENCH the bench named in the table. No layout is drawn yet.
 | Bias loop phase margin | bias_loop | 76.6 deg at 10.8 MHz | at least 45 deg |
 | Common-mode kick decay to 10 % | cm_kick | 0.31 ns | at most 20 ns |
 
-The whole sign-off run (`signoff run signoff/tramp19.toml`, schematic, five
-corners) met every binding row of the specification at every corner. Its
+The whole sign-off run of .ci/run (`signoff run signoff/tramp19.toml`, on a
+clean clone of this revision, schematic, five corners) met every binding row
+of the specification at every corner. Its
 worst cases were 17.8 dBm and 36.0 % at ff_3v6_hot, a gain of 17.4 dB at
 ff_3v6_hot, an output 1 dB compression point of 18.2 dBm at ss_3v0_hot and a
 thin-oxide peak VDS of 1.58 V at ff_3v6_hot. Its verdict is SIGNOFF OPEN,
