@@ -1,25 +1,39 @@
 # ============================================================================
 # Makefile    Build, sizing tables, tests and sign-off of tramp19
 # ============================================================================
-PYTHON  ?= .venv/bin/python
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+BASE_PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/tramp19.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid full test pytest signoff pending
+.PHONY: all venv gmid full test pytest signoff pending
 
 all: gmid
 
 # ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# The benches' posts run from .venv, so every target that simulates needs it.
+venv: $(PYTHON)
+
+$(PYTHON): pyproject.toml
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
-gmid:
+gmid: venv
 	$(PYTHON) -m tramp19.gmid sweep --out build/gmid
 
 # ----------------------------------------------------------------------------
 # Main job: full drive at the typical corner
 # ----------------------------------------------------------------------------
-full:
+full: venv
 	$(SIGNOFF) sim $(CONFIG) full --corner tt
 
 # ----------------------------------------------------------------------------
@@ -27,10 +41,10 @@ full:
 # ----------------------------------------------------------------------------
 test: pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
