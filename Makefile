@@ -16,13 +16,17 @@ all: gmid
 # Python environment
 # ----------------------------------------------------------------------------
 # The benches' posts run from .venv, so every target that simulates needs it.
-venv: $(PYTHON)
+# The stamp stands for the environment, because bin/python is a link whose
+# target's time make would read.
+STAMP   := $(VENV)/installed
 
-$(PYTHON): pyproject.toml
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
 	rm -rf $(VENV)
 	$(BASE_PYTHON) -m venv $(VENV)
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet -e ".[test]"
-	touch $(PYTHON)
+	touch $(STAMP)
 
 # ----------------------------------------------------------------------------
 # Sizing
