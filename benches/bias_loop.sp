@@ -3,6 +3,7 @@
 * bias_loop.sp    Loop gain of the output replica bias loop
 * ============================================================================
 .include blocks.inc
+.include reference.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -10,10 +11,12 @@
 * Amplifier, whose gate lines load vgo
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
 
-* Supplies and reference
+* Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}
 vpa    vddpa  0  {vdd}
-iref   vdd    iref  50u
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
 rsp    inp  0  50

@@ -5,6 +5,7 @@
 * The blocks are wired here as in tramp19.spice, so that the bench can reach
 * the drain nets pa_dp and pa_dn.
 .include blocks.inc
+.include reference.inc
 
 .param vdd=3.3
 .param tkick=20n ikick=10m
@@ -18,10 +19,12 @@ xnet  vddpa   pa_dp   pa_dn   out     0                            tramp19_outpu
 xgb   vdd     iref    vcg     vgd     vtb     vgo     0            tramp19_gate_bias
 xcb   vdd     vcg     0                                            tramp19_cascode_bias
 
-* Supplies and reference
+* Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}
 vpa    vddpa  0  {vdd}
-iref   vdd    iref  50u
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
 rsp    inp  0  50

@@ -3,6 +3,7 @@
 * compression.sp    Stepped-drive transients for the 1 dB compression point
 * ============================================================================
 .include blocks.inc
+.include reference.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -12,10 +13,12 @@
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
 
-* Supplies and reference
+* Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}
 vpa    vddpa  0  {vdd}
-iref   vdd    iref  50u
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
 
 * Source from 100 ohm differential, envelope ramped over tramp
 bsp  sp  0  v = 0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)

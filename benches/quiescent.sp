@@ -3,6 +3,7 @@
 * quiescent.sp    Idle current from a transient with no drive
 * ============================================================================
 .include blocks.inc
+.include reference.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -10,10 +11,12 @@
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
 
-* Supplies and reference
+* Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}
 vpa    vddpa  0  {vdd}
-iref   vdd    iref  50u
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
 rsp    inp  0  50
@@ -25,7 +28,10 @@ set num_threads=1
 
 * A failed operating point would fall back silently to a transient one, so
 * the idle figures come from the end of a 3 us transient.
-save i(vcore) i(vpa) v(xdut.xpa.midp) v(xdut.xpa.midn) v(xdut.xgb.mr)
+save i(vcore) i(vpa) i(vrefp) v(xdut.xpa.midp) v(xdut.xpa.midn) v(xdut.xgb.mr)
++ @m.xdut.xgb.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xgb.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xgb.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1n 3u
 meas tran icore avg i(vcore) from=2.5u to=3u
 meas tran ipa avg i(vpa) from=2.5u to=3u
@@ -35,6 +41,18 @@ meas tran mid_replica avg v(xdut.xgb.mr) from=2.5u to=3u
 let idd_ma = -1000*(icore + ipa)
 let idd_pa_ma = -1000*ipa
 let replica_mid_error_mv = 1000*abs(mid_replica - (mid_p + mid_n)/2)
-print idd_ma idd_pa_ma replica_mid_error_mv
+
+* Reference compliance
+* Each pfet copy is held to its width ratio against the diode (117 um), so
+* a copy that runs out of headroom shows as lost current.
+meas tran iref_avg avg i(vrefp) from=2.5u to=3u
+meas tran id_diode avg @m.xdut.xgb.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
+meas tran id_d avg @m.xdut.xgb.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
+meas tran id_vgd avg @m.xdut.xgb.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
+let iref_delivered_ua = 1e6*iref_avg
+let copy_d_pct = 100*(id_d/id_diode)*(117/300)
+let copy_vgd_pct = 100*(id_vgd/id_diode)*(117/120)
+let pfet_copy_pct = min(copy_d_pct, copy_vgd_pct)
+print idd_ma idd_pa_ma replica_mid_error_mv iref_delivered_ua copy_d_pct copy_vgd_pct pfet_copy_pct
 .endc
 .end

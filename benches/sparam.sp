@@ -3,6 +3,7 @@
 * sparam.sp    Three-port S-parameters from 0.1 to 10 GHz
 * ============================================================================
 .include blocks.inc
+.include reference.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -10,10 +11,12 @@
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
 
-* Supplies and reference
+* Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}
 vpa    vddpa  0  {vdd}
-iref   vdd    iref  50u
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
 
 * Ports: 1 inp, 2 inn, 3 out, each single-ended 50 ohm. The mixed-mode
 * two-port with a 100 ohm differential input is formed in the post.

@@ -3,6 +3,7 @@
 * startup.sp    Supply and reference ramp against the final operating point
 * ============================================================================
 .include blocks.inc
+.include reference.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -14,7 +15,9 @@ xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
 * ramps the transient
 vcore  vdd    0     dc {vdd} pwl(0 0 10u {vdd})
 vpa    vddpa  0     dc {vdd} pwl(0 0 10u {vdd})
-iref   vdd    iref  dc 50u   pwl(0 0 10u 50u)
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     dc 50u   pwl(0 0 10u 50u)
+vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
 rsp    inp  0  50

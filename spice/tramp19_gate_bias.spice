@@ -8,27 +8,35 @@
 * Driver replica
 * ============================================================================
 
-* Pair over tail replica
-* iref runs down both diodes, so the main tail sits at VDS = vtb like its
-* replica and stays saturated at every corner. Note that vgd is two strong
-* VGS above vss and reaches 3.34 V at ss_3v0_hot, above vdd, so whatever
-* drives iref needs that compliance.
-xmpr   iref iref vtb  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 1/28 of the 280/0.5 pair, two 5 um fingers like it
-xmtr   vtb  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=2.1  l=1     nf=1   ad=0.609  as=0.609  pd=4.78    ps=4.78     $ 1/70 of the 140/1 tail, see below
+* Tail replica
+* iref enters the tail replica diode, about 1 V above vss, so the reference
+* mirror that feeds it keeps its saturation voltage down to a 3.0 V supply.
+xmtr   iref iref vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 1/70 of the 700/0.5 tail
+xrtb   iref vtb  vss  sky130_fd_pr__res_high_po  w=1  l=6
 
-* The 2 um single finger carries about 4 % less per um than the 5 um fingers
-* of the tail. Every vtb unit is widened to 2.1 um, which gives 3.5 mA in the
-* tail at tt and keeps the copies below at iref.
+* Pair over tail replica for vgd
+* A pfet copy of iref runs down a pair unit over a tail unit, so the main tail
+* sits at VDS = vtb like the bottom diode. vgd is vtb plus one pair VGS with
+* body effect, 2.1 V at tt. The pfet copy loses a little current at 3.0 V,
+* which moves vgd by a few mV and the tail current not at all.
+xmpv   pr   pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=120  l=6     nf=8   ad=30     as=37.5   pd=124     ps=155      $ 2 units, 50 uA
+xmpr   pr   pr   prs  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 1/28 of the 280/0.5 pair, two 5 um fingers like it
+xmtu   prs  prs  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16
 
 * vgd isolation
-* No DC reaches the pair gates, so vgd equals v(iref). The 2.3 kohm keeps the
+* No DC reaches the pair gates, so vgd equals v(pr). The 2.3 kohm keeps the
 * input network's decoupling off the replica node.
-xrgd   iref vgd  vss  sky130_fd_pr__res_high_po  w=1  l=6
+xrgd   pr   vgd  vss  sky130_fd_pr__res_high_po  w=1  l=6
 
 * Copies of iref
-xmnp   pg   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=2.1  l=1     nf=1   ad=0.609  as=0.609  pd=4.78    ps=4.78     $ into the pfet diode
-xmnl   ls   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=2.1  l=1     nf=1   ad=0.609  as=0.609  pd=4.78    ps=4.78     $ through the level shift
-xmnf   vgo  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=4.2  l=1     nf=2   ad=0.609  as=1.218  pd=4.78    ps=9.56     $ 2 units, follower bias
+* Each copy that feeds a high node is a tail unit under a pair unit, like the
+* replica stack. Its tail unit then sits at VDS = vtb, because the 0.5 um
+* units otherwise gain 30 % of current from the drain voltage alone.
+xmnp   pgc  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ into the pfet diode
+xmnpc  pg   pr   pgc  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16
+xmnl   lsc  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ through the level shift
+xmnlc  ls   pr   lsc  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16
+xmnf   vgo  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=20   l=0.5   nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74    $ 2 units, follower bias, vgo too low to cascode
 
 * vtb decoupling
 * The tail drain carries the common mode at 2f. Without this capacitor the
@@ -40,10 +48,11 @@ xctb   vtb  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * ============================================================================
 
 * pfet mirror
-* Units of 20/2 at gm/ID 5 (vdsat 0.31 V at tt). The diode is trimmed 2.5 %
+* Units of 60/6 at gm/ID 5. L = 6 um keeps each copy within 2 % of its ratio
+* with its drain 1 V above the diode's at 3.0 V. The diode is trimmed 2.5 %
 * narrow to give 3.0 mA per output half at tt.
-xmpp   pg   pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=39   l=2     nf=4   ad=5.655  as=8.483  pd=40.16   ps=60.24    $ 2 units
-xmpd   d    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2     nf=10  ad=14.5   as=17.4   pd=102.9   ps=123.48   $ 5 units, 125 uA into D
+xmpp   pg   pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=117  l=6     nf=8   ad=29.25  as=36.56  pd=121     ps=151.25   $ 2 units
+xmpd   d    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=300  l=6     nf=20  ad=75     as=82.5   pd=310     ps=341      $ 5 units, 125 uA into D
 
 * Replica stack at 1/40
 * The level shift takes 50 uA of the 125 uA, leaving 75 uA for the stack.
@@ -53,12 +62,12 @@ xmpd   d    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=100  l=2     nf=10  a
 xmr1   mr   vgo  vss  vss  sky130_fd_pr__nfet_01v8        w=10   l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 2 fingers of M1, gm/ID 14.5
 xmr2   d    vcg  mr   vss  sky130_fd_pr__nfet_g5v0d10v5  w=40   l=0.5   nf=4   ad=5.8    as=8.7    pd=41.16   ps=61.74    $ 4 fingers of M2
 
-* Level shift, 9 kohm at 50 uA
-* The 0.45 V shift centres D between the main mid voltage plus 0.3 V at
+* Level shift, 8 kohm at 50 uA
+* The 0.40 V shift centres D between the main mid voltage plus 0.3 V at
 * ff_3v6_hot and vdd less the pfet vdsat at ss_3v0_cold. The bypass holds ls
 * low in impedance above 10 MHz, because without it the probe below reads
 * the ls to follower-gate impedance ratio, near 0 dB around 1 GHz.
-xrls   d    ls   vss  sky130_fd_pr__res_high_po  w=1  l=26.5
+xrls   d    ls   vss  sky130_fd_pr__res_high_po  w=1  l=23.5
 xcls   d    ls   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * Loop-gain probe of the bias_loop bench
@@ -82,10 +91,16 @@ xcc6   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * ============================================================================
 
 * Amplifier off without iref
-* The vtb and ls pull-downs each take 1.5 to 2 uA, which the widths above
-* already absorb.
-xrpgd  iref vtb  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
+* The vtb pull-down takes about 1 uA of iref from the tail diode and the ls
+* pull-down about 2 uA from the level shift. Both are in the figures.
 xrptb  vtb  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
+
+* Start-up
+* The pfet copy that feeds pr flows only once the cascoded copies conduct,
+* and those need pr, so the stack has a second state with no current. The
+* 200 kohm lifts pr out of it with 10 uA. In operation it adds 4 to 8 uA to
+* the vgd stack, which raises vgd by about 10 mV.
+xrsu   vdd  pr   vss  sky130_fd_pr__res_high_po  w=0.35  l=220
 xrpls  ls   vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 xrpgo  vgo  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 
@@ -95,11 +110,15 @@ xrpgo  vgo  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 
 cw_iref  iref  vss  10f   $ wire estimate
 cw_vgd   vgd   vss  10f   $ wire estimate
+cw_pr    pr    vss  10f   $ wire estimate
+cw_prs   prs   vss  5f    $ wire estimate
 cw_vtb   vtb   vss  30f   $ wire estimate
 cw_pg    pg    vss  10f   $ wire estimate
 cw_d     d     vss  20f   $ wire estimate
 cw_mr    mr    vss  5f    $ wire estimate
 cw_ls    ls    vss  5f    $ wire estimate
+cw_pgc   pgc   vss  5f    $ wire estimate
+cw_lsc   lsc   vss  5f    $ wire estimate
 cw_fg    fg    vss  5f    $ wire estimate
 cw_vgo   vgo   vss  30f   $ wire estimate
 

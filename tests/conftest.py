@@ -34,6 +34,7 @@ SINE_POUT_DBM = 13.0
 
 FULL_POUT_DBM  = 16.0
 FULL_HD3_DBC   = -30.0
+FULL_HD2_DBC   = -22.0
 FULL_SOURCE_V  = math.sqrt(0.2)
 FULL_INPUT_DIV = 0.6
 FULL_VPA       = 3.3
@@ -200,9 +201,11 @@ def full_columns():
     omega = 2 * np.pi * F0
     envelope = ramp(time, 0.3 * PERIOD)
     fundamental = peak_for_dbm(FULL_POUT_DBM, RLOAD)
+    second = fundamental * 10.0 ** (FULL_HD2_DBC / 20.0)
     third = fundamental * 10.0 ** (FULL_HD3_DBC / 20.0)
 
     out = envelope * (fundamental * np.sin(omega * time + 0.4)
+                      + second * np.sin(2 * omega * time + 1.1)
                       + third * np.sin(3 * omega * time - 0.7))
     ripple = envelope * np.cos(2 * omega * time)
     source = envelope * FULL_SOURCE_V * np.sin(omega * time)
@@ -234,6 +237,7 @@ def full_expected():
         "pin_dbm":             10.0 * math.log10(pin / 1e-3),
         "drain_eff_pct":       100.0 * pout / ppa,
         "pae_pct":             100.0 * (pout - pin) / (ppa + pcore),
+        "hd2_dbc":             FULL_HD2_DBC,
         "hd3_dbc":             FULL_HD3_DBC,
         "idd_pa_ma":           1e3 * FULL_IPA_A,
         "idd_core_ma":         1e3 * FULL_ICORE_A,

@@ -60,6 +60,7 @@ FULL_TOLERANCE = {
     "pin_dbm":             0.01,
     "drain_eff_pct":       0.05,
     "pae_pct":             0.05,
+    "hd2_dbc":             0.05,
     "hd3_dbc":             0.05,
     "idd_pa_ma":           1e-6,
     "idd_core_ma":         1e-6,

@@ -63,6 +63,7 @@ def post_full(folder):
 
     # output and input power
     out1 = measure.phasor(time, wave["v(out)"], window, 1)
+    out2 = measure.phasor(time, wave["v(out)"], window, 2)
     out3 = measure.phasor(time, wave["v(out)"], window, 3)
     pout = measure.sine_power(abs(out1), rload)
     pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
@@ -82,6 +83,7 @@ def post_full(folder):
         ("pin_dbm",             measure.dbm(pin)),
         ("drain_eff_pct",       100.0 * pout / pa.power),
         ("pae_pct",             100.0 * (pout - pin) / (pa.power + core.power)),
+        ("hd2_dbc",             measure.db_ratio(abs(out2) ** 2, abs(out1) ** 2)),
         ("hd3_dbc",             measure.db_ratio(abs(out3) ** 2, abs(out1) ** 2)),
         ("idd_pa_ma",           1e3 * pa.current),
         ("idd_core_ma",         1e3 * core.current),
