@@ -93,3 +93,74 @@ the follower gate fg. Reading the loop gain as -v(fg)/v(ls) gave -34 dB at
 1 kHz in a scratch run at tt, which is the inverse of the loop gain. The forward path starts
 at fg, so the bias_loop bench reads -v(ls)/v(fg), which gives 39.7 dB at
 1 kHz and 76.6 degrees of phase margin at tt.
+
+9. Reference current lost in its mirror
+=======================================
+
+With iref fed through a pfet_g5v0d10v5 mirror (one 20/2 unit a side, as a
+chip would feed it), the quiescent bench read 48.1 uA delivered at tt and
+40.4 uA at ss_3v0_hot, because iref sat on the pair replica's gate at 2.8 V,
+two strong gate-source voltages above vss. The tail ran at gm/ID 2.5. Lowering
+vgd alone was not enough. With the tail at gm/ID 10 (700/0.5) and iref still
+entering at the top of the stack, vgd fell to 2.29 V at ss_3v0_cold and the
+mirror still delivered only 47.6 uA, since its copy kept 0.7 V against the
+diode's 1.3 V. iref now enters the tail replica diode, about 1 V above vss,
+and a pfet copy of it feeds a separate pair-over-tail replica stack that sets
+vgd. The mirror delivers 51.1 to 51.6 uA at the five corners (quiescent bench,
+``signoff sim`` at each corner, schematic).
+
+10. Short-channel copies of iref
+================================
+
+The tail's 0.5 um length carried over to the nfet copies of iref. A copy with
+its drain 1.2 V above the replica diode's carried 28 % more than its ratio at
+tt and 47 % more at ff_3v6_hot (the pfet diode current read from the device in
+the quiescent bench), which raised the output stage idle current from 3.0 to
+3.9 mA per half. Each copy that feeds a high node is now a tail unit under a
+pair unit whose gate is the replica's top node, so the tail unit sits at
+VDS = vtb like the replica. The copies then land within 2 % of their ratio.
+
+11. Bias stack with a zero-current state
+========================================
+
+The cascoded copies need the pair replica's top node pr, and pr is fed by a
+pfet copy of the current those copies draw, so the stack has a second state
+with no current. The startup bench stayed there at tt (100 % error on vgo and
+vgd). A pull-up from vdd to pr of the same size as the vtb pull-down started every corner
+but ss_3v0_cold at -40 C, where the two replica diodes clamped pr at 0.99 V,
+too low for the cascodes. A pull-up of about 200 kohm gives 10 uA in the off state and
+starts every corner at both temperatures. In operation it adds 4 to 8 uA to
+the vgd stack and raises vgd by about 10 mV.
+
+12. pfet copies short of their ratio
+====================================
+
+Holding every pfet copy of the gate bias to its width ratio within 2 % (the
+reference's own test) failed at ss_3v0_cold. The 125 uA copy into D gave
+94.0 % with 20/2 units, 97.5 % with 40/4 units and 98.1 % with 60/6 units,
+because D sits 0.5 V under the 3.0 V supply while the diode keeps 1.5 V. The
+units are now 60/6, and the level shift was cut from 9 to 8 kohm, which moves
+D down 50 mV and gives 98.2 % at ss_3v0_cold. The replica tracking error at
+ff_3v6_hot rose from 34.7 to 36.3 mV, against 50 mV. This is the smallest
+margin of the gate bias.
+
+13. Second harmonic at the load
+===============================
+
+The full bench reads the second harmonic at the load at -18.7 to -19.6 dBc
+over ten mismatch samples at tt, against the stretch row's -30 dBc. The
+lattice balun converts the drain pair to single-ended only at f0. At 2f its
+arms are no longer a quarter wave, so the common-mode 2f current that the
+class-AB halves draw reaches the load. The centre-tapped drain coil holds the
+drain common mode low but does not short it. No fix is made. A 2f trap at
+the output or a balun of coupled coils would be the remedy.
+
+14. Third harmonic under mismatch
+=================================
+
+The first cut gave -34.64 dBc at one of ten mismatch samples against the
+stretch row's -35 dBc. No separate change was made for it. After the driver
+tail was moved to gm/ID 10 (entry 9) the ten samples give -37.4 to
+-40.6 dBc in the whole sign-off run (``signoff run signoff/tramp19.toml``,
+schematic). The cause of that change was not analysed further. This counts
+as the one recorded attempt.
