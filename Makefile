@@ -41,6 +41,30 @@ full: venv
 	$(SIGNOFF) sim $(CONFIG) full --corner tt
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# Magic keeps a device a finger, so the benches run on the schematic's devices
+# with Magic's extracted capacitors on the same nets.
+DRAWN := tramp19_output_stage tramp19_driver
+
+.PHONY: gds extracted pictures
+
+gds: venv
+	$(PYTHON) layout/tramp19_output_stage.py build/gds
+	$(PYTHON) layout/tramp19_driver.py build/gds
+
+extracted: gds
+	@for cell in $(DRAWN); do \
+		$(SIGNOFF) extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/merge_extracted.py $$cell || exit 1; \
+	done
+
+pictures: gds
+	@for cell in $(DRAWN); do \
+		$$PYTHON_EXE layout/render.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: pytest signoff pending
@@ -48,7 +72,7 @@ test: pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv
+signoff: venv extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -57,3 +81,27 @@ signoff: venv
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings outside CI
+# ----------------------------------------------------------------------------
+# signoff sim exits 1 on a missed row as well as on a failed run, so each
+# status is kept beside its output and the report tells the two apart. Its
+# stdin is closed so that it can't eat the plan that the loop reads.
+CROSSINGS_CONFIG := crossings/tramp19_crossings.toml
+CROSSINGS_RUNS   := build/crossings
+
+.PHONY: crossings
+
+crossings: venv
+	rm -rf $(CROSSINGS_RUNS)
+	mkdir -p $(CROSSINGS_RUNS)
+	$(PYTHON) crossings/report.py plan $(CROSSINGS_CONFIG) > $(CROSSINGS_RUNS)/plan
+	@while read corner bench; do \
+		echo "== signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0"; \
+		mkdir -p $(CROSSINGS_RUNS)/$$corner; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 \
+			< /dev/null > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
+		echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
+	done < $(CROSSINGS_RUNS)/plan
+	$(PYTHON) crossings/report.py write $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.rst

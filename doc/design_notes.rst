@@ -164,3 +164,75 @@ tail was moved to gm/ID 10 (entry 9) the ten samples give -37.4 to
 -40.6 dBc in the whole sign-off run (``signoff run signoff/tramp19.toml``,
 schematic). The cause of that change was not analysed further. This counts
 as the one recorded attempt.
+
+15. Cascode gate resistor lost in its contacts
+==============================================
+
+The schematic's 5 ohm cascode gate resistor (res_generic_po, w=4 l=0.42)
+could not be drawn at that value. The kit gives about 145 ohm per poly licon,
+so the two heads of a 4 um wide resistor alone come to about 15 ohm. The
+resistor was widened to w=30 l=0.65 (1.0 ohm of body in the kit's model),
+and the gate fingers, gate lines, trunk and heads are estimated at 3.9 ohm in
+the output stage's layout script, so the total stays near 5 ohm. The models
+and the C-only extraction see only the 1.0 ohm body. The extracted core was
+therefore also run with the body set back to 5.1 ohm (w=4 l=0.42) in a
+scratch copy, as a stand-in for the total (entry 18).
+
+16. Dummy fingers that LVS kept
+===============================
+
+In both drawn cells a row-end dummy with its gate on another net than its
+diffusions was kept by LVS as an extra device: a cascode dummy with its gate
+on vss and both diffusions on midp, and a pair dummy with its gate on vss
+and both diffusions on tail. Each dummy now has its gate tied to its own
+diffusion net, and LVS drops it as shorted. The driver's tail net was also
+drawn in two pieces at first, one a half, and is now joined by met3 columns
+beside the pair.
+
+17. Notch between vss straps
+============================
+
+Magic's rule met1.3a failed at the ends of the thin row, where the dummy and
+end source straps, both on vss, ran into the ring's wide metal with a 0.18 um
+gap. Adjacent straps into the same wide metal are now merged.
+
+18. Extracted cascode below Rollett k = 1
+=========================================
+
+The first whole run with the drawn core in place
+(``signoff run signoff/tramp19.toml``, extracted core) failed the rollett_k
+row at every corner, from -126 at ff_3v6_cold to 0.39, and the compression
+bench found no 1 dB point at ff_3v6_hot. The driver's extraction alone left
+k at 20.9 at tt, the output stage's alone gave -1.2 (sparam bench in scratch
+copies with one cell extracted at a time). Removing the extracted capacitors
+one pair at a time showed the cause to be the 199 fF between each drain and
+its own mid node (dp to midp), which the finger straps of the cascode
+collect along 1200 um of width. With M1's gate-drain capacitance it feeds the
+drain back to the output gate. Scaling that capacitor alone gave k of 22,
+12 and 4.9 at 25, 50 and 75 % at tt, and at 199 fF a second mode appeared
+near 9.5 GHz at ff_3v6_cold. Cross capacitors from a drain to the other
+half's mid node moved the instability to 7.5 GHz, and cross capacitors from
+a drain to the other half's gate made it worse, so neither was kept.
+
+Two changes fixed it. Narrower cascode straps (0.26 um) and tracks spaced
+1.13 um apart cut the drain to mid capacitance to 162 fF, and a 100 fF MIM
+from each output gate to the other half's mid node cancels M1's gate-drain
+charge. With both, k is at least 8.2 over the five corners on the extracted
+core, and still at least 4.2 with the cascode gate resistor set back to
+5.1 ohm (sparam bench in a scratch copy, after the retune of entry 19).
+Before that retune, with the drain to mid capacitance scaled to 160 fF in
+the merged netlist, 80 to 120 fF of neutralization all held k above 7 with
+5.1 ohm, 60 fF gave 3.7, and 150 fF over-neutralized (k below 1 near
+2.5 GHz with the drain to mid capacitance at 199 fF).
+
+19. Tanks detuned by the extraction
+===================================
+
+With the core extracted and neutralized, Sdd21 peaked at 1.73 GHz at tt,
+against 1.95 GHz on the schematic, and gave 19.2 dB at 1.9 GHz. The driver
+tanks set the peak. The output gates carry the new neutralization MIMs and
+the driver's drains about 78 fF of wiring each against the 30 fF estimate.
+The driver coils were retuned from 10.5 to 8.7 nH, which puts the peak at
+1.90 GHz (20.3 dB). The drain coil was retuned from 3.9 to 3.2 nH by the
+full bench, where 3.0 to 3.3 nH gave the highest drain efficiency (51.4 %
+at tt against 50.5 %). Each coil's comment names the run that tuned it.

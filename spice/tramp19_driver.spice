@@ -24,8 +24,4 @@ xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf=
 xmt  tail  vtb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={wft*nft} l={lt} nf={nft}
 + ad={nft/2*wft*sd} as={(nft/2+1)*wft*sd} pd={nft*(wft+sd)} ps={(nft+2)*(wft+sd)}
 
-* Wire estimates
-cw_dp    dp    vss  30f
-cw_dn    dn    vss  30f
-cw_tail  tail  vss  20f
 .ends tramp19_driver

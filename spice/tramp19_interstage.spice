@@ -5,8 +5,12 @@
 .subckt tramp19_interstage vdd dp dn gp gn vgo vss
 
 * Driver tanks: coil tunes the output gate load, 700 ohm shunt bounds the swing
-xldp  vdd  dp   tramp19_coil  l=10.5n
-xldn  vdd  dn   tramp19_coil  l=10.5n
+* 8.7 nH puts the peak of Sdd21 at 1.90 GHz on the extracted core (sparam
+* bench, signoff sim signoff/tramp19.toml sparam --corner tt). The 10.5 nH
+* of the schematic left it at 1.73 GHz there, mostly from the neutralization
+* MIMs on the output gates and the driver's drain wiring.
+xldp  vdd  dp   tramp19_coil  l=8.7n
+xldn  vdd  dn   tramp19_coil  l=8.7n
 xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=3.08
 xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=3.08
 

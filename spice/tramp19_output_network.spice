@@ -9,7 +9,11 @@
 .subckt tramp19_output_network vddpa dp dn out vss
 
 * Drain coil
-xld   dp   dn   vddpa  tramp19_coil_ct  l=3.9n k=0.85
+* Retuned on the extracted core with the full bench (signoff sim
+* signoff/tramp19.toml full at tt and ss_3v0_hot). 3.0 to 3.3 nH give the
+* highest drain efficiency, 51.4 % at tt against 50.5 % at the schematic's
+* 3.9 nH, because the drain wiring adds capacitance at both drains.
+xld   dp   dn   vddpa  tramp19_coil_ct  l=3.2n k=0.85
 
 * DC blocks 6 x 30x30 um MIM, 10.9 pF each side
 xcbp1 dp   bp   sky130_fd_pr__cap_mim_m3_1  w=30 l=30

@@ -16,15 +16,26 @@
 * Positive half
 * M1 400/0.15: 3 mA idle at gm/ID 14.8 (vgs 0.70 V), 80 mA at vgs 1.3 V
 * M2 2 x 600/0.5: gm/ID 14.8 idle, holds mid above 0.5 V at 80 mA
-* rg 5 ohm: damps each cascode gate against the vcg decoupling; 20 ohm let
-* the drain reach the thin gate through the cascode and cut Rollett k below 1
+* rg: damps each cascode gate against the vcg decoupling; 20 ohm let the
+* drain reach the thin gate through the cascode and cut Rollett k below 1.
+* The drawn gate poly, gate wiring and the licons of the resistor heads add
+* about 3.9 ohm, so the body is 1.0 ohm and the total stays near 5 ohm.
 xm1p  midp  gp    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
 + ad={nf1/2*wf1*sd1} as={(nf1/2+1)*wf1*sd1} pd={nf1*(wf1+sd1)} ps={(nf1+2)*(wf1+sd1)}
 xm2p1 dp    cgp   midp  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
 + ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
 xm2p2 dp    cgp   midp  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
 + ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
-xrgp  vcg   cgp   sky130_fd_pr__res_generic_po  w=4 l=0.42
+xrgp  vcg   cgp   sky130_fd_pr__res_generic_po  w=30 l=0.65
+
+* Neutralization
+* The cascode's finger straps put about 160 fF between each drain and its
+* mid node. With M1's gate-drain capacitance that feeds the drain back to the
+* gate, and the extracted stage fell below Rollett k = 1 near 1.65 GHz. A MIM
+* from each gate to the other half's mid node cancels M1's gate-drain charge.
+* 80 to 120 fF all hold k above 10 with 5 ohm of cascode gate resistance.
+xcnp  gp    midn  sky130_fd_pr__cap_mim_m3_1  w=24 l=1.92
+xcnn  gn    midp  sky130_fd_pr__cap_mim_m3_1  w=24 l=1.92
 
 * Negative half
 xm1n  midn  gn    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
@@ -33,13 +44,5 @@ xm2n1 dn    cgn   midn  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf
 + ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
 xm2n2 dn    cgn   midn  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
 + ad={nf2/2*wf2*sd2} as={(nf2/2+1)*wf2*sd2} pd={nf2*(wf2+sd2)} ps={(nf2+2)*(wf2+sd2)}
-xrgn  vcg   cgn   sky130_fd_pr__res_generic_po  w=4 l=0.42
-
-* Wire estimates
-cw_gp    gp    vss  40f
-cw_gn    gn    vss  40f
-cw_midp  midp  vss  30f
-cw_midn  midn  vss  30f
-cw_dp    dp    vss  80f
-cw_dn    dn    vss  80f
+xrgn  vcg   cgn   sky130_fd_pr__res_generic_po  w=30 l=0.65
 .ends tramp19_output_stage

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ============================================================================
+# merge_extracted.py    Schematic devices with Magic's extracted capacitors
+# ============================================================================
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"{where}: '{text}' is no number")
+    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def logical_lines(path):
+    """Lines with continuations joined, numbered by their first line."""
+    lines = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        text = raw.rstrip()
+        if text.startswith("+"):
+            if not lines:
+                raise MergeError(f"{path}:{number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:], lines[-1][2] + [raw])
+        else:
+            lines.append((number, text, [raw]))
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+def read_schematic(path, cell):
+    """Ports, nets and the raw body lines of one subcircuit."""
+    ports, body, nets, inside = None, [], set(), False
+    for number, text, raw in logical_lines(path):
+        words = text.split()
+        if not words:
+            if inside:
+                body += raw
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+            nets.update(ports)
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            return ports, nets, body
+        body += raw
+        if head.startswith("x"):
+            pins = [word for word in words[1:] if "=" not in word][:-1]
+            nets.update(pins)
+        elif head[0] in "rcm":
+            nets.update(words[1:3] if head[0] in "rc" else words[1:5])
+    raise MergeError(f"{path}: no complete subcircuit {cell}")
+
+
+# ----------------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------------
+def read_capacitors(path, cell, ports, nets):
+    """Every capacitor of the extracted subcircuit, checked against the schematic's nets."""
+    capacitors, inside, seen_ports = [], False, None
+    for number, text, _ in logical_lines(path):
+        where = f"{path}:{number}"
+        words = text.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside or len(words) < 2 or words[1] != cell:
+                raise MergeError(f"{where}: unexpected subcircuit line '{text}'")
+            seen_ports, inside = words[2:], True
+        elif head == ".ends":
+            if not inside:
+                raise MergeError(f"{where}: .ends outside the subcircuit")
+            inside = False
+        elif not inside:
+            raise MergeError(f"{where}: line outside the subcircuit '{text}'")
+        elif head.startswith("x"):
+            continue
+        elif head.startswith("c"):
+            if len(words) != 4:
+                raise MergeError(f"{where}: capacitor line cannot be parsed '{text}'")
+            name, first, second, text_value = words
+            for net in (first, second):
+                if net not in nets:
+                    raise MergeError(f"{where}: net '{net}' is not in the schematic")
+            farad = value(text_value, where)
+            if farad < 0:
+                raise MergeError(f"{where}: negative capacitance '{text}'")
+            capacitors.append((name, first, second, farad))
+        else:
+            raise MergeError(f"{where}: line cannot be parsed '{text}'")
+    if seen_ports is None:
+        raise MergeError(f"{path}: no subcircuit {cell}")
+    if inside:
+        raise MergeError(f"{path}: subcircuit {cell} has no .ends")
+    if seen_ports != ports:
+        raise MergeError(f"{path}: ports {' '.join(seen_ports)} differ from the schematic's {' '.join(ports)}")
+    return capacitors
+
+
+# ----------------------------------------------------------------------------
+# Merged netlist
+# ----------------------------------------------------------------------------
+def merge(schematic, extracted, out, cell):
+    ports, nets, body = read_schematic(schematic, cell)
+    capacitors = read_capacitors(extracted, cell, ports, nets)
+    lines = [f"* {cell}: generated by layout/merge_extracted.py from {schematic} and {extracted}",
+             f".subckt {cell} {' '.join(ports)}"]
+    lines += body
+    lines.append("")
+    lines.append("* Extracted capacitance")
+    lines += [f"{name} {first} {second} {farad:.6e}" for name, first, second, farad in capacitors]
+    lines.append(f".ends {cell}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return sum(farad for *_, farad in capacitors), len(capacitors)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Merge the schematic's devices with Magic's capacitors")
+    parser.add_argument("cell")
+    parser.add_argument("--schematic", default="spice/{cell}.spice")
+    parser.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    parser.add_argument("--out", default="build/merged/{cell}.spice")
+    args = parser.parse_args(argv)
+    paths = [path.format(cell=args.cell) for path in (args.schematic, args.extracted, args.out)]
+    try:
+        total, count = merge(*paths, args.cell)
+    except (MergeError, OSError) as error:
+        print(f"merge_extracted: {error}", file=sys.stderr)
+        return 1
+    print(f"{paths[2]}: {count} capacitors, {total * 1e15:.1f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
