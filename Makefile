@@ -37,7 +37,7 @@ gmid: venv
 # ----------------------------------------------------------------------------
 # Main job: full drive at the typical corner
 # ----------------------------------------------------------------------------
-full: venv
+full: venv extracted
 	$(SIGNOFF) sim $(CONFIG) full --corner tt
 
 # ----------------------------------------------------------------------------
@@ -104,4 +104,5 @@ crossings: venv
 			< /dev/null > $(CROSSINGS_RUNS)/$$corner/$$bench.log 2>&1; \
 		echo $$? > $(CROSSINGS_RUNS)/$$corner/$$bench.status; \
 	done < $(CROSSINGS_RUNS)/plan
-	$(PYTHON) crossings/report.py write $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.rst
+	$(PYTHON) crossings/report.py write $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.rst \
+		--history crossings/history.rst

@@ -172,7 +172,7 @@ def paragraph(text, indent=""):
                          subsequent_indent=" " * len(indent), break_on_hyphens=False)
 
 
-def render(config, corners, benches, rows, results):
+def render(config, corners, benches, rows, results, history=""):
     verdicts = [(corner["name"], bench, verdict)
                 for corner in corners for bench in benches
                 for verdict in results[corner["name"], bench]]
@@ -258,6 +258,10 @@ def render(config, corners, benches, rows, results):
         lines += [f"   {verdict['line']}" for bench in benches for verdict in results[name, bench]]
         lines.append("")
 
+    if history.strip():
+        lines += heading(len(corners) + 4, "Earlier runs")
+        lines += [history.strip(), ""]
+
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -274,6 +278,7 @@ def main(argv=None):
     write.add_argument("config")
     write.add_argument("runs", type=Path)
     write.add_argument("out", type=Path)
+    write.add_argument("--history", type=Path, help="hand-written record of earlier runs, appended")
     arguments = parser.parse_args(argv)
 
     try:
@@ -285,13 +290,17 @@ def main(argv=None):
             return 0
 
         corners, benches, rows, results = collect(arguments.config, arguments.runs, arguments.root)
-        text = render(arguments.config, corners, benches, rows, results)
+        history = arguments.history.read_text() if arguments.history else ""
+        text = render(arguments.config, corners, benches, rows, results, history)
     except ReportError as error:
         print(f"{SCRIPT}: {error}", file=sys.stderr)
         return 1
     except KeyError as error:
         print(f"{SCRIPT}: {arguments.config}: a corner, bench or row lacks the key {error}",
               file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"{SCRIPT}: {error}", file=sys.stderr)
         return 1
 
     arguments.out.parent.mkdir(parents=True, exist_ok=True)

@@ -236,3 +236,28 @@ The driver coils were retuned from 10.5 to 8.7 nH, which puts the peak at
 1.90 GHz (20.3 dB). The drain coil was retuned from 3.9 to 3.2 nH by the
 full bench, where 3.0 to 3.3 nH gave the highest drain efficiency (51.4 %
 at tt against 50.5 %). Each coil's comment names the run that tuned it.
+
+20. Thin drain-gate peak at a crossing
+======================================
+
+``make crossings`` on the extracted core, with the coils retuned (entry 19),
+gave a thin drain-gate peak of 1.99 V at ff, 3.6 V, 85 C on high passives,
+against the 1.95 V limit. The high poly corner raises the driver's 700 ohm
+tank shunts and so the gate swing, and the fast hot cascode lets the mid
+node rise close to vcg. Lowering the shunts to about 590 ohm gave 1.92 V and
+cost 0.6 dB of gain at ff_3v6_hot. Lowering vcg from 2/3 to 0.636 of vdd
+(top divider unit 48 um against 42 um) gave 1.89 V and cost 0.5 dB of output
+power at ss_3v0_hot, which still leaves 3.2 dB above the limit, and was
+kept. That crossing is now a corner of signoff/tramp19.toml, ff_3v6_hot_high,
+so every row is held there (1.89 V in the whole run).
+
+21. Merged-finger netlist against the schematic
+===============================================
+
+The full bench at tt cost 10.3 and 10.9 s of CPU on the merged-finger
+extracted core, against 6.1 and 6.3 s on the schematic in alternate runs of
+``signoff sim signoff/tramp19.toml full --corner tt`` (with ``--schematic``
+for the latter), about 1.7 times. A third extracted run gave 15.7 s. The
+merged netlist keeps the schematic's devices and adds 62 capacitors. Where
+the rest of the time goes was not measured. Magic's netlist with one device per finger had cost 24.5 times the
+schematic.

@@ -1,7 +1,9 @@
 # ============================================================================
 # devices.py    gdstk drawing primitives of the drawn core
 # ============================================================================
+import datetime
 import math
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import gdstk
@@ -31,6 +33,7 @@ LAYER = {
     "via4":    (71, 44),
     "met5":    (72, 20),
     "capm":    (89, 44),
+    "hvntm":   (125, 20),
 }
 LABEL = {
     "li":   (67, 5),
@@ -120,16 +123,38 @@ def cut_array(cell, layer, box, size, space, enclosure):
     return nx * ny
 
 
+def cuts(cell, cut, box):
+    """Fill box with one via layer, enclosed for both metals it joins."""
+    size, space, lower, upper = CUT[cut]
+    enclosure = (max(lower[0], upper[0]), max(lower[1], upper[1]))
+    return cut_array(cell, cut, box, size, space, enclosure)
+
+
 def via_stack(cell, box, bottom, top):
     """Metal plates equal to box on every level from bottom to top, cuts between."""
     low, high = METALS.index(bottom), METALS.index(top)
     for metal in METALS[low:high + 1]:
         rect(cell, metal, *box)
     for metal in METALS[low:high]:
-        cut = CUT_ABOVE[metal]
-        size, space, lower, upper = CUT[cut]
-        enclosure = (max(lower[0], upper[0]), max(lower[1], upper[1]))
-        cut_array(cell, cut, box, size, space, enclosure)
+        cuts(cell, CUT_ABOVE[metal], box)
+
+
+# The tip implant is drawn as Magic writes it to GDS, every MV n-diffusion
+# grown by 0.185 um.
+def tip_implant(cell, box):
+    rect(cell, "hvntm", *grow(box, 0.185))
+
+
+def tie_dummy_gate(cell, row, end, box, left):
+    """li1 from a row-end dummy's gate bar to the end strip of its row."""
+    _, strip_left, strip_right = row.strips[0] if left else row.strips[-1]
+    middle = (strip_left + strip_right) / 2
+    x0, x1 = middle - LICON / 2, middle + LICON / 2
+    rect(cell, "li", min(box[0], x0), box[1], max(box[2], x1), box[3])
+    if end == "bottom":
+        rect(cell, "li", x0, box[3], x1, row.y0 + 0.2)
+    else:
+        rect(cell, "li", x0, row.y1 - 0.2, x1, box[1])
 
 
 # ----------------------------------------------------------------------------
@@ -287,3 +312,15 @@ def poly_resistor(cell, x0, y0, width, length, head=1.2):
         rect(cell, "li", *li_box)
         heads.append(li_box)
     return heads
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+def write_gds(cell, folder):
+    """One-cell GDS under folder, with a fixed stamp so that builds are equal."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(folder / f"{cell.name}.gds", timestamp=datetime.datetime(2000, 1, 1))

@@ -3,11 +3,11 @@
 # tramp19_driver.py    Layout of the driver pair and tail
 # ============================================================================
 import sys
-from pathlib import Path
 
 import gdstk
 
-from devices import Island, cut_array, label, mos_row, rect, snap, tap_ring
+from devices import (Island, cuts, label, mos_row, rect, snap, tap_ring, tie_dummy_gate, tip_implant,
+                     write_gds)
 
 CELL = "tramp19_driver"
 
@@ -50,30 +50,11 @@ STUB = 0.29
 STUB_OFFSET = 0.4
 VTB_STUB_PITCH = 4.0
 
-HVNTM = (125, 20)
-HVNTM_GROW = 0.185
 
 
 # ----------------------------------------------------------------------------
 # Local primitives
 # ----------------------------------------------------------------------------
-# The tip implant (hvntm) is drawn as Magic writes it to GDS, every MV
-# n-diffusion grown by 0.185 um.
-def tip_implant(cell, box):
-    x0, y0, x1, y1 = box
-    cell.add(gdstk.rectangle((snap(x0 - HVNTM_GROW), snap(y0 - HVNTM_GROW)),
-                             (snap(x1 + HVNTM_GROW), snap(y1 + HVNTM_GROW)),
-                             layer=HVNTM[0], datatype=HVNTM[1]))
-
-
-def via1(cell, box):
-    cut_array(cell, "via1", box, 0.15, 0.17, (0.055, 0.085))
-
-
-def via2(cell, box):
-    cut_array(cell, "via2", box, 0.20, 0.20, (0.065, 0.085))
-
-
 def mcon(cell, x, y):
     rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
@@ -115,7 +96,7 @@ def straps_to_lines(cell, row, lines):
     for net, left, right in row.strips:
         middle = (left + right) / 2
         low, high = lines[net]
-        via1(cell, (middle - 0.13, max(low, row.y0 + 0.1), middle + 0.13, min(high, row.y1 - 0.1)))
+        cuts(cell, "via1", (middle - 0.13, max(low, row.y0 + 0.1), middle + 0.13, min(high, row.y1 - 0.1)))
 
 
 def dummy_gates(cell, row, end, net):
@@ -128,14 +109,7 @@ def dummy_gates(cell, row, end, net):
             x_ring = -RING_X - RING / 2 if left else RING_X + RING / 2
             rect(cell, "li", min(box[0], x_ring), box[1], max(box[2], x_ring), box[3])
             continue
-        _, strip_left, strip_right = row.strips[0] if left else row.strips[-1]
-        middle = (strip_left + strip_right) / 2
-        x0, x1 = middle - 0.085, middle + 0.085
-        rect(cell, "li", min(box[0], x0), box[1], max(box[2], x1), box[3])
-        if end == "bottom":
-            rect(cell, "li", x0, box[3], x1, row.y0 + 0.2)
-        else:
-            rect(cell, "li", x0, row.y1 - 0.2, x1, box[1])
+        tie_dummy_gate(cell, row, end, box, left)
 
 
 # ----------------------------------------------------------------------------
@@ -162,16 +136,16 @@ def upper_half():
         line = GATE_LINE if net == "gp" else gn_line
         stub = (x - STUB / 2, line[0], x + STUB / 2, y + 0.145)
         rect(cell, "met1", *stub)
-        via1(cell, (stub[0], line[0], stub[2], line[1]))
+        cuts(cell, "via1", (stub[0], line[0], stub[2], line[1]))
 
     # Drain lines over the row, dp out to the left, dn out to the right
     for net, (low, high) in DRAIN_LINE.items():
         if net == "dp":
             rect(cell, "met2", DRAIN_COLUMN[0], low, pair.box[2], high)
-            via2(cell, (DRAIN_COLUMN[0], low, DRAIN_COLUMN[1], high))
+            cuts(cell, "via2", (DRAIN_COLUMN[0], low, DRAIN_COLUMN[1], high))
         else:
             rect(cell, "met2", pair.box[0], low, -DRAIN_COLUMN[0], high)
-            via2(cell, (-DRAIN_COLUMN[1], low, -DRAIN_COLUMN[0], high))
+            cuts(cell, "via2", (-DRAIN_COLUMN[1], low, -DRAIN_COLUMN[0], high))
     low = -DRAIN_LINE["dn"][1]
     rect(cell, "met3", DRAIN_COLUMN[0], low, DRAIN_COLUMN[1], DRAIN_LINE["dp"][1])
 
@@ -186,14 +160,14 @@ def upper_half():
     rect(cell, "met2", tail.box[0], TAIL_SHEET[0], tail.box[2], TAIL_SHEET[1])
     rect(cell, "met3", TAIL_COLUMN[0], -TAIL_SHEET[1], TAIL_COLUMN[1], TAIL_SHEET[1])
     for low, high in (TAIL_SHEET, (-TAIL_SHEET[1], -TAIL_SHEET[0])):
-        via2(cell, (TAIL_COLUMN[0], low, TAIL_COLUMN[1], high))
+        cuts(cell, "via2", (TAIL_COLUMN[0], low, TAIL_COLUMN[1], high))
     straps_to_lines(cell, pair, {"tail": TAIL_SHEET, **DRAIN_LINE})
     straps_to_lines(cell, tail, {"tail": (TAIL_Y, TAIL_SHEET[1]), "vss": VSS_LINE})
 
     # vss line out to both sides of the ring
     rect(cell, "met2", -RING_X - RING, VSS_LINE[0], RING_X + RING, VSS_LINE[1])
     for x0 in (-RING_X - RING, RING_X):
-        via1(cell, (x0, VSS_LINE[0], x0 + RING, VSS_LINE[1]))
+        cuts(cell, "via1", (x0, VSS_LINE[0], x0 + RING, VSS_LINE[1]))
 
     # vtb: stubs up to its line, a column at the left joins both lines
     rect(cell, "met2", VTB_COLUMN[0], VTB_LINE[0], -VTB_COLUMN[0], VTB_LINE[1])
@@ -208,10 +182,10 @@ def upper_half():
             mcon(cell, x, y)
             stub = (x - STUB / 2, y - 0.145, x + STUB / 2, VTB_LINE[1])
             rect(cell, "met1", *stub)
-            via1(cell, (stub[0], VTB_LINE[0], stub[2], VTB_LINE[1]))
+            cuts(cell, "via1", (stub[0], VTB_LINE[0], stub[2], VTB_LINE[1]))
     rect(cell, "met3", VTB_COLUMN[0], -VTB_LINE[1], VTB_COLUMN[1], VTB_LINE[1])
     for low, high in (VTB_LINE, (-VTB_LINE[1], -VTB_LINE[0])):
-        via2(cell, (VTB_COLUMN[0], low, VTB_COLUMN[1], high))
+        cuts(cell, "via2", (VTB_COLUMN[0], low, VTB_COLUMN[1], high))
     return cell
 
 
@@ -241,11 +215,7 @@ def build():
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    out.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(build())
-    library.write_gds(out / f"{CELL}.gds")
+    write_gds(build(), sys.argv[1] if len(sys.argv) > 1 else "build/gds")
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 # ============================================================================
 # tramp19_output_stage.py    Layout of the stacked output pair
 # ============================================================================
-import datetime
 import sys
-from pathlib import Path
 
 import gdstk
 
-from devices import Island, cut_array, label, mos_row, poly_resistor, rect, tap_ring, via_stack
+from devices import (Island, cut_array, label, mos_row, poly_resistor, rect, tap_ring, tie_dummy_gate,
+                     tip_implant, via_stack, write_gds)
 
 CELL = "tramp19_output_stage"
 
@@ -140,14 +139,7 @@ def connect_gates(cell, row, end, lines, ring):
             rect(cell, "li", min(box[0], x_ring), box[1], max(box[2], x_ring), box[3])
             continue
         if net not in lines:
-            _, strip_left, strip_right = row.strips[0] if left_end else row.strips[-1]
-            middle = (strip_left + strip_right) / 2
-            x0, x1 = middle - 0.085, middle + 0.085
-            rect(cell, "li", min(box[0], x0), box[1], max(box[2], x1), box[3])
-            if end == "bottom":
-                rect(cell, "li", x0, box[3], x1, row.y0 + 0.2)
-            else:
-                rect(cell, "li", x0, row.y1 - 0.2, x1, box[1])
+            tie_dummy_gate(cell, row, end, box, left_end)
             continue
         low, high = (far - 0.1, box[3]) if end == "bottom" else (box[1], far + 0.1)
         via_stack(cell, box, "li", "met1")
@@ -201,6 +193,8 @@ def build():
     y_upper = band[1] + NEUTRAL_CLEAR + ring_width
     upper = cascode_pair(y_upper, cascode_first[2:])
     cascode_rows = lower + upper
+    for row in cascode_rows:
+        tip_implant(cell, row.box)
     x_left = min(row.box[0] for row in cascode_rows + [thin]) - margin_x
     x_right = max(row.box[2] for row in cascode_rows + [thin]) + margin_x
 
@@ -324,12 +318,7 @@ def build():
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    out.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(build())
-    # A fixed stamp keeps the GDS equal from build to build
-    library.write_gds(out / f"{CELL}.gds", timestamp=datetime.datetime(2000, 1, 1))
+    write_gds(build(), sys.argv[1] if len(sys.argv) > 1 else "build/gds")
 
 
 if __name__ == "__main__":

@@ -4,10 +4,12 @@
 
 .subckt tramp19_cascode_bias vdd vcg vss
 
-* Divider, 2/3 of vdd
-* Three equal units of about 7 kohm, so the ratio holds over the poly corners.
-* The 4.7 kohm Thevenin resistance and the 23.6 pF bank give 110 ns at tt.
-xrtop   vdd  vcg  vss  sky130_fd_pr__res_high_po  w=2  l=42
+* Divider, 0.636 of vdd
+* Units of one width, so the ratio holds over the poly corners. The top unit
+* is 48 um against two of 42 um, which puts vcg at 2.29 V at 3.6 V. At 2/3
+* the thin drain-gate peak reached 1.99 V at ff, 3.6 V, 85 C on high passives.
+* The 5.1 kohm Thevenin resistance and the 23.6 pF bank give about 120 ns.
+xrtop   vdd  vcg  vss  sky130_fd_pr__res_high_po  w=2  l=48
 xrbot1  vcg  div  vss  sky130_fd_pr__res_high_po  w=2  l=42
 xrbot2  div  vss  vss  sky130_fd_pr__res_high_po  w=2  l=42
 

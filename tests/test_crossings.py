@@ -54,6 +54,22 @@ def test_known_table(tmp_path):
     assert "also judged rows that sign-off holds at named corners only (quiescent)." in flat
 
 
+def test_history_appended(tmp_path):
+    history = tmp_path / "history.rst"
+    history.write_text("A crossing that left this document.\n")
+    out = tmp_path / "crossings.rst"
+    result = report("write", CONFIG, RUNS, out, "--history", history)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert text.endswith("5. Earlier runs\n===============\n\nA crossing that left this document.\n")
+
+
+def test_missing_history_refused(tmp_path):
+    result = report("write", CONFIG, RUNS, tmp_path / "crossings.rst", "--history", tmp_path / "none.rst")
+    assert result.returncode != 0
+    assert not (tmp_path / "crossings.rst").exists()
+
+
 # ----------------------------------------------------------------------------
 # Refused output
 # ----------------------------------------------------------------------------

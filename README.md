@@ -20,7 +20,7 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
            50                                                                   [lattice balun]-- out 50 ohm
  inn --||--+-- [pair 280/0.5] -- drv_dn --||--+-- [M1 400/0.15]-midn-[M2]-- pa_dn --||--+
            |         |                       |                 |
-          vgd   [tail 140/1] vtb            vgo               vcg
+          vgd   [tail 700/0.5] vtb            vgo               vcg
 
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop] --> vgd vtb vgo
  vdd        --> [cascode bias: poly divider 2/3, MIM decoupling]               --> vcg
@@ -48,62 +48,107 @@ carries estimated wire capacitances as plain capacitors named cw_*.
 
 ## 2 Results
 
-The following table gives the figures at the typical corner (tt, 3.3 V,
-27 C). Every figure comes from the schematic, in the run
-`signoff sim signoff/tramp19.toml BENCH --corner tt --samples 0` of this
-revision, with BENCH the bench named in the table. No layout is drawn yet.
+The driver and the output stage are drawn (section 3) and are signed off on
+their merged-finger extracted netlists: the schematic's devices with every
+capacitor of Magic's C-only extraction on the same nets. Every other block
+stays schematic. The figures below come from the whole sign-off run of
+signoff/tramp19.toml (`signoff run signoff/tramp19.toml`) on that extracted
+core, six corners (the five of the specification and ff_3v6_hot_high, a
+crossing kept as a corner), ten fixed-seed mismatch samples at tt. signoff
+prints "on the schematic" beside these rows because five blocks stay
+schematic. The following table gives each figure at tt and at its worst
+corner.
 
-| Figure | Bench | Value at tt | Limit |
+| Figure | Bench | Value at tt | Worst, corner | Limit |
+|---|---|---|---|---|
+| Output power at full drive (0 dBm available) | full | 20.4 dBm | 18.2 dBm, ss_3v0_hot | at least 15 dBm |
+| Drain efficiency | full | 50.1 % | 38.4 %, ss_3v0_hot | at least 22 % |
+| Power-added efficiency | full | 46.9 % | | at least 30 % at tt (stretch) |
+| Third harmonic at the load, 10 samples | full | -37.0 dBc | -35.4 dBc, tt sample 8 | at most -35 dBc (stretch) |
+| Second harmonic at the load, 10 samples | full | -21.8 dBc | -20.9 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
+| Thin-oxide peak VDS | full | 1.21 V | 1.50 V, ff_3v6_hot_high | at most 1.95 V |
+| Thin-oxide peak VGS | full | 1.46 V | 1.69 V, ss_3v0_cold | at most 1.95 V |
+| Thin-oxide peak VDG | full | 1.38 V | 1.89 V, ff_3v6_hot_high | at most 1.95 V |
+| Cascode peak VGD | full | 3.77 V | 4.27 V, ff_3v6_cold | at most 5.5 V |
+| Driver peak VGD | full | 2.31 V | 2.97 V, ff_3v6_hot_high | at most 5.5 V |
+| Drain amplitude imbalance, 10 samples | full | 0.79 % | 0.94 %, tt sample 8 | at most 10 % |
+| Output stage DC current at full drive | full | 66.9 mA | | |
+| Driver and bias DC current at full drive | full | 4.1 mA | | |
+| Small-signal power gain at 1.9 GHz | sparam | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB |
+| Least Rollett k, 0.1 to 10 GHz | sparam | 89 | 8.0, ss_3v0_hot | above 1 |
+| Greatest determinant magnitude | sparam | 0.89 | 0.93, ff_3v6_cold | below 1 |
+| Output 1 dB compression | compression | 20.7 dBm | 18.1 dBm, ss_3v0_hot | at least 12 dBm |
+| Quiescent supply current | quiescent | 10.1 mA | 12.1 mA, tt sample 8 | at most 30 mA at tt |
+| Replica against main mid voltage | quiescent | 9.4 mV | 33.7 mV, ff_3v6_hot | at most 50 mV |
+| Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
+| Worst pfet copy of the gate bias against its ratio | quiescent | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
+| Bias error after the supply ramp (-40 and 85 C) | startup | 2e-5 % | 5e-5 %, ss_3v0_hot | at most 1 % |
+| Bias loop phase margin | bias_loop | 76.3 deg | 74.4 deg, ff_3v6_hot | at least 45 deg |
+| Common-mode kick decay to 10 % | cm_kick | 0.35 ns | 0.42 ns, ff_3v6_hot | at most 20 ns |
+
+That run met every binding row and every project row at every corner. Its
+verdict is SIGNOFF OPEN, because the model's agreement row has no bench yet
+(signoff/pending). The stretch row on the second harmonic is missed, because
+the lattice balun passes the drains' common-mode 2f current to the load
+(doc/design_notes.rst). The configurations of the two drawn cells,
+signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml, each give
+SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, and their
+one row with that cell extracted and the rest schematic, 17.5 dB of gain at
+worst (ff_3v6_hot) for the driver and 1.56 V of thin-oxide peak VDS at worst
+(ff_3v6_hot) for the output stage. The crossings outside CI are in
+doc/crossings.rst.
+
+The following table gives the CPU time of one bench run at tt, taken as user
+plus system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
+--samples 0` on the extracted core, the post included. The schematic's
+figure is the same command with `--schematic`, for the full bench.
+
+| Bench | Analysis | CPU at tt, extracted core | Schematic |
 |---|---|---|---|
-| Output power at full drive (0 dBm available) | full | 19.8 dBm | at least 15 dBm |
-| Drain efficiency | full | 47.4 % | at least 22 % |
-| Power-added efficiency | full | 44.3 % | at least 30 % (stretch) |
-| Third harmonic at the load | full | -36.0 dBc | at most -35 dBc (stretch) |
-| Output stage DC current at full drive | full | 61.7 mA | |
-| Driver and bias DC current at full drive | full | 3.6 mA | |
-| Drain swing per side | full | 2.28 V and 2.27 V peak | |
-| Drain amplitude imbalance | full | 0.73 % | |
-| Common-mode swing at the drains | full | 9.5 mV | |
-| Thin-oxide peak VDS | full | 1.29 V | at most 1.95 V |
-| Thin-oxide peak VGS | full | 1.39 V | at most 1.95 V |
-| Thin-oxide peak VDG | full | 1.34 V | at most 1.95 V |
-| Cascode peak VGD | full | 3.50 V | at most 5.5 V |
-| Driver peak VGD | full | 1.63 V | at most 5.5 V |
-| Small-signal power gain at 1.9 GHz | sparam | 19.7 dB | at least 15 dB |
-| Least Rollett k, 0.1 to 10 GHz | sparam | 17.0 | above 1 |
-| Greatest determinant magnitude | sparam | 0.89 | below 1 |
-| Differential input match Sdd11 | sparam | -8.4 dB | |
-| Output 1 dB compression | compression | 20.0 dBm | at least 12 dBm |
-| Gain expansion before compression | compression | 2.2 dB | |
-| Quiescent supply current | quiescent | 9.6 mA | at most 30 mA |
-| Replica against main mid voltage | quiescent | 9.0 mV | at most 50 mV |
-| Bias error after the supply ramp (-40 and 85 C) | startup | 3e-5 % | at most 1 % |
-| Bias loop phase margin | bias_loop | 76.6 deg at 10.8 MHz | at least 45 deg |
-| Common-mode kick decay to 10 % | cm_kick | 0.31 ns | at most 20 ns |
+| full | 51 ns transient at full drive | 10.3, 10.9 and 15.7 s in three runs | 6.1 and 6.3 s in two runs |
+| sparam | S-parameters, 199 points | 6.9 s | |
+| compression | six 51 ns transients | 35.2 s | |
+| quiescent | 3 us transient, no drive | 8.3 s | |
+| startup | 15 us ramp and hold, two temperatures | 8.5 s | |
+| bias_loop | AC loop gain | 7.8 s | |
+| cm_kick | 60 ns transient | 10.5 s | |
 
-The whole sign-off run of .ci/run (`signoff run signoff/tramp19.toml`, on a
-clean clone of this revision, schematic, five corners) met every binding row
-of the specification at every corner. Its
-worst cases were 17.8 dBm and 36.0 % at ff_3v6_hot, a gain of 17.4 dB at
-ff_3v6_hot, an output 1 dB compression point of 18.2 dBm at ss_3v0_hot and a
-thin-oxide peak VDS of 1.58 V at ff_3v6_hot. Its verdict is SIGNOFF OPEN,
-because the rows listed in signoff/pending are open.
+The whole sign-off run of signoff/tramp19.toml took 53 s of wall time and
+5.4 CPU minutes on 8 cores.
 
-The following table gives the CPU time of one bench run at tt on the
-schematic, taken as user plus system time of the `signoff sim` command above
-on one core, ngspice and the measurement post included.
+## 3 Layout
 
-| Bench | Analysis | CPU at tt |
+The drawn core is two leaf cells, each drawn by a gdstk script under layout/
+into build/gds/ (`make gds`) from the primitives in layout/devices.py. Every
+device is multi-finger, in common-centroid halves (ABBA by two-finger units)
+with a dummy at each row end, inside p-tap rings tied to vss, the only net
+that taps the substrate. The pictures doc/tramp19_driver.png and
+doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
+(`make pictures`).
+
+| Cell | Size | Content |
 |---|---|---|
-| full | 51 ns transient at full drive | 4.9 s |
-| sparam | S-parameters, 199 points | 1.7 s |
-| compression | six 51 ns transients | 20.3 s |
-| quiescent | 3 us transient, no drive | 1.8 s |
-| startup | 15 us ramp and hold, two temperatures | 2.0 s |
-| bias_loop | AC loop gain | 1.5 s |
-| cm_kick | 60 ns transient | 3.0 s |
+| tramp19_driver | 2821 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
+| tramp19_output_stage | 11635 um2 | Thin row between two groups of two cascode rows, cascode gate resistors, neutralization MIMs |
 
-## 3 Use
+In the output stage the thin and thick-oxide devices lie on separate
+diffusion, and the thin drains reach the cascode sources through met3 trunks
+and met5 straps. Each cascode half is its own diffusion, with a break at
+every boundary between halves. The cascode gates are contacted at both ends
+of every finger, and the drawn gate path is counted inside the 5 ohm of
+cascode gate resistance. The drains leave on met3 and met4 tracks and 6 um
+met4 and met5 trunks, sized for 120 mA peak by the kit's current-density rule
+(cited in the script). A 100 fF MIM from each output gate to the other half's
+mid node cancels the thin devices' gate-drain charge, because the cascode's
+finger straps put 162 fF between each drain and its mid node.
+
+`make extracted` runs `signoff extract` on each cell with the merged netlist
+switched off, which writes Magic's C-only extraction, and
+layout/merge_extracted.py then writes build/merged/CELL.spice, the schematic
+with every extracted capacitor added. The full bench costs about 1.7 times
+the schematic's CPU on it. Magic's one device per finger cost 24.5 times.
+
+## 4 Use
 
 The main job runs the full-drive bench at tt and prints output power
 (pout_dbm) and drain efficiency (drain_eff_pct) among its figures:
@@ -116,17 +161,20 @@ The tests are run by:
 
 This runs the Python tests, then `signoff run` on each configuration in
 signoff/, then prints signoff/pending, and fails when any of them fails.
-`make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
+It builds the layouts and the merged netlists first. `make crossings` runs
+every bench once at the crossings that the locked corners leave out and
+writes doc/crossings.rst. `make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
 build/gmid, and `python -m tramp19.gmid size TABLE --gm-id 12 --id 3e-3 --vds 0.9`
 turns a gm/ID point and a current into a width.
 
 The project needs ngspice and the sign-off command `signoff`, which are
-installed on the machines it runs on, and Python with numpy and scikit-rf,
-which .ci/run installs into .venv. Only a run whose last line is
+installed on the machines it runs on, Magic, netgen and KLayout, which
+signoff drives, and Python with numpy, scikit-rf and gdstk, which every make
+target that needs it installs into .venv. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
-## 4 Files
+## 5 Files
 
 | Path | Content |
 |---|---|
@@ -134,6 +182,8 @@ listed in signoff/pending.
 | benches/ | ngspice decks of the sign-off benches |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| layout/ | Layout scripts of the drawn cells, the merged-netlist step and the picture renderer |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| crossings/ | Configuration and report of the crossings run outside CI |
 | tests/ | Python tests, their cases and the planted faults |
-| doc/ | Design notes and the design review table |
+| doc/ | Design notes, the design review table, the crossings and the layout pictures |
