@@ -114,7 +114,9 @@ figure is the same command with `--schematic`, for the full bench.
 | cm_kick | 60 ns transient | 10.5 s | |
 
 The whole sign-off run of signoff/tramp19.toml took 53 s of wall time and
-5.4 CPU minutes on 8 cores.
+5.4 CPU minutes on 8 cores. The whole .ci/run on a clean clone with an
+empty HOME (Python environment, layouts, extraction, tests and the three
+sign-off runs) took 1 min 55 s of wall time and 7.7 CPU minutes on 8 cores.
 
 ## 3 Layout
 
