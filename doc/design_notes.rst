@@ -11,7 +11,9 @@ Entries 1 to 4 were met before the gate bias existed. Their figures come
 from scratch ngspice runs of the schematic at tt (3.3 V, 27 C) with ideal
 sources standing in for the gate and cascode bias, and are not reproduced by
 any committed bench. Entries 5 on come from the committed benches, run with
-``signoff sim`` or ``signoff run`` on the schematic as each entry states.
+``signoff sim`` or ``signoff run`` on the schematic or on the extracted core
+(driver and output stage extracted, the other blocks schematic) as each entry
+states.
 
 1. Cascode with no model bin
 ============================
@@ -163,7 +165,9 @@ stretch row's -35 dBc. No separate change was made for it. After the driver
 tail was moved to gm/ID 10 (entry 9) the ten samples give -37.4 to
 -40.6 dBc in the whole sign-off run (``signoff run signoff/tramp19.toml``,
 schematic). The cause of that change was not analysed further. This counts
-as the one recorded attempt.
+as the one recorded attempt. On the extracted core, after the changes of
+entries 18 to 20, the ten samples give -35.4 to -40.3 dBc, so the row is met
+with 0.4 dB to spare.
 
 15. Cascode gate resistor lost in its contacts
 ==============================================

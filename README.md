@@ -57,34 +57,35 @@ core, six corners (the five of the specification and ff_3v6_hot_high, a
 crossing kept as a corner), ten fixed-seed mismatch samples at tt. signoff
 prints "on the schematic" beside these rows because five blocks stay
 schematic. The following table gives each figure at tt and at its worst
-corner.
+corner. "Extracted core" means the driver and output stage extracted, the
+other blocks schematic.
 
-| Figure | Bench | Value at tt | Worst, corner | Limit |
-|---|---|---|---|---|
-| Output power at full drive (0 dBm available) | full | 20.4 dBm | 18.2 dBm, ss_3v0_hot | at least 15 dBm |
-| Drain efficiency | full | 50.1 % | 38.4 %, ss_3v0_hot | at least 22 % |
-| Power-added efficiency | full | 46.9 % | | at least 30 % at tt (stretch) |
-| Third harmonic at the load, 10 samples | full | -37.0 dBc | -35.4 dBc, tt sample 8 | at most -35 dBc (stretch) |
-| Second harmonic at the load, 10 samples | full | -21.8 dBc | -20.9 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
-| Thin-oxide peak VDS | full | 1.21 V | 1.50 V, ff_3v6_hot_high | at most 1.95 V |
-| Thin-oxide peak VGS | full | 1.46 V | 1.69 V, ss_3v0_cold | at most 1.95 V |
-| Thin-oxide peak VDG | full | 1.38 V | 1.89 V, ff_3v6_hot_high | at most 1.95 V |
-| Cascode peak VGD | full | 3.77 V | 4.27 V, ff_3v6_cold | at most 5.5 V |
-| Driver peak VGD | full | 2.31 V | 2.97 V, ff_3v6_hot_high | at most 5.5 V |
-| Drain amplitude imbalance, 10 samples | full | 0.79 % | 0.94 %, tt sample 8 | at most 10 % |
-| Output stage DC current at full drive | full | 66.9 mA | | |
-| Driver and bias DC current at full drive | full | 4.1 mA | | |
-| Small-signal power gain at 1.9 GHz | sparam | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB |
-| Least Rollett k, 0.1 to 10 GHz | sparam | 89 | 8.0, ss_3v0_hot | above 1 |
-| Greatest determinant magnitude | sparam | 0.89 | 0.93, ff_3v6_cold | below 1 |
-| Output 1 dB compression | compression | 20.7 dBm | 18.1 dBm, ss_3v0_hot | at least 12 dBm |
-| Quiescent supply current | quiescent | 10.1 mA | 12.1 mA, tt sample 8 | at most 30 mA at tt |
-| Replica against main mid voltage | quiescent | 9.4 mV | 33.7 mV, ff_3v6_hot | at most 50 mV |
-| Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
-| Worst pfet copy of the gate bias against its ratio | quiescent | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
-| Bias error after the supply ramp (-40 and 85 C) | startup | 2e-5 % | 5e-5 %, ss_3v0_hot | at most 1 % |
-| Bias loop phase margin | bias_loop | 76.3 deg | 74.4 deg, ff_3v6_hot | at least 45 deg |
-| Common-mode kick decay to 10 % | cm_kick | 0.35 ns | 0.42 ns, ff_3v6_hot | at most 20 ns |
+| Figure | Bench | Source | Value at tt | Worst, corner | Limit |
+|---|---|---|---|---|---|
+| Output power at full drive (0 dBm available) | full | extracted core | 20.4 dBm | 18.2 dBm, ss_3v0_hot | at least 15 dBm |
+| Drain efficiency | full | extracted core | 50.1 % | 38.4 %, ss_3v0_hot | at least 22 % |
+| Power-added efficiency | full | extracted core | 46.9 % | | at least 30 % at tt (stretch) |
+| Third harmonic at the load, 10 samples | full | extracted core | -37.0 dBc | -35.4 dBc, tt sample 8 | at most -35 dBc (stretch) |
+| Second harmonic at the load, 10 samples | full | extracted core | -21.8 dBc | -20.9 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
+| Thin-oxide peak VDS | full | extracted core | 1.21 V | 1.50 V, ff_3v6_hot_high | at most 1.95 V |
+| Thin-oxide peak VGS | full | extracted core | 1.46 V | 1.69 V, ss_3v0_cold | at most 1.95 V |
+| Thin-oxide peak VDG | full | extracted core | 1.38 V | 1.89 V, ff_3v6_hot_high | at most 1.95 V |
+| Cascode peak VGD | full | extracted core | 3.77 V | 4.27 V, ff_3v6_cold | at most 5.5 V |
+| Driver peak VGD | full | extracted core | 2.31 V | 2.97 V, ff_3v6_hot_high | at most 5.5 V |
+| Drain amplitude imbalance, 10 samples | full | extracted core | 0.79 % | 0.94 %, tt sample 8 | at most 10 % |
+| Output stage DC current at full drive | full | extracted core | 66.9 mA | | |
+| Driver and bias DC current at full drive | full | extracted core | 4.1 mA | | |
+| Small-signal power gain at 1.9 GHz | sparam | extracted core | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB |
+| Least Rollett k, 0.1 to 10 GHz | sparam | extracted core | 89 | 8.0, ss_3v0_hot | above 1 |
+| Greatest determinant magnitude | sparam | extracted core | 0.89 | 0.93, ff_3v6_cold | below 1 |
+| Output 1 dB compression | compression | extracted core | 20.7 dBm | 18.1 dBm, ss_3v0_hot | at least 12 dBm |
+| Quiescent supply current | quiescent | extracted core | 10.1 mA | 12.1 mA, tt sample 8 | at most 30 mA at tt |
+| Replica against main mid voltage | quiescent | extracted core | 9.4 mV | 33.7 mV, ff_3v6_hot | at most 50 mV |
+| Reference current delivered by a pfet mirror | quiescent | extracted core | 51.1 uA | 51.1 uA, tt | at least 49 uA |
+| Worst pfet copy of the gate bias against its ratio | quiescent | extracted core | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
+| Bias error after the supply ramp (-40 and 85 C) | startup | extracted core | 2e-5 % | 5e-5 %, ss_3v0_hot | at most 1 % |
+| Bias loop phase margin | bias_loop | extracted core | 76.3 deg | 74.4 deg, ff_3v6_hot | at least 45 deg |
+| Common-mode kick decay to 10 % | cm_kick | extracted core | 0.35 ns | 0.42 ns, ff_3v6_hot | at most 20 ns |
 
 That run met every binding row and every project row at every corner. Its
 verdict is SIGNOFF OPEN, because the model's agreement row has no bench yet
