@@ -94,6 +94,8 @@ xcc6   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * The vtb pull-down takes about 1 uA of iref from the tail diode and the ls
 * pull-down about 2 uA from the level shift. Both are in the figures.
 xrptb  vtb  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
+xrpls  ls   vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
+xrpgo  vgo  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 
 * Start-up
 * The pfet copy that feeds pr flows only once the cascoded copies conduct,
@@ -101,8 +103,6 @@ xrptb  vtb  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 * 200 kohm lifts pr out of it with 10 uA. In operation it adds 4 to 8 uA to
 * the vgd stack, which raises vgd by about 10 mV.
 xrsu   vdd  pr   vss  sky130_fd_pr__res_high_po  w=0.35  l=220
-xrpls  ls   vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
-xrpgo  vgo  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 
 * ============================================================================
 * Wiring

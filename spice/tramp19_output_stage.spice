@@ -33,7 +33,7 @@ xrgp  vcg   cgp   sky130_fd_pr__res_generic_po  w=30 l=0.65
 * mid node. With M1's gate-drain capacitance that feeds the drain back to the
 * gate, and the extracted stage fell below Rollett k = 1 near 1.65 GHz. A MIM
 * from each gate to the other half's mid node cancels M1's gate-drain charge.
-* 80 to 120 fF all hold k above 10 with 5 ohm of cascode gate resistance.
+* 80 to 120 fF all held k above 7 with 5 ohm of cascode gate resistance.
 xcnp  gp    midn  sky130_fd_pr__cap_mim_m3_1  w=24 l=1.92
 xcnn  gn    midp  sky130_fd_pr__cap_mim_m3_1  w=24 l=1.92
 
