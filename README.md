@@ -117,7 +117,8 @@ figure is the same command with `--schematic`, for the full bench.
 The whole sign-off run of signoff/tramp19.toml took 53 s of wall time and
 5.4 CPU minutes on 8 cores. The whole .ci/run on a clean clone with an
 empty HOME (Python environment, layouts, extraction, tests and the three
-sign-off runs) took 1 min 55 s of wall time and 7.7 CPU minutes on 8 cores.
+sign-off runs) took 1 min 55 s and 2 min 7 s of wall time, 7.7 and 8.7 CPU
+minutes, in two runs on 8 cores.
 
 ## 3 Layout
 
