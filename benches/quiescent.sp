@@ -43,15 +43,18 @@ let idd_pa_ma = -1000*ipa
 let replica_mid_error_mv = 1000*abs(mid_replica - (mid_p + mid_n)/2)
 
 * Reference compliance
-* Each pfet copy is held to its width ratio against the diode (117 um), so
-* a copy that runs out of headroom shows as lost current.
+* Each pfet copy is held to its width ratio against the diode, read from the
+* devices, so a copy that runs out of headroom shows as lost current.
 meas tran iref_avg avg i(vrefp) from=2.5u to=3u
 meas tran id_diode avg @m.xdut.xgb.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
 meas tran id_d avg @m.xdut.xgb.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
 meas tran id_vgd avg @m.xdut.xgb.xmpv.msky130_fd_pr__pfet_g5v0d10v5[id] from=2.5u to=3u
+let w_diode = @m.xdut.xgb.xmpp.msky130_fd_pr__pfet_g5v0d10v5[w]
+let w_d = @m.xdut.xgb.xmpd.msky130_fd_pr__pfet_g5v0d10v5[w]
+let w_vgd = @m.xdut.xgb.xmpv.msky130_fd_pr__pfet_g5v0d10v5[w]
 let iref_delivered_ua = 1e6*iref_avg
-let copy_d_pct = 100*(id_d/id_diode)*(117/300)
-let copy_vgd_pct = 100*(id_vgd/id_diode)*(117/120)
+let copy_d_pct = 100*(id_d/id_diode)*(w_diode/w_d)
+let copy_vgd_pct = 100*(id_vgd/id_diode)*(w_diode/w_vgd)
 let pfet_copy_pct = min(copy_d_pct, copy_vgd_pct)
 print idd_ma idd_pa_ma replica_mid_error_mv iref_delivered_ua copy_d_pct copy_vgd_pct pfet_copy_pct
 .endc
