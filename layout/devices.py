@@ -178,6 +178,11 @@ class Row:
     y1: float = 0.0
 
 
+def island_length(island, length, sd):
+    """Length of one diffusion along the row."""
+    return len(island.sd) * sd + len(island.gates) * length
+
+
 def mos_row(cell, x0, y0, islands, width, length, sd, gap, gate_ends=("bottom",), bar=0.5, strap=0.26,
             strap_extend=None):
     """Draw the fingers of one row and return where every net sits.

@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from devices import (Island, cuts, label, mos_row, rect, snap, tap_ring, tie_dummy_gate, tip_implant,
+from devices import (Island, cuts, island_length, label, mos_row, rect, snap, tap_ring, tie_dummy_gate, tip_implant,
                      write_gds)
 
 CELL = "tramp19_driver"
@@ -87,10 +87,6 @@ def tail_island():
     return [Island(sd, gates)]
 
 
-def row_length(islands):
-    return len(islands[0].sd) * SD + len(islands[0].gates) * L
-
-
 def straps_to_lines(cell, row, lines):
     """via1 from every source and drain strap into its met2 line."""
     for net, left, right in row.strips:
@@ -119,7 +115,7 @@ def upper_half():
     cell = gdstk.Cell("half")
 
     # Pair row, gates towards the axis
-    pair_x = -row_length(pair_island()) / 2
+    pair_x = -island_length(pair_island()[0], L, SD) / 2
     pair = mos_row(cell, pair_x, PAIR_Y, pair_island(), W, L, SD, 0.0, gate_ends=("bottom",))
     tip_implant(cell, pair.box)
     dummy_gates(cell, pair, "bottom", "tail")
@@ -150,7 +146,7 @@ def upper_half():
     rect(cell, "met3", DRAIN_COLUMN[0], low, DRAIN_COLUMN[1], DRAIN_LINE["dp"][1])
 
     # Tail row, gates away from the pair
-    tail_x = -row_length(tail_island()) / 2
+    tail_x = -island_length(tail_island()[0], L, SD) / 2
     tail = mos_row(cell, tail_x, TAIL_Y, tail_island(), W, L, SD, 0.0, gate_ends=("top",))
     tip_implant(cell, tail.box)
     dummy_gates(cell, tail, "top", "vss")

@@ -6,7 +6,7 @@ import sys
 
 import gdstk
 
-from devices import (Island, cut_array, label, mos_row, poly_resistor, rect, tap_ring, tie_dummy_gate,
+from devices import (Island, cut_array, island_length, label, mos_row, poly_resistor, rect, tap_ring, tie_dummy_gate,
                      tip_implant, via_stack, write_gds)
 
 CELL = "tramp19_output_stage"
@@ -184,7 +184,7 @@ def build():
     lower = cascode_pair(0.0, cascode_first[:2])
     y_thin = group_height + 2 * ring_width + 2.0 + 3.2
     thin_island = thin_islands()[0]
-    thin_length = len(thin_island.sd) * SD1 + len(thin_island.gates) * L1
+    thin_length = island_length(thin_island, L1, SD1)
     x_thin = (lower[0].box[0] + lower[0].box[2] - thin_length) / 2
     thin_ring_top = y_thin + W1 + 0.7
     thin = mos_row(cell, x_thin, y_thin, thin_islands(), W1, L1, SD1, 0.0,
