@@ -65,6 +65,53 @@ pictures: gds
 	done
 
 # ----------------------------------------------------------------------------
+# Touchstone files outside CI
+# ----------------------------------------------------------------------------
+# The corners are the [[corner]] entries of the limits file. Two simulations
+# run at a time, so the job shares the machine with other work.
+TOUCHSTONE_RUNS := build/signoff/tramp19.sim.sparam
+TOUCHSTONE_OUT  := build/touchstone
+
+.PHONY: touchstone
+
+touchstone: venv extracted
+	corners=$$($(PYTHON) -m tramp19.touchstone --corners) && \
+		$(SIGNOFF) sim $(CONFIG) sparam --corner $$corners -j 2 --out $(TOUCHSTONE_RUNS)
+	$(PYTHON) -m tramp19.touchstone --runs $(TOUCHSTONE_RUNS)/spec/sparam --out $(TOUCHSTONE_OUT)
+
+# ----------------------------------------------------------------------------
+# Long records outside CI
+# ----------------------------------------------------------------------------
+# Model tables at the five corners and the transistor check points at tt.
+# A failed run does not stop the target: python -m tramp19.records writes
+# it into the records as a failure and then exits non-zero.
+RECORDS        := build/records
+RECORDS_CONFIG := records/tramp19_records.toml
+
+.PHONY: records
+
+records: venv extracted touchstone
+	-corners=$$($(PYTHON) -m tramp19.touchstone --corners) && \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corners -j 5 --out $(RECORDS)/model
+	-$(SIGNOFF) sim $(RECORDS_CONFIG) checkpoints --corner tt --out $(RECORDS)/checkpoints
+	-$(SIGNOFF) sim $(RECORDS_CONFIG) two_tone --corner tt --out $(RECORDS)/two_tone
+	$(PYTHON) -m tramp19.records --command "make records"
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# The values come from the last whole sign-off run of $(CONFIG), which make
+# signoff leaves in build/signoff, and the curves from doc/records.
+SIGNOFF_VALUES := build/signoff/tramp19/spec/values.csv
+
+.PHONY: datasheet
+
+datasheet: venv
+	@test -f $(SIGNOFF_VALUES) || { \
+		echo "error: $(SIGNOFF_VALUES) not found, run make signoff first" >&2; exit 1; }
+	$(PYTHON) -m tramp19.datasheet --values $(SIGNOFF_VALUES)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: pytest signoff pending

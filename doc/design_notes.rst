@@ -265,3 +265,85 @@ for the latter), about 1.7 times. A third extracted run gave 15.7 s. The
 merged netlist keeps the schematic's devices and adds 62 capacitors. Where
 the rest of the time goes was not measured. Magic's netlist with one device per finger had cost 24.5 times the
 schematic.
+
+22. Bias hold started from the last run's state
+===============================================
+
+The first bias hold of the model bench, a 600 ns transient at the strongest
+drive run after the six stepped transients, showed vcg 210 mV above its
+operating point within the first cycle, decaying with the line's 120 ns. No
+circuit moves a line that carries 23.6 pF so fast. The hold was started
+with ``tran`` but without ``reset``, so ngspice took the operating point at
+t = 0 but the energy-storage states of the previous run's last step. A
+``reset`` before the hold removed the jump, and vcg then fell by 25 mV at
+the drive's onset (entry 23).
+
+23. Cascode gate line kicked by the drive
+=========================================
+
+With ``reset`` in place (entry 22), the hold at 3.8 dBm available at tt
+moved vcg down by 25 mV over the first 5 ns. The cascodes' gate charge
+changes with the drain swing, and the line gives the charge back through
+the divider's 5.1 kohm with the bank's 23.6 pF, about 120 ns. After 600 ns
+vcg sat 3.0 mV above its quiescent level and vgo 4.3 mV below, and vgd and
+vtb moved by under 0.2 mV (``signoff sim signoff/tramp19.toml model
+--corner tt`` on the extracted core). The six stepped transients of the
+compression and model benches end at 51 ns, when vcg has recovered only
+about a quarter of its kick, so their output powers are read with vcg some
+19 mV low. The model's ramp rises over 1 us and agreed with the stepped
+transients within 0.04 dB of gain at all six drives in the same run.
+No line draws a DC current with drive, so the design was not changed. The
+model bench prints the kick and the remaining shift (bias_kick_mv,
+bias_shift_mv), and the project row bias_hold holds the shift at 10 mV.
+
+24. Bench variable lost after a transient
+=========================================
+
+The model bench's stepped deck first set its hold time with ``let`` after
+the six transients. ngspice stopped at the ``echo`` that writes the meta
+file with "&thold: no such variable", because ``let`` puts a vector into
+the current plot and the hold's ``tran`` then made a new plot current.
+Every ``let`` that a later line reads now sits at the top of the control
+block, before the first analysis, as the other benches already do.
+
+25. Two-tone check cases off by 1.4 dB
+======================================
+
+The first synthetic case of the two-tone post (a known cubic) used the
+uneven time grid of the other cases, with 40 points per carrier period.
+The trapezoidal rule then leaked the third harmonics near 5.7 GHz into the
+products, and the known third-order product read up to 1.4 dB off at
+-46 dBc. The case now uses an even grid of 32 points per period, which
+gives the closed form to 1e-5 dB. Integration over uneven steps stays
+covered by the measurement tests. The same work found that wrdata's
+default 9 digits resolve time near 1 us only to 10 fs, while ngspice takes
+20 fs steps at the start of a run, so a long run could write two equal time
+stamps, which the reader refuses. The two-tone deck sets ``numdgt=12``.
+
+26. Model ramp short of the strongest step
+==========================================
+
+The first model runs at the five corners (``make records``) failed at
+ss_3v0_cold with "drive of 3.8 dBm lies above the table's top row at
+2.91 dBm". The ramp ran from 30 dB below to 6 dB past the transistors'
+input 1 dB point, which is -3.1 dBm there, so it stopped short of the
+strongest of the six stepped drives that the model is checked at. The ramp
+now also spans every stepped drive with 0.5 dB to spare, which takes it to
+7.4 dB past compression at ss_3v0_cold and leaves the other corners as they
+were.
+
+27. Model agreement read at unlike drives
+=========================================
+
+In the same runs the small-signal gain row compared the model's lowest row,
+30 dB below compression, with the transistors' weakest step at -25 dBm. At
+ff_3v6_cold those lie 6.5 dB apart on a gain that already expands, and the
+row read 0.27 dB against its 0.3 dB limit with the model in fact close. The
+AM-PM row had a like fault: the model's curve started at its lowest row and
+the transistors' at their weakest step, which put 0.7 degrees of the
+model's own AM-PM into the error at tt. The bench now takes the transistors'
+small-signal gain from an AC analysis at the bias point, in the deck that
+also runs .noise, and both AM-PM curves start at the weakest step. At
+ss_3v0_cold and ff_3v6_cold the rows then read 0.006 and 0.043 dB and 0.10
+and 0.09 degrees (``signoff sim signoff/tramp19.toml model --corner
+ss_3v0_cold,ff_3v6_cold``).

@@ -93,8 +93,7 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
 
 The landed first cut and the revised plan for the drawn core and the model
 were reviewed a second time. The following table lists each serious finding
-in the same form. R9 and R10 concern the model, which is not built yet, and
-stay open.
+in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -131,18 +130,30 @@ stay open.
      - A difference row between model and transistors cannot catch a circuit
        slip, because both move together.
      - Serious
-     - A project row on the model's own small-signal gain at tt, named by the
-       second circuit fault.
-     - Not built yet. Listed in signoff/pending.
-     - Open.
+     - The project row model_gain holds the model's small-signal gain at
+       15 dB at tt. The planted fault tests/faults/balun_cap_x10.patch enters
+       the balun capacitor from bn to out ten times too large and names that
+       row.
+     - The fault entry of signoff/tramp19.toml, run by ``signoff run``
+       (faults: 2 of 2 caught).
+       ``signoff sim signoff/tramp19.toml model full --corner tt`` on a
+       patched copy gave the figures in the next column.
+     - Caught. Patched at tt: model gain 14.2 dB, 14.9 dBm and 13.3 % at
+       full drive. Unpatched: 20.3 dB at tt, 17.7 dB worst (ff_3v6_hot).
    * - R10
      - The transistors expand 2.2 dB before compressing, so the model's
        compression row passes a model whose gain is 2 dB wrong.
      - Serious
-     - Project rows on AM-AM, AM-PM and small-signal gain, and a drive ramp
-       linear in dB.
-     - Not built yet. Listed in signoff/pending.
-     - Open.
+     - The model is fitted to a ramp linear in dB over 1 us and checked by
+       the project rows model_am_am (0.3 dB) and model_am_pm (3 degrees) at
+       each of six stepped drives, and model_gain_ss (0.3 dB) against an AC
+       analysis at the bias point. The row bias_hold shows that no bias line
+       walks under drive (design notes 23, 26 and 27).
+     - The model bench (``tramp19.model_bench``) at every corner.
+     - Met at six corners. Worst 0.14 dB of op1db (ss_3v0_cold), 0.08 dB
+       of AM-AM and 0.18 degrees of AM-PM (ss_3v0_hot), 0.08 dB of
+       small-signal gain (ff_3v6_hot_high) and 6.9 mV of bias shift
+       (ff_3v6_cold).
    * - R11
      - Magic's one device per finger made the full bench 24.5 times slower
        than the schematic.
@@ -208,6 +219,26 @@ in the same form.
      - A 200 kohm pull-up on the replica's top node (design note 11).
      - The startup row at -40 and 85 C at every corner.
      - 5e-5 % worst, met.
+   * - D3
+     - The model's small-signal gain was compared with the transistors'
+       weakest step 6.5 dB higher on an expanding gain, and the AM-PM curves
+       started at unlike drives, so the rows read up to 0.27 dB and
+       0.7 degrees of error that was not the model's.
+     - Serious
+     - An AC analysis at the bias point gives the transistors' small-signal
+       gain, and both AM-PM curves start at the weakest step (design
+       note 27).
+     - The rows model_gain_ss and model_am_pm, and the test
+       test_agreement_am_pm_starts_at_the_lowest_step.
+     - 0.04 dB and 0.18 degrees worst, met.
+   * - D4
+     - The model's ramp stopped 6 dB past the input 1 dB point, below the
+       strongest stepped drive at ss_3v0_cold, and the bench failed there.
+     - Serious
+     - The ramp also spans every stepped drive with 0.5 dB to spare (design
+       note 26).
+     - The model bench at ss_3v0_cold.
+     - Runs, 0.14 dB of op1db error.
 
 4. Minor findings
 =================

@@ -56,6 +56,22 @@ KICK_PEAK_V = 0.08
 KICK_TAU_S  = 2e-9
 KICK_TIME_S = 5e-9
 
+CHECK_PIN_DBM   = (-20.0, 0.0, 4.0)
+CHECK_GAIN_DB   = (20.5, 20.0, 17.0)
+CHECK_PHASE_DEG = (-112.0, 200.0, 95.0)
+CHECK_IPA_A     = (0.009, 0.067, 0.073)
+CHECK_ICORE_A   = (0.004, 0.0041, 0.0042)
+
+# Tones 100 MHz apart keep the case small. The post reads both tones from
+# the meta file, and the beat period is then 10 ns.
+TONE_F1       = F0
+TONE_F2       = F0 + 1e8
+TONE_PIN_DBM  = (-15.0, -10.0, -5.0)
+TONE_K1       = 2.5
+TONE_K3       = -0.66
+TONE_PERIODS  = 25
+TONE_SKEW_DBC = ((-40.0, -30.0), (-28.0, -36.0))
+
 
 def rapp_pout_dbm(pin_dbm):
     ratio = 10.0 ** ((np.asarray(pin_dbm) + RAPP_GAIN_DB - RAPP_PSAT) / 10.0)
@@ -69,6 +85,11 @@ def rapp_ip1db_dbm():
 
 def peak_for_dbm(dbm, resistance):
     return math.sqrt(2.0 * resistance * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def source_peak(pin_dbm):
+    """Open-circuit differential peak behind 2 x RSRC for an available power."""
+    return math.sqrt(1e-3 * 10.0 ** (pin_dbm / 10.0) * 8.0 * 2.0 * RSRC)
 
 
 # ----------------------------------------------------------------------------
@@ -347,6 +368,131 @@ def cm_kick_cases():
     }
 
 
+def checkpoint_columns(step):
+    time = uniform_time(2.5, 128)
+    omega = 2 * np.pi * F0
+    envelope = ramp(time, 0.3 * PERIOD)
+    source = envelope * 0.5 * source_peak(CHECK_PIN_DBM[step]) * np.sin(omega * time)
+    pout_dbm = CHECK_PIN_DBM[step] + CHECK_GAIN_DB[step]
+    phase = math.radians(CHECK_PHASE_DEG[step])
+    ripple = envelope * np.cos(2 * omega * time)
+    return {
+        "time":     time,
+        "v(out)":   envelope * peak_for_dbm(pout_dbm, RLOAD) * np.sin(omega * time + phase),
+        "v(sp)":    source,
+        "v(inp)":   FULL_INPUT_DIV * source,
+        "v(sn)":    -source,
+        "v(inn)":   -FULL_INPUT_DIV * source,
+        "v(vddpa)": FULL_VPA + FULL_RIPPLE_V * ripple,
+        "i(vpa)":   -(CHECK_IPA_A[step] + FULL_RIPPLE_A * ripple),
+        "v(vdd)":   np.full_like(time, FULL_VPA),
+        "i(vcore)": np.full_like(time, -CHECK_ICORE_A[step]),
+    }
+
+
+def checkpoints_expected():
+    expected = {}
+    for step in range(len(CHECK_PIN_DBM)):
+        pin_avs = CHECK_PIN_DBM[step]
+        pout_dbm = pin_avs + CHECK_GAIN_DB[step]
+        pout = 1e-3 * 10.0 ** (pout_dbm / 10.0)
+        half = 0.5 * source_peak(pin_avs)
+        pin = 2.0 * FULL_INPUT_DIV * (1.0 - FULL_INPUT_DIV) * half ** 2 / (2.0 * RSRC)
+        ppa = FULL_VPA * CHECK_IPA_A[step] + FULL_RIPPLE_V * FULL_RIPPLE_A / 2.0
+        pcore = FULL_VPA * CHECK_ICORE_A[step]
+        phase = (CHECK_PHASE_DEG[step] + 180.0) % 360.0 - 180.0
+        number = step + 1
+        expected |= {
+            f"pin_avs_dbm_{number}":   pin_avs,
+            f"pout_dbm_{number}":      pout_dbm,
+            f"gain_db_{number}":       CHECK_GAIN_DB[step],
+            f"phase_deg_{number}":     phase,
+            f"drain_eff_pct_{number}": 100.0 * pout / ppa,
+            f"pae_pct_{number}":       100.0 * (pout - pin) / (ppa + pcore),
+            f"idd_pa_ma_{number}":     1e3 * CHECK_IPA_A[step],
+            f"idd_core_ma_{number}":   1e3 * CHECK_ICORE_A[step],
+        }
+    return expected
+
+
+def checkpoints_meta(steps):
+    return full_meta() | {"steps": steps}
+
+
+def checkpoints_cases():
+    names = list(checkpoint_columns(0))
+    cases = {f"checkpoints_ok_{step + 1}.dat": wrdata_text(names, checkpoint_columns(step).values())
+             for step in range(len(CHECK_PIN_DBM))}
+    cases["checkpoints_ok.meta"] = meta_text(checkpoints_meta(len(CHECK_PIN_DBM)))
+    return cases
+
+
+# ----------------------------------------------------------------------------
+# Two-tone cases
+# ----------------------------------------------------------------------------
+def two_tone_columns(pin_dbm, k3, products=(0.0, 0.0), upper_scale=1.0, drift=0.0):
+    """Two source tones of pin_dbm each through k1 u + k3 u^3, plus products
+    at 2 f1 - f2 and 2 f2 - f1 of the given peak voltages."""
+    time = uniform_time(TONE_PERIODS, 32)
+    envelope = ramp(time, 0.2 * PERIOD)
+    tones = (np.sin(2 * np.pi * TONE_F1 * time)
+             + upper_scale * np.sin(2 * np.pi * TONE_F2 * time + 0.3))
+    drive = envelope * source_peak(pin_dbm) * tones
+    low = np.sin(2 * np.pi * (2 * TONE_F1 - TONE_F2) * time + 0.7)
+    high = np.sin(2 * np.pi * (2 * TONE_F2 - TONE_F1) * time - 0.4)
+    out = (TONE_K1 * drive + k3 * drive ** 3 + envelope * (products[0] * low + products[1] * high))
+    out = out * (1.0 + drift * time / time[-1])
+    return {
+        "time":   time,
+        "v(out)": out,
+        "v(sp)":  0.5 * drive,
+        "v(sn)":  -0.5 * drive,
+        "i(vpa)": -(0.03 + 0.01 * drive ** 2),
+    }
+
+
+def two_tone_expected(pin_dbm):
+    """Known answers of k1 u + k3 u^3 for two equal tones of amplitude s,
+    with (9/4) k3 s^3 at each tone and (3/4) k3 s^3 at each product."""
+    size = source_peak(pin_dbm)
+    tone = TONE_K1 * size + 2.25 * TONE_K3 * size ** 3
+    product = 0.75 * abs(TONE_K3) * size ** 3
+    im3 = 20.0 * math.log10(product / abs(tone))
+    return {
+        "pin_tone_dbm":  pin_dbm,
+        "pout_tone_dbm": 10.0 * math.log10(tone ** 2 / (2.0 * RLOAD) / 1e-3),
+        "im3_low_dbc":   im3,
+        "im3_high_dbc":  im3,
+        "im3_dbc":       im3,
+    }
+
+
+def two_tone_meta(steps):
+    return {"tstop": TONE_PERIODS * PERIOD, "tstart": 1.5 * PERIOD, "f1": TONE_F1,
+            "f2": TONE_F2, "cycles": 4, "rload": RLOAD, "rsource": RSRC, "steps": steps}
+
+
+def two_tone_text(columns):
+    return wrdata_text(list(columns), columns.values())
+
+
+def two_tone_cases():
+    cases = {}
+    for step, pin_dbm in enumerate(TONE_PIN_DBM, start=1):
+        cases[f"two_tone_ok_{step}.dat"] = two_tone_text(
+            two_tone_columns(pin_dbm, TONE_K3))
+    cases["two_tone_ok.meta"] = meta_text(two_tone_meta(len(TONE_PIN_DBM)))
+
+    # linear tones with unequal products, upper worse and then lower worse
+    tone = TONE_K1 * source_peak(TONE_PIN_DBM[1])
+    for step, dbc in enumerate(TONE_SKEW_DBC, start=1):
+        products = tuple(tone * 10.0 ** (value / 20.0) for value in dbc)
+        cases[f"two_tone_skew_{step}.dat"] = two_tone_text(
+            two_tone_columns(TONE_PIN_DBM[1], 0.0, products))
+    cases["two_tone_skew.meta"] = meta_text(two_tone_meta(len(TONE_SKEW_DBC)))
+    return cases
+
+
 def all_cases():
     cases = {}
     for group in (reader_cases, measure_cases, full_cases, compression_cases,
@@ -355,10 +501,19 @@ def all_cases():
     return cases
 
 
+# Kept out of all_cases, because tests/test_waveform.py counts the files of
+# all_cases by the prefixes of its own groups. tests/test_post.py checks these.
+RECORD_PREFIXES = ("checkpoints_", "two_tone_")
+
+
+def record_cases():
+    return checkpoints_cases() | two_tone_cases()
+
+
 def write_cases(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, text in all_cases().items():
+    for name, text in (all_cases() | record_cases()).items():
         (folder / name).write_text(text)
 
 

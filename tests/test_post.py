@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import (KICK_PEAK_V, KICK_TAU_S, SWEEP_DBM, full_expected, rapp_ip1db_dbm,
-                      sparam_mixed)
+from conftest import (CASES, CHECK_PIN_DBM, KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
+                      TONE_K3, TONE_PIN_DBM, TONE_SKEW_DBC, checkpoints_expected,
+                      full_expected, meta_text, rapp_ip1db_dbm, record_cases, sparam_mixed,
+                      two_tone_columns, two_tone_expected, two_tone_meta, two_tone_text)
 from tramp19 import post
 from tramp19.waveform import WaveformError
 
@@ -23,6 +25,17 @@ CM_KICK_CASE = {"cm_kick_ok.dat": "cm_kick.dat", "cm_kick_ok.meta": "cm_kick.met
 COMPRESSION_CASE = {f"compression_ok_{step}.dat": f"compression_{step}.dat"
                     for step in range(1, len(SWEEP_DBM) + 1)}
 COMPRESSION_CASE["compression_ok.meta"] = "compression.meta"
+
+
+def stepped_case(stem, bench, steps):
+    pairs = {f"{stem}_{step}.dat": f"{bench}_{step}.dat" for step in range(1, steps + 1)}
+    pairs[f"{stem}.meta"] = f"{bench}.meta"
+    return pairs
+
+
+CHECKPOINTS_CASE = stepped_case("checkpoints_ok", "checkpoints", len(CHECK_PIN_DBM))
+TWO_TONE_CASE = stepped_case("two_tone_ok", "two_tone", len(TONE_PIN_DBM))
+TWO_TONE_SKEW = stepped_case("two_tone_skew", "two_tone", len(TONE_SKEW_DBC))
 
 
 def run_post(bench, folder=None, arguments=()):
@@ -172,6 +185,183 @@ def test_cm_kick_by_dir_option(stage, tmp_path):
     completed = run_post("cm_kick", tmp_path / "elsewhere", ["--dir", str(folder)])
     assert completed.returncode == 0, completed.stderr
     assert list(figures(completed.stdout)) == ["cm_decay_ns", "cm_peak_mv"]
+
+
+# ----------------------------------------------------------------------------
+# Record cases
+# ----------------------------------------------------------------------------
+def test_record_cases_match_generator():
+    expected = record_cases()
+    for name, text in expected.items():
+        assert (CASES / name).read_text() == text, name
+    written = {path.name for path in CASES.iterdir() if path.name.startswith(RECORD_PREFIXES)}
+    assert written == set(expected)
+
+
+# ----------------------------------------------------------------------------
+# checkpoints
+# ----------------------------------------------------------------------------
+CHECKPOINT_TOLERANCE = {
+    "pin_avs_dbm":   1e-4,
+    "pout_dbm":      1e-4,
+    "gain_db":       1e-4,
+    "phase_deg":     1e-3,
+    "drain_eff_pct": 1e-3,
+    "pae_pct":       1e-3,
+    "idd_pa_ma":     1e-6,
+    "idd_core_ma":   1e-6,
+}
+
+
+def garble(path, line, field):
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[line].split()
+    fields[field] = fields[field].replace("e", "#", 1)
+    lines[line] = " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+
+
+def test_checkpoints_end_to_end(stage):
+    completed = run_post("checkpoints", stage(CHECKPOINTS_CASE))
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    result = figures(completed.stdout)
+    expected = checkpoints_expected()
+    assert list(result) == list(expected)
+    for name, value in expected.items():
+        tolerance = CHECKPOINT_TOLERANCE[name.rsplit("_", 1)[0]]
+        assert result[name] == pytest.approx(value, abs=tolerance), name
+
+
+def test_checkpoints_phase_wraps_into_half_turn(stage):
+    result = dict(post.run("checkpoints", stage(CHECKPOINTS_CASE)))
+    assert result["phase_deg_2"] == pytest.approx(-160.0, abs=1e-3)
+    assert all(-180.0 < result[f"phase_deg_{step}"] <= 180.0
+               for step in range(1, len(CHECK_PIN_DBM) + 1))
+
+
+def test_checkpoints_missing_step_refused(stage):
+    folder = stage(CHECKPOINTS_CASE)
+    (folder / "checkpoints_2.dat").unlink()
+    refused(run_post("checkpoints", folder), "step 2")
+
+
+def test_checkpoints_garbled_line_refused(stage):
+    folder = stage(CHECKPOINTS_CASE)
+    garble(folder / "checkpoints_3.dat", 40, 4)
+    refused(run_post("checkpoints", folder), "is not a number")
+
+
+def test_checkpoints_window_before_tstart_refused(stage):
+    folder = stage(CHECKPOINTS_CASE)
+    meta = (folder / "checkpoints.meta").read_text().replace("cycles = 2", "cycles = 4")
+    (folder / "checkpoints.meta").write_text(meta)
+    with pytest.raises(WaveformError, match="step 1: .*before tstart"):
+        post.run("checkpoints", folder)
+
+
+# ----------------------------------------------------------------------------
+# two_tone
+# ----------------------------------------------------------------------------
+def test_two_tone_cubic_end_to_end(stage):
+    completed = run_post("two_tone", stage(TWO_TONE_CASE))
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    result = figures(completed.stdout)
+    names = []
+    for step, pin_dbm in enumerate(TONE_PIN_DBM, start=1):
+        expected = two_tone_expected(pin_dbm)
+        names += [f"{name}_{step}" for name in expected]
+        for name, value in expected.items():
+            assert result[f"{name}_{step}"] == pytest.approx(value, abs=1e-3), (name, step)
+    assert list(result) == names
+
+
+def test_two_tone_slope_of_a_cubic(stage):
+    result = dict(post.run("two_tone", stage(TWO_TONE_CASE)))
+    slope = ((result["im3_dbc_2"] - result["im3_dbc_1"])
+             / (result["pin_tone_dbm_2"] - result["pin_tone_dbm_1"]))
+    assert slope == pytest.approx(2.0, abs=0.1)
+
+
+def test_two_tone_worse_product_picked(stage):
+    result = dict(post.run("two_tone", stage(TWO_TONE_SKEW)))
+    for step, (low, high) in enumerate(TONE_SKEW_DBC, start=1):
+        assert result[f"im3_low_dbc_{step}"] == pytest.approx(low, abs=1e-3)
+        assert result[f"im3_high_dbc_{step}"] == pytest.approx(high, abs=1e-3)
+        assert result[f"im3_dbc_{step}"] == pytest.approx(max(low, high), abs=1e-3)
+    assert TONE_SKEW_DBC[0][1] > TONE_SKEW_DBC[0][0] and TONE_SKEW_DBC[1][0] > TONE_SKEW_DBC[1][1]
+
+
+def test_two_tone_missing_step_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    (folder / "two_tone_3.dat").unlink()
+    refused(run_post("two_tone", folder), "step 3")
+
+
+def test_two_tone_missing_meta_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    (folder / "two_tone.meta").unlink()
+    refused(run_post("two_tone", folder), "file not found")
+
+
+def test_two_tone_garbled_line_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    garble(folder / "two_tone_1.dat", 300, 2)
+    refused(run_post("two_tone", folder), "is not a number")
+
+
+def test_two_tone_run_cut_short_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    lines = (folder / "two_tone_2.dat").read_text().splitlines(keepends=True)
+    (folder / "two_tone_2.dat").write_text("".join(lines[:-3]))
+    refused(run_post("two_tone", folder), "short of")
+
+
+def test_two_tone_window_of_part_periods_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    meta = two_tone_meta(len(TONE_PIN_DBM)) | {"f2": 1.9e9 + 1.5e8}
+    (folder / "two_tone.meta").write_text(meta_text(meta))
+    refused(run_post("two_tone", folder), "whole periods")
+
+
+def test_two_tone_window_before_tstart_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    meta = two_tone_meta(len(TONE_PIN_DBM)) | {"tstart": 4e-9}
+    (folder / "two_tone.meta").write_text(meta_text(meta))
+    with pytest.raises(WaveformError, match="step 1: .*before tstart"):
+        post.run("two_tone", folder)
+
+
+def test_two_tone_settling_window_before_tstart_refused(stage):
+    folder = stage(TWO_TONE_CASE)
+    meta = two_tone_meta(len(TONE_PIN_DBM)) | {"cycles": 8}
+    (folder / "two_tone.meta").write_text(meta_text(meta))
+    with pytest.raises(WaveformError, match="settling window begins"):
+        post.run("two_tone", folder)
+
+
+def test_two_tone_coarse_steps_refused(tmp_path):
+    columns = two_tone_columns(TONE_PIN_DBM[0], TONE_K3)
+    coarse = {name: values[::2] for name, values in columns.items()}
+    (tmp_path / "two_tone_1.dat").write_text(two_tone_text(coarse))
+    (tmp_path / "two_tone.meta").write_text(meta_text(two_tone_meta(1)))
+    with pytest.raises(WaveformError, match="too coarse for harmonic"):
+        post.run("two_tone", tmp_path)
+
+
+def test_two_tone_unequal_tones_refused(tmp_path):
+    columns = two_tone_columns(TONE_PIN_DBM[0], TONE_K3, upper_scale=1.02)
+    (tmp_path / "two_tone_1.dat").write_text(two_tone_text(columns))
+    (tmp_path / "two_tone.meta").write_text(meta_text(two_tone_meta(1)))
+    refused(run_post("two_tone", tmp_path), "source tones differ")
+
+
+def test_two_tone_drifting_output_refused(tmp_path):
+    columns = two_tone_columns(TONE_PIN_DBM[0], TONE_K3, drift=0.02)
+    (tmp_path / "two_tone_1.dat").write_text(two_tone_text(columns))
+    (tmp_path / "two_tone.meta").write_text(meta_text(two_tone_meta(1)))
+    refused(run_post("two_tone", tmp_path), "not settled")
 
 
 # ----------------------------------------------------------------------------

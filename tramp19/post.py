@@ -2,6 +2,7 @@
 # post.py    Figures of the tramp19 benches from their result files
 # ============================================================================
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -189,6 +190,179 @@ def post_cm_kick(folder):
 
 
 # ----------------------------------------------------------------------------
+# checkpoints
+# ----------------------------------------------------------------------------
+CHECKPOINT_COLUMNS = ("v(out)", "v(sp)", "v(inp)", "v(sn)", "v(inn)",
+                      "v(vddpa)", "i(vpa)", "v(vdd)", "i(vcore)")
+
+
+def _phase_deg(ratio):
+    phase = math.degrees(cmath.phase(ratio))
+    return phase + 360.0 if phase <= -180.0 else phase
+
+
+def _checkpoint(path, meta, step):
+    wave = read_waveform(path, CHECKPOINT_COLUMNS, stop=meta["tstop"])
+    time = wave["time"]
+    window = measure.last_cycles(time, meta["f0"], meta["cycles"], meta["tstart"])
+    rload = meta["rload"]
+    rsource = meta["rsource"]
+
+    # supplies
+    pa = measure.supply(time, wave["v(vddpa)"], wave["i(vpa)"], window, "vpa")
+    core = measure.supply(time, wave["v(vdd)"], wave["i(vcore)"], window, "vcore")
+    measure.settling(time, wave["v(out)"], wave["i(vpa)"], window, rload)
+
+    # source, open-circuit behind 2 x rsource
+    source = measure.phasor(time, wave["v(sp)"] - wave["v(sn)"], window, 1)
+    pin_avs = measure.dbm(abs(source) ** 2 / (8.0 * 2.0 * rsource))
+    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
+           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
+    if pin <= 0:
+        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+
+    # output
+    out = measure.phasor(time, wave["v(out)"], window, 1)
+    pout = measure.sine_power(abs(out), rload)
+    pout_dbm = measure.dbm(pout)
+
+    return [
+        (f"pin_avs_dbm_{step}",   pin_avs),
+        (f"pout_dbm_{step}",      pout_dbm),
+        (f"gain_db_{step}",       pout_dbm - pin_avs),
+        (f"phase_deg_{step}",     _phase_deg(out / source)),
+        (f"drain_eff_pct_{step}", 100.0 * pout / pa.power),
+        (f"pae_pct_{step}",       100.0 * (pout - pin) / (pa.power + core.power)),
+        (f"idd_pa_ma_{step}",     1e3 * pa.current),
+        (f"idd_core_ma_{step}",   1e3 * core.current),
+    ]
+
+
+def post_checkpoints(folder):
+    meta = _transient_meta(folder / "checkpoints.meta", ("steps",))
+    steps = _whole(meta, "steps", 1)
+    figures = []
+    for step in range(1, steps + 1):
+        try:
+            figures += _checkpoint(folder / f"checkpoints_{step}.dat", meta, step)
+        except WaveformError as error:
+            raise WaveformError(f"step {step}: {error}") from None
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# two_tone
+# ----------------------------------------------------------------------------
+TWO_TONE_COLUMNS = ("v(out)", "v(sp)", "v(sn)", "i(vpa)")
+TWO_TONE_KEYS    = ("tstop", "tstart", "f1", "f2", "cycles", "rload", "rsource", "steps")
+TONE_BALANCE_DB  = 0.05
+WHOLE_TOLERANCE  = 1e-6
+
+
+def _two_tone_meta(path):
+    meta = read_meta(path, TWO_TONE_KEYS)
+    _positive(meta, "tstop", "f1", "f2", "rload", "rsource")
+    if meta["tstart"] < 0:
+        raise WaveformError(f"meta key tstart must not be negative, got {meta['tstart']:g}")
+    if not meta["f2"] > meta["f1"]:
+        raise WaveformError(f"upper tone {meta['f2']:.6g} Hz is not above the lower tone "
+                            f"{meta['f1']:.6g} Hz")
+    _whole(meta, "cycles", 1)
+    _whole(meta, "steps", 1)
+    return meta
+
+
+def _lower_index(meta):
+    """Index of the lower tone as a multiple of the tone spacing."""
+    ratio = meta["f1"] / (meta["f2"] - meta["f1"])
+    index = round(ratio)
+    if abs(ratio - index) > WHOLE_TOLERANCE or index < 2:
+        raise WaveformError(f"one beat period does not hold whole periods of both tones "
+                            f"(lower tone at {ratio:.9g} times the spacing)")
+    return index
+
+
+def _repeats(time, out, branch_current, window, meta):
+    """Output power near the carrier and mean supply current over the carrier
+    cycles just before the window against the same cycles one beat period
+    later. Once the two-tone response repeats, the two agree."""
+    cycles = int(meta["cycles"])
+    length = cycles / meta["f1"]
+    before = measure.Window(window.begin - length, meta["f1"], cycles)
+    last = measure.Window(window.end - length, meta["f1"], cycles)
+    if before.begin < meta["tstart"]:
+        raise WaveformError(f"settling window begins at {before.begin:.6g} s, "
+                            f"before tstart {meta['tstart']:.6g} s")
+
+    powers = [measure.sine_power(measure.amplitude(time, out, part), meta["rload"])
+              for part in (before, last)]
+    if min(powers) <= 0:
+        raise WaveformError("no output near the carrier in a settling window")
+    pout_db = abs(measure.db_ratio(powers[1], powers[0]))
+
+    currents = [measure.mean(time, -branch_current, part) for part in (before, last)]
+    average = 0.5 * (currents[0] + currents[1])
+    if average <= 0:
+        raise WaveformError(f"mean delivered current {average:.6g} A is not positive "
+                            "(inverted current sign?)")
+    current_pct = 100.0 * abs(currents[1] - currents[0]) / average
+
+    if pout_db > measure.SETTLE_POUT_DB:
+        raise WaveformError(f"not settled: output power one beat period apart differs by "
+                            f"{pout_db:.3g} dB (limit {measure.SETTLE_POUT_DB} dB)")
+    if current_pct > measure.SETTLE_CURRENT_PC:
+        raise WaveformError(f"not settled: supply current one beat period apart differs by "
+                            f"{current_pct:.3g} % (limit {measure.SETTLE_CURRENT_PC} %)")
+
+
+def _two_tone_step(path, meta, index, step):
+    wave = read_waveform(path, TWO_TONE_COLUMNS, stop=meta["tstop"])
+    time = wave["time"]
+    spacing = meta["f2"] - meta["f1"]
+    window = measure.last_cycles(time, spacing, 1, meta["tstart"])
+    _repeats(time, wave["v(out)"], wave["i(vpa)"], window, meta)
+
+    # source tones, available power from the open-circuit voltage
+    source = wave["v(sp)"] - wave["v(sn)"]
+    available = [abs(measure.phasor(time, source, window, harmonic)) ** 2
+                 / (8.0 * 2.0 * meta["rsource"])
+                 for harmonic in (index, index + 1)]
+    balance = abs(measure.db_ratio(available[1], available[0]))
+    if balance > TONE_BALANCE_DB:
+        raise WaveformError(f"source tones differ by {balance:.3g} dB "
+                            f"(limit {TONE_BALANCE_DB} dB)")
+
+    # output lines at 2 f1 - f2, f1, f2 and 2 f2 - f1
+    low, first, second, high = (
+        measure.sine_power(abs(measure.phasor(time, wave["v(out)"], window, harmonic)),
+                           meta["rload"])
+        for harmonic in (index - 1, index, index + 1, index + 2))
+    tone = 0.5 * (first + second)
+    im3_low = measure.db_ratio(low, tone)
+    im3_high = measure.db_ratio(high, tone)
+
+    return [
+        (f"pin_tone_dbm_{step}",   measure.dbm(0.5 * (available[0] + available[1]))),
+        (f"pout_tone_dbm_{step}",  measure.dbm(tone)),
+        (f"im3_low_dbc_{step}",    im3_low),
+        (f"im3_high_dbc_{step}",   im3_high),
+        (f"im3_dbc_{step}",        max(im3_low, im3_high)),
+    ]
+
+
+def post_two_tone(folder):
+    meta = _two_tone_meta(folder / "two_tone.meta")
+    index = _lower_index(meta)
+    figures = []
+    for step in range(1, int(meta["steps"]) + 1):
+        try:
+            figures += _two_tone_step(folder / f"two_tone_{step}.dat", meta, index, step)
+        except WaveformError as error:
+            raise WaveformError(f"step {step}: {error}") from None
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 BENCHES = {
@@ -196,6 +370,8 @@ BENCHES = {
     "compression": post_compression,
     "sparam":      post_sparam,
     "cm_kick":     post_cm_kick,
+    "checkpoints": post_checkpoints,
+    "two_tone":    post_two_tone,
 }
 
 

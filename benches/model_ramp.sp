@@ -1,0 +1,57 @@
+* model_ramp: tramp19 drive ramped linearly in dB for the model's tables
+* ============================================================================
+* model_ramp.sp    Drive ramp read cycle by cycle into the model
+* ============================================================================
+* Run by tramp19.model_bench, which points the two first includes at the
+* corner's header and cells and writes model_range.inc with pstart and
+* pstop, 30 dB below and 6 dB past the transistors' input 1 dB point.
+.include header.spice
+.include cells.spice
+.include reference.inc
+.include ../spice/tramp19.spice
+.include model_range.inc
+
+.param f0=1.9e9 tturn=2n thold=45n tramp=1u
+
+* Amplifier
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference through a pfet mirror
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
+
+* Source from 100 ohm differential. The available power holds at pstart
+* for thold, then rises linearly in dB to pstop over tramp. A ramp linear
+* in amplitude would read the small-signal gain 0.4 dB low through the
+* amplifier's 0.72 ns group delay; in dB the error is about 0.03 dB.
+bsp  sp  0  v = 0.5*sqrt(0.8)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
++           * min(time/tturn, 1)*sin(2*pi*f0*time)
+bsn  sn  0  v = -0.5*sqrt(0.8)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
++           * min(time/tturn, 1)*sin(2*pi*f0*time)
+rsp  sp  inp  50
+rsn  sn  inn  50
+
+* Load
+rload  out  0  50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+let thold = 45n
+let tstop = 1045n
+save v(out) v(sp) v(sn) i(vpa) i(vcore)
+tran 2p $&tstop 0 2p
+wrdata model_ramp.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+echo "tstop = $&tstop" > model_ramp.meta
+echo "tstart = $&thold" >> model_ramp.meta
+echo "f0 = 1.9e9" >> model_ramp.meta
+echo "rload = 50" >> model_ramp.meta
+echo "rsource = 50" >> model_ramp.meta
+.endc
+.end

@@ -1,0 +1,95 @@
+* model_steps: tramp19 stepped drives against which the model is checked
+* ============================================================================
+* model_steps.sp    Six stepped-drive transients for the model bench
+* ============================================================================
+* Run by tramp19.model_bench, which points the two first includes at the
+* corner's header and cells. vdd comes from the header.
+.include header.spice
+.include cells.spice
+.include reference.inc
+.include ../spice/tramp19.spice
+
+.param f0=1.9e9 pavs=-25 tturn=2n
+.param vsource={sqrt(0.8*pwr(10, pavs/10))}
+
+* Amplifier
+xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+
+* Supplies and reference through a pfet mirror
+vcore  vdd    0  {vdd}
+vpa    vddpa  0  {vdd}
+xref   vdd    pref  irefm  bench_reference
+iref   pref   0     50u
+vrefp  irefm  iref  0
+
+* Source from 100 ohm differential, envelope turned on over tturn
+bsp  sp  0  v = 0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+bsn  sn  0  v = -0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+rsp  sp  inp  50
+rsn  sn  inn  50
+
+* Load
+rload  out  0  50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The drives of the compression bench: one far below compression and five
+* 1.9 dB apart across it
+let tstart = 45n
+let tstop  = 51n
+let cycles = 10
+let thold  = 600n
+save v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = -25
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_1.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = -3.8
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_2.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = -1.9
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_3.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = 0
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_4.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = 1.9
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_5.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+alterparam pavs = 3.8
+reset
+tran 2p $&tstop 0 2p
+wrdata model_steps_6.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
+
+* Bias lines held at the strongest drive for five times the slowest line's
+* 120 ns (vcg). The model's ramp lasts 1 us and relies on every line coming
+* back to its quiescent level under drive, which a DC current drawn with
+* drive would prevent. A 10 ps step is enough for the lines' means.
+save v(xdut.vgd) v(xdut.vtb) v(xdut.vgo) v(xdut.vcg)
+reset
+tran 10p $&thold 0 10p
+wrdata model_hold.dat v(xdut.vgd) v(xdut.vtb) v(xdut.vgo) v(xdut.vcg)
+
+echo "tstop = $&tstop" > model_steps.meta
+echo "tstart = $&tstart" >> model_steps.meta
+echo "f0 = 1.9e9" >> model_steps.meta
+echo "cycles = $&cycles" >> model_steps.meta
+echo "rload = 50" >> model_steps.meta
+echo "rsource = 50" >> model_steps.meta
+echo "steps = 6" >> model_steps.meta
+echo "thold = $&thold" >> model_steps.meta
+.endc
+.end

@@ -23,7 +23,7 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
           vgd   [tail 700/0.5] vtb            vgo               vcg
 
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop] --> vgd vtb vgo
- vdd        --> [cascode bias: poly divider 2/3, MIM decoupling]               --> vcg
+ vdd        --> [cascode bias: poly divider 0.636, MIM decoupling]           --> vcg
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file under spice/.
@@ -86,10 +86,19 @@ other blocks schematic.
 | Bias error after the supply ramp (-40 and 85 C) | startup | extracted core | 2e-5 % | 5e-5 %, ss_3v0_hot | at most 1 % |
 | Bias loop phase margin | bias_loop | extracted core | 76.3 deg | 74.4 deg, ff_3v6_hot | at least 45 deg |
 | Common-mode kick decay to 10 % | cm_kick | extracted core | 0.35 ns | 0.42 ns, ff_3v6_hot | at most 20 ns |
+| Model against transistors, output 1 dB compression | model | model and extracted core | 0.06 dB | 0.14 dB, ss_3v0_cold | at most 1 dB |
+| Model against transistors, gain at six stepped drives | model | model and extracted core | 0.04 dB | 0.08 dB, ss_3v0_hot | at most 0.3 dB |
+| Model against transistors, AM-PM at six stepped drives | model | model and extracted core | 0.06 deg | 0.18 deg, ss_3v0_hot | at most 3 deg |
+| Model against transistors, small-signal gain | model | model and extracted core | 0.04 dB | 0.08 dB, ff_3v6_hot_high | at most 0.3 dB |
+| Bias line shift after 600 ns at the strongest step | model | extracted core | 4.3 mV | 6.9 mV, ff_3v6_cold | at most 10 mV |
+| Model small-signal gain | model | model | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB at tt |
+| Model output 1 dB compression | model | model | 20.7 dBm | 18.2 dBm, ss_3v0_hot | |
+| Model largest output power (6 dB or more past compression) | model | model | 21.4 dBm | 18.9 dBm, ss_3v0_hot | |
+| Model output noise density, estimate from .noise | model | model | -145.8 dBm/Hz | -144.0 dBm/Hz, ff_3v6_cold | |
 
-That run met every binding row and every project row at every corner. Its
-verdict is SIGNOFF OPEN, because the model's agreement row has no bench yet
-(signoff/pending). The stretch row on the second harmonic is missed, because
+That run met every binding row and every project row at every corner, and
+caught both planted circuit faults. Its verdict is SIGNOFF PASS. The stretch
+row on the second harmonic is missed and stays in signoff/pending, because
 the lattice balun passes the drains' common-mode 2f current to the load
 (doc/design_notes.rst). The configurations of the two drawn cells,
 signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml, each give
@@ -98,6 +107,21 @@ one row with that cell extracted and the rest schematic, 17.5 dB of gain at
 worst (ff_3v6_hot) for the driver and 1.56 V of thin-oxide peak VDS at worst
 (ff_3v6_hot) for the output stage. The crossings outside CI are in
 doc/crossings.rst.
+
+The model of errors and noise (tramp19/model.py) is a memoryless
+complex-baseband model, output envelope G(|a|) exp(j Phi(|a|)) a, supply
+current I(|a|) and additive output noise of density N. The model bench fits
+G, Phi and I at each corner to a transient of the whole amplifier whose
+drive rises linearly in dB over 1 us, read cycle by cycle, and takes N from
+.noise at the bias point, an estimate because ngspice has no periodic noise
+analysis. It checks the model against six stepped transients of its own
+and an AC analysis, and holds the strongest drive for 600 ns to show that
+no bias line walks (design notes 22 to 27). The model's figures in the
+table above are printed by that bench in the same run. The model's
+two-tone third-order products at tt agree with a transistor two-tone run
+within 0.11 dB at three drives (doc/records/two_tone.csv). The datasheet,
+doc/datasheet.rst, gives minimum, typical and maximum figures over the
+corners and the main curves, each naming its source and run.
 
 The following table gives the CPU time of one bench run at tt, taken as user
 plus system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
@@ -113,12 +137,12 @@ figure is the same command with `--schematic`, for the full bench.
 | startup | 15 us ramp and hold, two temperatures | 8.5 s | |
 | bias_loop | AC loop gain | 7.8 s | |
 | cm_kick | 60 ns transient | 10.5 s | |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 2 min 0 s | |
 
-The whole sign-off run of signoff/tramp19.toml took 53 s of wall time and
-5.4 CPU minutes on 8 cores. The whole .ci/run on a clean clone with an
-empty HOME (Python environment, layouts, extraction, tests and the three
-sign-off runs) took 1 min 55 s and 2 min 7 s of wall time, 7.7 and 8.7 CPU
-minutes, in two runs on 8 cores.
+`make signoff` (layouts, extraction and the three sign-off runs) took
+5 min 37 s of wall time and 21.4 CPU minutes on 8 cores. In the run of
+signoff/tramp19.toml the rows took 174 s and the two planted faults 127 s,
+most of both in the model bench, the longest bench at every corner.
 
 ## 3 Layout
 
@@ -167,14 +191,32 @@ This runs the Python tests, then `signoff run` on each configuration in
 signoff/, then prints signoff/pending, and fails when any of them fails.
 It builds the layouts and the merged netlists first. `make crossings` runs
 every bench once at the crossings that the locked corners leave out and
-writes doc/crossings.rst. `make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
+writes doc/crossings.rst.
+
+Three targets outside CI serve the datasheet. `make touchstone` writes the
+three-port S-parameters of the five corners of the specification
+(build/touchstone/tramp19_CORNER.s3p, ports inp, inn and out at 50 ohm) from
+the sparam bench on the extracted core. `make records` fits the model at the
+five corners, runs the transistor check points at tt (records/ holds their
+configuration) and writes the CSV records under doc/records. A run that
+fails is written into the records as a failure and fails the target.
+`make datasheet` turns the spec/values.csv of the last `make signoff` and
+the records into doc/datasheet.rst and its plots.
+
+The model is a Python module, tramp19/model.py. A fitted table is read and
+used as follows:
+
+    from tramp19.model import read_table
+    amplifier = read_table("build/records/model/spec/model/tt/model_table.csv")
+    b = amplifier.output(a)            # complex envelope, |a|^2 in W available
+    print(amplifier.op1db_dbm, amplifier.two_tone(-10.0).im3_dbc) `make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
 build/gmid, and `python -m tramp19.gmid size TABLE --gm-id 12 --id 3e-3 --vds 0.9`
 turns a gm/ID point and a current into a width.
 
 The project needs ngspice and the sign-off command `signoff`, which are
 installed on the machines it runs on, Magic, netgen and KLayout, which
-signoff drives, and Python with numpy, scikit-rf and gdstk, which every make
-target that needs it installs into .venv. Only a run whose last line is
+signoff drives, and Python with numpy, scikit-rf, gdstk and matplotlib,
+which every make target that needs it installs into .venv. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
@@ -184,10 +226,12 @@ listed in signoff/pending.
 |---|---|
 | spice/ | One subcircuit a block |
 | benches/ | ngspice decks of the sign-off benches |
-| tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts and the gm/ID tables |
+| tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
 | layout/ | Layout scripts of the drawn cells, the merged-netlist step and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
+| records/ | Configuration of the transistor check points of the records |
 | tests/ | Python tests, their cases and the planted faults |
-| doc/ | Design notes, the design review table, the crossings and the layout pictures |
+| doc/ | Datasheet, design notes, the design review table, the crossings and the layout pictures |
+| doc/records/ | Records of the model and the check points, written by `make records` and `make datasheet` |
