@@ -114,6 +114,12 @@ def sine_power(peak, resistance):
     return peak * peak / (2.0 * resistance)
 
 
+def available_power(peak, rsource):
+    """Available power of a differential open-circuit sine of the given peak
+    voltage behind one rsource in each leg."""
+    return peak ** 2 / (8.0 * 2.0 * rsource)
+
+
 def dbm(power):
     if not power > 0:
         raise WaveformError(f"power {power:.6g} W has no value in dBm")

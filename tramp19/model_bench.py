@@ -104,11 +104,6 @@ class Hold:
     line: str
 
 
-def available_dbm(source_peak, rsource):
-    """Available power of an open-circuit differential peak behind 2 x rsource."""
-    return measure.dbm(source_peak ** 2 / (8.0 * 2.0 * rsource))
-
-
 def read_steps(folder, vdd):
     meta = read_meta(folder / "model_steps.meta",
                      ("tstop", "tstart", "f0", "cycles", "rload", "rsource", "steps"))
@@ -128,7 +123,7 @@ def read_steps(folder, vdd):
 
             source = measure.phasor(time, wave["v(sp)"] - wave["v(sn)"], window)
             output = measure.phasor(time, wave["v(out)"], window)
-            pin.append(available_dbm(abs(source), meta["rsource"]))
+            pin.append(measure.dbm(measure.available_power(abs(source), meta["rsource"])))
             pout.append(measure.dbm(measure.sine_power(abs(output), meta["rload"])))
             phase.append(math.degrees(np.angle(output / source)))
         except WaveformError as error:
@@ -218,8 +213,8 @@ def read_ramp(folder):
     source *= 2.0 / period
     output *= 2.0 / period
 
-    pin = 10.0 * np.log10(np.abs(source) ** 2 / (8.0 * 2.0 * meta["rsource"]) / 1e-3)
-    pout = 10.0 * np.log10(np.abs(output) ** 2 / (2.0 * meta["rload"]) / 1e-3)
+    pin = 10.0 * np.log10(measure.available_power(np.abs(source), meta["rsource"]) / 1e-3)
+    pout = 10.0 * np.log10(measure.sine_power(np.abs(output), meta["rload"]) / 1e-3)
     phase = np.degrees(np.angle(output / source))
 
     # the supplies are sourced, so their branch currents are negative
@@ -227,7 +222,7 @@ def read_ramp(folder):
 
 
 # ----------------------------------------------------------------------------
-# Noise
+# Bias point: gain and noise
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class SmallSignal:
@@ -247,10 +242,10 @@ def read_small(folder):
                                 "alone")
 
     output = abs(complex(ac["v(out)"][0]))
-    available = meta["vsource"] ** 2 / (8.0 * 2.0 * meta["rsource"])
+    available = measure.available_power(meta["vsource"], meta["rsource"])
     if not output > 0:
         raise WaveformError("no small-signal output at f0")
-    gain = 10.0 * math.log10(output ** 2 / (2.0 * meta["rload"]) / available)
+    gain = 10.0 * math.log10(measure.sine_power(output, meta["rload"]) / available)
 
     density = float(noise["onoise_spectrum"][0])
     if not density > 0:

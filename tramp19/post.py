@@ -123,7 +123,7 @@ def post_compression(folder):
 
             # open-circuit source voltage behind 2 x rsource
             source = measure.amplitude(time, wave["v(sp)"] - wave["v(sn)"], window)
-            pin_avs.append(measure.dbm(source ** 2 / (8.0 * 2.0 * rsource)))
+            pin_avs.append(measure.dbm(measure.available_power(source, rsource)))
             pout.append(measure.dbm(measure.sine_power(
                 measure.amplitude(time, wave["v(out)"], window), rload)))
         except WaveformError as error:
@@ -215,7 +215,7 @@ def _checkpoint(path, meta, step):
 
     # source, open-circuit behind 2 x rsource
     source = measure.phasor(time, wave["v(sp)"] - wave["v(sn)"], window, 1)
-    pin_avs = measure.dbm(abs(source) ** 2 / (8.0 * 2.0 * rsource))
+    pin_avs = measure.dbm(measure.available_power(abs(source), rsource))
     pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
            + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
     if pin <= 0:
@@ -324,8 +324,8 @@ def _two_tone_step(path, meta, index, step):
 
     # source tones, available power from the open-circuit voltage
     source = wave["v(sp)"] - wave["v(sn)"]
-    available = [abs(measure.phasor(time, source, window, harmonic)) ** 2
-                 / (8.0 * 2.0 * meta["rsource"])
+    available = [measure.available_power(abs(measure.phasor(time, source, window, harmonic)),
+                                         meta["rsource"])
                  for harmonic in (index, index + 1)]
     balance = abs(measure.db_ratio(available[1], available[0]))
     if balance > TONE_BALANCE_DB:
