@@ -217,6 +217,18 @@ def test_decks_name_the_kit_devices(tmp_path):
     assert "dc vg 0 -3.3 -0.01" in texts["pfet_g5v0d10v5_l0p50_tt_27c.sp"]
 
 
+def test_plan_takes_the_kit_from_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits/nokit")
+    models = {sweep.models for sweep in gmid.load_plan()}
+    assert models == {"/kits/nokit/sky130A/libs.tech/combined/sky130.lib.spice"}
+
+
+def test_plan_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        gmid.load_plan()
+
+
 def test_junctions_of_two_fingers():
     area = gmid.junctions(10.0, 2)
     assert area["ad"] == pytest.approx(1.45)

@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -81,11 +82,24 @@ class Sweep:
         return f"{self.stem}_{index:02d}.dat"
 
 
+def kit_path(text, where):
+    """The plan's model path with $PDK_ROOT taken from the environment."""
+    if "$PDK_ROOT" in text:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise ValueError(f"{where}: models names $PDK_ROOT, which is not set")
+        text = text.replace("$PDK_ROOT", root)
+    if "$" in text:
+        raise ValueError(f"{where}: models holds an unknown variable: {text}")
+    return text
+
+
 def load_plan(path=DEFAULT_PLAN):
     path = Path(path)
     with path.open("rb") as handle:
         plan = tomllib.load(handle)
 
+    models = kit_path(plan["models"], path)
     sweeps = []
     for device in plan["device"]:
         if device["polarity"] not in ("n", "p"):
@@ -104,7 +118,7 @@ def load_plan(path=DEFAULT_PLAN):
                 vgs_stop=float(device["vgs_stop"]),
                 vgs_step=float(plan["vgs_step"]),
                 conditions=conditions,
-                models=plan["models"],
+                models=models,
                 corner=plan["corner"],
                 temperature=float(plan["temperature"]),
             ))

@@ -209,7 +209,9 @@ used as follows:
     from tramp19.model import read_table
     amplifier = read_table("build/records/model/spec/model/tt/model_table.csv")
     b = amplifier.output(a)            # complex envelope, |a|^2 in W available
-    print(amplifier.op1db_dbm, amplifier.two_tone(-10.0).im3_dbc) `make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
+    print(amplifier.op1db_dbm, amplifier.two_tone(-10.0).im3_dbc)
+
+`make gmid` sweeps the kit's devices in ngspice into gm/ID tables under
 build/gmid, and `python -m tramp19.gmid size TABLE --gm-id 12 --id 3e-3 --vds 0.9`
 turns a gm/ID point and a current into a width.
 
