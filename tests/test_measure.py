@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, F0, H3_DBC, PERIOD, SINE_POUT_DBM, rapp_ip1db_dbm, rapp_pout_dbm
+from make_cases import CASES, F0, H3_DBC, PERIOD, SINE_POUT_DBM, rapp_ip1db_dbm, rapp_pout_dbm
 from tramp19 import measure
 from tramp19.waveform import WaveformError, read_waveform
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import RAPP_GAIN_DB, SWEEP_DBM, rapp_ip1db_dbm, rapp_pout_dbm
+from make_cases import RAPP_GAIN_DB, SWEEP_DBM, rapp_ip1db_dbm, rapp_pout_dbm
 from tramp19 import measure
 from tramp19.model import (MIN_ROWS, TABLE_COLUMNS, Model, ModelError, TwoTone, agreement, fit,
                            read_table, write_table)

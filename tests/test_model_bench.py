@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import meta_text, wrdata_text
+from make_cases import meta_text, wrdata_text
 from tramp19 import model_bench
 from tramp19.model_bench import BenchError
 from tramp19.waveform import WaveformError

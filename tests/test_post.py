@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import (CASES, CHECK_PIN_DBM, KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
+from make_cases import (CASES, CHECK_PIN_DBM, KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
                       TONE_K3, TONE_PIN_DBM, TONE_SKEW_DBC, checkpoints_expected,
                       full_expected, meta_text, rapp_ip1db_dbm, record_cases, sparam_mixed,
                       two_tone_columns, two_tone_expected, two_tone_meta, two_tone_text)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, F0, NGSPICE_CASES, all_cases
+from make_cases import CASES, F0, NGSPICE_CASES, all_cases
 from tramp19.waveform import WaveformError, read_meta, read_waveform
 
 BASE_STOP = 2.0 / F0
