@@ -11,6 +11,7 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
 
 ## 1 Block diagram
 
+<!-- begin diagram, written by make datasheet from doc/product.toml -->
 ```
                   vdd                       vdd                        vddpa
                    |                         |                           | centre tap
@@ -25,6 +26,7 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop] --> vgd vtb vgo
  vdd        --> [cascode bias: poly divider 0.636, MIM decoupling]           --> vcg
 ```
+<!-- end diagram -->
 
 The blocks are hand-written SPICE subcircuits, one a file under spice/.
 
@@ -45,6 +47,18 @@ only ideal elements, because the kit has no inductor model. Every other
 resistor and capacitor is the kit's (res_high_po, res_generic_po,
 cap_mim_m3_1), every transistor carries its junction areas, and each block
 carries estimated wire capacitances as plain capacitors named cw_*.
+
+The pins of the top-level subcircuit tramp19 are described in the following
+table.
+
+<!-- begin pins, written by make datasheet from doc/product.toml -->
+<!-- end pins -->
+
+The characteristics of section 2 hold under the following operating
+conditions.
+
+<!-- begin conditions, written by make datasheet from doc/product.toml -->
+<!-- end conditions -->
 
 ## 2 Results
 
@@ -154,10 +168,12 @@ that taps the substrate. The pictures doc/tramp19_driver.png and
 doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 (`make pictures`).
 
+<!-- begin layout, written by make datasheet from doc/product.toml -->
 | Cell | Size | Content |
 |---|---|---|
 | tramp19_driver | 2821 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
 | tramp19_output_stage | 11635 um2 | Thin row between two groups of two cascode rows, cascode gate resistors, neutralization MIMs |
+<!-- end layout -->
 
 In the output stage the thin and thick-oxide devices lie on separate
 diffusion, and the thin drains reach the cascode sources through met3 trunks
