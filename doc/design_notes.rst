@@ -6,8 +6,12 @@
 tramp19 design notes
 =====================
 
-Each entry records a failure met during the design, its cause and its fix.
-Entries 1 to 4 were met before the gate bias existed. Their figures come
+tramp19's output stage stacks a thin nfet_01v8 under an nfet_g5v0d10v5
+cascode, biased just above threshold by a replica loop, and most failures
+below come from that stack: the thin oxide's 1.95 V limit, the cascode's
+body effect, and the replica that must track the main devices. The entries
+are numbered in the order the failures were met, each with its cause and
+fix. Entries 1 to 4 were met before the gate bias existed. Their figures come
 from scratch ngspice runs of the schematic at tt (3.3 V, 27 C) with ideal
 sources standing in for the gate and cascode bias, and are not reproduced by
 any committed bench. Entries 5 on come from the committed benches, run with
