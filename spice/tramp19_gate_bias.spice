@@ -87,22 +87,80 @@ xcc5   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcc6   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ============================================================================
-* Pull-downs
+* Cascode gate line
 * ============================================================================
 
-* Amplifier off without iref
+* Divider, 0.636 of vdd
+* Units of one width, so the ratio holds over the poly corners. The top unit
+* is 48 um against two of 42 um, which puts cref at 2.29 V at 3.6 V. At 2/3
+* the thin drain-gate peak reached 1.99 V at ff, 3.6 V, 85 C on high passives.
+* The pfet switch cuts the divider without iref and moves cref by under 1 mV.
+xmdv   dvt  enb  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=100  l=0.5   nf=10  ad=25     as=30     pd=105     ps=126
+xrdt   dvt  cref vss  sky130_fd_pr__res_high_po  w=1  l=48
+xrdb1  cref dvm  vss  sky130_fd_pr__res_high_po  w=1  l=42
+xrdb2  dvm  vss  vss  sky130_fd_pr__res_high_po  w=1  l=42
+xcref  cref vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+* vcg driver
+* The drive's common-mode charge kicks vcg by about 25 mV, and the divider
+* alone (5.1 kohm on the 23.6 pF bank) gave it back with 120 ns, longer than
+* the benches' windows. This loop holds vcg at cref with 25 to 49 MHz of unity
+* gain and 56 to 66 degrees of phase margin over the six corners (AC runs of a
+* scratch copy with a probe at the filter input, schematic). The sink is
+* 12 pair halves' current over half the tail, and its cascode gate on cref
+* keeps its unit near the tail's VDS, so the pair balances at vcg = cref. vcg
+* sits 0.4 to 5.2 mV under cref.
+xmbt   bs   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30   l=0.5   nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32    $ tail, 150 uA
+xmba   ba   cref bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
+xmbb   bb   vcf  bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
+xmla   ba   ba   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=12   l=1     nf=2   ad=3      as=6      pd=13      ps=26
+xmlb   bb   bb   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=12   l=1     nf=2   ad=3      as=6      pd=13      ps=26
+xmbp   vcg  ba   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=144  l=1     nf=24  ad=36     as=39     pd=156     ps=169      $ 12 units, 900 uA
+xmsc   vcg  cref sk   vss  sky130_fd_pr__nfet_g5v0d10v5  w=720  l=0.5   nf=144 ad=104.4  as=105.85 pd=761.76  ps=772.34
+xmsk   sk   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=180  l=0.5   nf=36  ad=26.1   as=27.55  pd=190.44  ps=201.02   $ 18 tail units
+
+* Feedback filter
+* Keeps the 2f ripple of the cascode gates off the pair, where it would be
+* rectified into an offset. Its pole near 0.4 ns lies well above the loop's
+* unity gain.
+xrbf   vcg  vcf  vss  sky130_fd_pr__res_high_po  w=1  l=4
+xcbf   vcf  vss  sky130_fd_pr__cap_mim_m3_1  w=8  l=8
+
+* ============================================================================
+* Off without iref
+* ============================================================================
+
+* Reference detector
+* enb is low while iref flows into the tail diode and follows vdd otherwise.
+* The pull-up gives about 1 uA. The MIM to vdd lifts enb with a fast supply
+* edge, before the pull-up could, so the switches stay off.
+xmen   enb  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16
+xmpu   enb  vss  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20    nf=1   ad=0.21   as=0.21   pd=1.84    ps=1.84
+xcen   vdd  enb  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+
+* Pull-downs
 * The vtb pull-down takes about 1 uA of iref from the tail diode and the ls
-* pull-down about 2 uA from the level shift. Both are in the figures.
+* and vgd pull-downs about 2 uA each. All are in the figures.
 xrptb  vtb  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 xrpls  ls   vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 xrpgo  vgo  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=500
+xrpgd  vgd  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
+
+* Line clamps without iref
+* A fast vdd edge reaches the output gates through the interstage coupling
+* capacitors, and with vgo held by its pull-down alone it lifted the thin
+* gates to 2.6 V at tt. enb follows the edge and clamps vgo and vcg.
+xmvd   vcg  enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=0.5   nf=1   ad=1.45   as=1.45   pd=10.58   ps=10.58
+xmvo   vgo  enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=0.5   nf=1   ad=1.45   as=1.45   pd=10.58   ps=10.58
 
 * Start-up
 * The pfet copy that feeds pr flows only once the cascoded copies conduct,
 * and those need pr, so the stack has a second state with no current. The
 * 200 kohm lifts pr out of it with 10 uA. In operation it adds 4 to 8 uA to
-* the vgd stack, which raises vgd by about 10 mV.
-xrsu   vdd  pr   vss  sky130_fd_pr__res_high_po  w=0.35  l=220
+* the vgd stack, which raises vgd by about 10 mV. Its switch opens when enb
+* rises without iref.
+xmsu   su   enb  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2    l=0.5   nf=1   ad=1      as=1      pd=5       ps=5
+xrsu   su   pr   vss  sky130_fd_pr__res_high_po  w=0.35  l=220
 
 * ============================================================================
 * Wiring
@@ -121,5 +179,13 @@ cw_pgc   pgc   vss  5f    $ wire estimate
 cw_lsc   lsc   vss  5f    $ wire estimate
 cw_fg    fg    vss  5f    $ wire estimate
 cw_vgo   vgo   vss  30f   $ wire estimate
+cw_enb   enb   vss  10f   $ wire estimate
+cw_cref  cref  vss  10f   $ wire estimate
+cw_bs    bs    vss  5f    $ wire estimate
+cw_ba    ba    vss  10f   $ wire estimate
+cw_bb    bb    vss  5f    $ wire estimate
+cw_sk    sk    vss  10f   $ wire estimate
+cw_vcf   vcf   vss  5f    $ wire estimate
+cw_su    su    vss  5f    $ wire estimate
 
 .ends tramp19_gate_bias
