@@ -94,7 +94,8 @@ xcc6   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * Units of one width, so the ratio holds over the poly corners. The top unit
 * is 48 um against two of 42 um, which puts cref at 2.29 V at 3.6 V. At 2/3
 * the thin drain-gate peak reached 1.99 V at ff, 3.6 V, 85 C on high passives.
-* The pfet switch cuts the divider without iref and moves cref by under 1 mV.
+* The pfet switch cuts the divider without iref. Its 5 mV drop at 3.3 V
+* lowers cref by about 3 mV.
 xmdv   dvt  enb  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=100  l=0.5   nf=10  ad=25     as=30     pd=105     ps=126
 xrdt   dvt  cref vss  sky130_fd_pr__res_high_po  w=1  l=48
 xrdb1  cref dvm  vss  sky130_fd_pr__res_high_po  w=1  l=42
@@ -109,7 +110,8 @@ xcref  cref vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * scratch copy with a probe at the filter input, schematic). The sink is
 * 12 pair halves' current over half the tail, and its cascode gate on cref
 * keeps its unit near the tail's VDS, so the pair balances at vcg = cref. vcg
-* sits 0.4 to 5.2 mV under cref.
+* sits 0.4 to 5.2 mV under cref over the six corners (transient of the same
+* copy with no drive).
 xmbt   bs   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30   l=0.5   nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32    $ tail, 150 uA
 xmba   ba   cref bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
 xmbb   bb   vcf  bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
@@ -132,7 +134,7 @@ xcbf   vcf  vss  sky130_fd_pr__cap_mim_m3_1  w=8  l=8
 
 * Reference detector
 * enb is low while iref flows into the tail diode and follows vdd otherwise.
-* The pull-up gives about 1 uA. The MIM to vdd lifts enb with a fast supply
+* The pull-up gives about 2 uA. The MIM to vdd lifts enb with a fast supply
 * edge, before the pull-up could, so the switches stay off.
 xmen   enb  vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=10   l=0.5   nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16
 xmpu   enb  vss  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=20    nf=1   ad=0.21   as=0.21   pd=1.84    ps=1.84
@@ -149,7 +151,8 @@ xrpgd  vgd  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 * Line clamps without iref
 * A fast vdd edge reaches the output gates through the interstage coupling
 * capacitors, and with vgo held by its pull-down alone it lifted the thin
-* gates to 2.6 V at tt. enb follows the edge and clamps vgo and vcg.
+* gates to 2.6 V (off bench at tt). enb follows the edge and clamps vgo and
+* vcg.
 xmvd   vcg  enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=0.5   nf=1   ad=1.45   as=1.45   pd=10.58   ps=10.58
 xmvo   vgo  enb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5    l=0.5   nf=1   ad=1.45   as=1.45   pd=10.58   ps=10.58
 
