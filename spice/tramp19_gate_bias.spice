@@ -110,8 +110,8 @@ xcref  cref vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * scratch copy with a probe at the filter input, schematic). The sink is
 * 12 pair halves' current over half the tail, and its cascode gate on cref
 * keeps its unit near the tail's VDS, so the pair balances at vcg = cref. vcg
-* sits 0.4 to 5.2 mV under cref over the six corners (transient of the same
-* copy with no drive).
+* sits 0.4 to 5.2 mV under cref over the six corners (scratch transient with
+* no drive, schematic).
 xmbt   bs   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30   l=0.5   nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32    $ tail, 150 uA
 xmba   ba   cref bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
 xmbb   bb   vcf  bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
