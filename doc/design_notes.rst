@@ -351,3 +351,58 @@ also runs .noise, and both AM-PM curves start at the weakest step. At
 ss_3v0_cold and ff_3v6_cold the rows then read 0.006 and 0.043 dB and 0.10
 and 0.09 degrees (``signoff sim signoff/tramp19.toml model --corner
 ss_3v0_cold,ff_3v6_cold``).
+
+28. Off state held up by the cascode divider
+============================================
+
+Without iref, the off bench on the earlier bias (extracted core, six
+corners) read 122 to 205 uA from vdd, vcg at 1.91 to 2.29 V and a thin
+drain-source peak of 1.88 V at ff_3v6_hot, because the cascode divider ran
+from vdd whatever iref did. The divider now sits in the gate bias behind a
+pfet switch gated by enb. enb is pulled low by an nfet on vtb while iref
+flows into the tail diode, and follows vdd through a 2 uA pfet pull-up
+otherwise. enb also opens a pfet in series with the start-up resistor and
+closes nfet clamps on vcg and vgo, and vgd got a 0.9 Mohm pull-down. The
+off bench then read 0.0076 to 0.026 uA and every bias line under 20.1 mV,
+and the start-up row 3.8e-5 % at worst (``signoff sim signoff/tramp19.toml
+off,startup`` at the six corners).
+
+29. Thin gates lifted by a vdd edge without iref
+================================================
+
+The first off run at tt with the switched divider read a thin gate-source
+peak of 2.61 V, 100 ns after vdd stepped on in 100 ns, and the earlier bias
+gave 2.42 to 2.89 V in the same bench. The interstage coupling capacitors
+pass the vdd step at the driver drains on to the output gates, and vgo was
+held only by its 0.45 Mohm pull-down. An nfet clamp on vgo gated by enb,
+with a 0.2 pF MIM from vdd to enb so that enb follows the edge, brought the
+peak to 1.08 V at tt and 1.16 V at worst (ss_3v0_cold).
+
+30. Cascode gate line slower than the windows
+=============================================
+
+vcg was kicked by the drive and recovered through the divider's 5.1 kohm
+and the 23.6 pF bank with about 120 ns (entry 23), while the full bench
+reads 45.7 to 51 ns. A 600 ns copy of the full deck at ff_3v6_hot_high
+read the thin drain-gate peak at 1.891 V in that window against 1.909 V
+settled. A loop now holds vcg at the divider's output: an nfet pair drives
+a pfet mirror of ratio 12 into a 900 uA pull-up, against a sink of 18 tail
+units. After a 0.6 pC, 5 ns pull on vcg it is back within 10 % in 4.0 to
+9.8 ns over the six corners (scratch transients, schematic bias), and it
+sits 0.4 to 5.2 mV under the divider. The same 600 ns run then read the
+thin drain-source and drain-gate peaks within 0.3 mV of settled. It cost
+0.85 to 1.12 mA of quiescent current (11.03 mA at tt) and 0.3 to 0.8
+points of power-added efficiency.
+
+31. vcg driver sizing
+=====================
+
+The first vcg driver (50 uA tail, 350 uA pull-up, mirror ratio 14, 20 um
+pair) recovered within 10 % only 31 ns after a kick at ss_3v0_hot, with
+548 ohm of output resistance at DC, because the pair gives each side half
+its transconductance. At 600 uA and ratio 24 the loop reached only
+16.7 MHz of unity gain at ss_3v0_hot with 50 degrees of margin at
+ff_3v6_cold. A 0.5 um pfet mirror raised the margin but put vcg 6.6 mV
+above the divider at ff_3v6_hot, toward the thin limit. The kept sizing is
+a 150 uA tail, ratio 12, a 900 uA pull-up, a 1 um mirror and a 1.3 kohm
+filter in the feedback input.
