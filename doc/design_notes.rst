@@ -296,8 +296,8 @@ compression and model benches end at 51 ns, when vcg has recovered only
 about a quarter of its kick, so their output powers are read with vcg some
 19 mV low. The model's ramp rises over 1 us and agreed with the stepped
 transients within 0.04 dB of gain at all six drives in the same run.
-No line draws a DC current with drive, so the design was not changed. The
-model bench prints the kick and the remaining shift (bias_kick_mv,
+No line draws a DC current with drive, so the design was not changed then
+(entry 30 later made vcg fast for the stress windows). The model bench prints the kick and the remaining shift (bias_kick_mv,
 bias_shift_mv), and the project row bias_hold holds the shift at 10 mV.
 
 24. Bench variable lost after a transient
