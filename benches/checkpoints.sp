@@ -4,11 +4,12 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
-.param f0=1.9e9 pavs=-20 tramp=2n
-.param vsource={sqrt(0.8*pwr(10, pavs/10))}
+.param pavs=-20
+.param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
@@ -20,14 +21,14 @@ xref   vdd    pref  irefm  bench_reference
 iref   pref   0     50u
 vrefp  irefm  iref  0
 
-* Source from 100 ohm differential, envelope ramped over tramp
-bsp  sp  0  v = 0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
-bsn  sn  0  v = -0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
-rsp  sp  inp  50
-rsn  sn  inn  50
+* Source from 100 ohm differential, envelope turned on over tturn
+bsp  sp  0  v = 0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+bsn  sn  0  v = -0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+rsp  sp  inp  {rsource}
+rsn  sn  inn  {rsource}
 
 * Load
-rload  out  0  50
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -37,9 +38,6 @@ set wr_vecnames
 * Available power in dBm: small signal, full drive and about 3 dB past the
 * typical input 1 dB point
 let steps  = 3
-let tstart = 45n
-let tstop  = 51n
-let cycles = 10
 save v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa) v(vdd) i(vcore)
 
 alterparam pavs = -20
@@ -59,10 +57,10 @@ wrdata checkpoints_3.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa) v(vdd)
 
 echo "tstop = $&tstop" > checkpoints.meta
 echo "tstart = $&tstart" >> checkpoints.meta
-echo "f0 = 1.9e9" >> checkpoints.meta
+echo "f0 = $&f0" >> checkpoints.meta
 echo "cycles = $&cycles" >> checkpoints.meta
-echo "rload = 50" >> checkpoints.meta
-echo "rsource = 50" >> checkpoints.meta
+echo "rload = $&rload" >> checkpoints.meta
+echo "rsource = $&rsource" >> checkpoints.meta
 echo "steps = $&steps" >> checkpoints.meta
 .endc
 .end

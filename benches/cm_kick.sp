@@ -6,9 +6,11 @@
 * the drain nets pa_dp and pa_dn.
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 
 .param vdd=3.3
 .param tkick=20n ikick=10m
+.csparam tkick={tkick}
 
 * Amplifier from its blocks
 xin   inp     inn     drv_gp  drv_gn  vgd     0                    tramp19_input
@@ -27,9 +29,9 @@ iref   pref   0     50u
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 * Kick: equal current steps into both drains, 100 ps edges
 ikp  0  pa_dp  pwl(0 0 {tkick} 0 {tkick+100p} {ikick})
@@ -44,6 +46,8 @@ save v(pa_dp) v(pa_dn)
 tran 2p $&tstop 0 5p
 wrdata cm_kick.dat v(pa_dp) v(pa_dn)
 echo "tstop = $&tstop" > cm_kick.meta
-echo "tkick = 20e-9" >> cm_kick.meta
+echo "tkick = $&tkick" >> cm_kick.meta
+echo "rsource = $&rsource" >> cm_kick.meta
+echo "rload = $&rload" >> cm_kick.meta
 .endc
 .end

@@ -4,10 +4,13 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
-.param f0=1.9e9 vsource={sqrt(0.8)} tramp=2n
+.param pavs={pfull}
+.param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
+.csparam pavs={pavs}
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
@@ -19,26 +22,22 @@ xref   vdd    pref  irefm  bench_reference
 iref   pref   0     50u
 vrefp  irefm  iref  0
 
-* Source: 0 dBm available from 100 ohm, envelope ramped over tramp
-bsp  sp  0  v = 0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
-bsn  sn  0  v = -0.5*vsource*min(time/tramp, 1)*sin(2*pi*f0*time)
-rsp  sp  inp  50
-rsn  sn  inn  50
+* Source: pavs available from 100 ohm differential, envelope turned on over tturn
+bsp  sp  0  v = 0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+bsn  sn  0  v = -0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
+rsp  sp  inp  {rsource}
+rsn  sn  inn  {rsource}
 
 * Load
-rload  out  0  50
+rload  out  0  {rload}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Window: 2 ns ramp plus five gate-line time constants (8.5 ns at high passives)
-let period = 1/1.9e9
-let tstart = 45n
-let tstop  = 51n
-let cycles = 10
-let wstart = tstop - cycles*period
+* Window from the conditions
+let wstart = tstop - cycles/f0
 
 save v(out) v(vddpa) i(vpa) v(vdd) i(vcore) v(sp) v(inp) v(sn) v(inn)
 + v(xdut.pa_dp) v(xdut.pa_dn) v(xdut.pa_gp) v(xdut.pa_gn)
@@ -74,9 +73,10 @@ print vgs_thin_peak_v vds_thin_peak_v vdg_thin_peak_v vgd_cas_peak_v vgd_drv_pea
 wrdata full.dat v(out) v(vddpa) i(vpa) v(vdd) i(vcore) v(sp) v(inp) v(sn) v(inn) v(xdut.pa_dp) v(xdut.pa_dn)
 echo "tstop = $&tstop" > full.meta
 echo "tstart = $&tstart" >> full.meta
-echo "f0 = 1.9e9" >> full.meta
+echo "f0 = $&f0" >> full.meta
 echo "cycles = $&cycles" >> full.meta
-echo "rload = 50" >> full.meta
-echo "rsource = 50" >> full.meta
+echo "rload = $&rload" >> full.meta
+echo "rsource = $&rsource" >> full.meta
+echo "pavs = $&pavs" >> full.meta
 .endc
 .end

@@ -8,10 +8,12 @@
 .include header.spice
 .include cells.spice
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 .include model_range.inc
 
-.param f0=1.9e9 tturn=2n thold=45n tramp=1u
+.param thold={tstart} tramp=1u
+.csparam thold={thold} tramp={tramp}
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
@@ -27,31 +29,31 @@ vrefp  irefm  iref  0
 * for thold, then rises linearly in dB to pstop over tramp. A ramp linear
 * in amplitude would read the small-signal gain 0.4 dB low through the
 * amplifier's 0.72 ns group delay; in dB the error is about 0.03 dB.
-bsp  sp  0  v = 0.5*sqrt(0.8)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
+bsp  sp  0  v = 0.5*sqrt(16*rsource*1e-3)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
 +           * min(time/tturn, 1)*sin(2*pi*f0*time)
-bsn  sn  0  v = -0.5*sqrt(0.8)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
+bsn  sn  0  v = -0.5*sqrt(16*rsource*1e-3)*pwr(10, (pstart + (pstop - pstart)*max(0, min(1, (time - thold)/tramp)))/20)
 +           * min(time/tturn, 1)*sin(2*pi*f0*time)
-rsp  sp  inp  50
-rsn  sn  inn  50
+rsp  sp  inp  {rsource}
+rsn  sn  inn  {rsource}
 
 * Load
-rload  out  0  50
+rload  out  0  {rload}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-let thold = 45n
-let tstop = 1045n
+* The ramp ends at its own stop, after the window of the conditions
+let tend = thold + tramp
 save v(out) v(sp) v(sn) i(vpa) i(vcore)
-tran 2p $&tstop 0 2p
+tran 2p $&tend 0 2p
 wrdata model_ramp.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-echo "tstop = $&tstop" > model_ramp.meta
+echo "tstop = $&tend" > model_ramp.meta
 echo "tstart = $&thold" >> model_ramp.meta
-echo "f0 = 1.9e9" >> model_ramp.meta
-echo "rload = 50" >> model_ramp.meta
-echo "rsource = 50" >> model_ramp.meta
+echo "f0 = $&f0" >> model_ramp.meta
+echo "rload = $&rload" >> model_ramp.meta
+echo "rsource = $&rsource" >> model_ramp.meta
 .endc
 .end

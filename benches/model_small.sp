@@ -8,9 +8,8 @@
 .include header.spice
 .include cells.spice
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
-
-.param f0=1.9e9
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
@@ -26,9 +25,9 @@ vrefp  irefm  iref  0
 * is the amplifier's own
 vsp  sp  0   dc 0 ac 0.5
 esn  sn  0   sp 0 -1
-rsp  sp  inp  50  noisy=0
-rsn  sn  inn  50  noisy=0
-rload  out  0  50  noisy=0
+rsp  sp  inp  {rsource}  noisy=0
+rsn  sn  inn  {rsource}  noisy=0
+rload  out  0  {rload}  noisy=0
 
 .control
 set num_threads=1
@@ -37,14 +36,14 @@ set wr_vecnames
 
 * The source's two halves make 1 V differential, so the transducer gain is
 * 8 |v(out)|^2 with 100 ohm in and 50 ohm out
-ac lin 1 1.9e9 1.9e9
+ac lin 1 $&f0 $&f0
 wrdata model_ac.dat v(out)
-noise v(out) vsp lin 1 1.9e9 1.9e9
+noise v(out) vsp lin 1 $&f0 $&f0
 setplot noise1
 wrdata model_noise.dat onoise_spectrum
-echo "f0 = 1.9e9" > model_small.meta
-echo "rload = 50" >> model_small.meta
-echo "rsource = 50" >> model_small.meta
+echo "f0 = $&f0" > model_small.meta
+echo "rload = $&rload" >> model_small.meta
+echo "rsource = $&rsource" >> model_small.meta
 echo "vsource = 1" >> model_small.meta
 .endc
 .end

@@ -7,10 +7,11 @@
 .include header.spice
 .include cells.spice
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
-.param f0=1.9e9 pavs=-25 tturn=2n
-.param vsource={sqrt(0.8*pwr(10, pavs/10))}
+.param pavs=-25
+.param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
@@ -25,11 +26,11 @@ vrefp  irefm  iref  0
 * Source from 100 ohm differential, envelope turned on over tturn
 bsp  sp  0  v = 0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
 bsn  sn  0  v = -0.5*vsource*min(time/tturn, 1)*sin(2*pi*f0*time)
-rsp  sp  inp  50
-rsn  sn  inn  50
+rsp  sp  inp  {rsource}
+rsn  sn  inn  {rsource}
 
 * Load
-rload  out  0  50
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -38,9 +39,6 @@ set wr_vecnames
 
 * The drives of the compression bench: one far below compression and five
 * 1.9 dB apart across it
-let tstart = 45n
-let tstop  = 51n
-let cycles = 10
 let thold  = 600n
 save v(out) v(sp) v(sn) i(vpa) i(vcore)
 
@@ -85,10 +83,10 @@ wrdata model_hold.dat v(xdut.vgd) v(xdut.vtb) v(xdut.vgo) v(xdut.vcg)
 
 echo "tstop = $&tstop" > model_steps.meta
 echo "tstart = $&tstart" >> model_steps.meta
-echo "f0 = 1.9e9" >> model_steps.meta
+echo "f0 = $&f0" >> model_steps.meta
 echo "cycles = $&cycles" >> model_steps.meta
-echo "rload = 50" >> model_steps.meta
-echo "rsource = 50" >> model_steps.meta
+echo "rload = $&rload" >> model_steps.meta
+echo "rsource = $&rsource" >> model_steps.meta
 echo "steps = 6" >> model_steps.meta
 echo "thold = $&thold" >> model_steps.meta
 .endc

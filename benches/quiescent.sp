@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -19,9 +20,9 @@ iref   pref   0     50u
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -57,5 +58,7 @@ let copy_d_pct = 100*(id_d/id_diode)*(w_diode/w_d)
 let copy_vgd_pct = 100*(id_vgd/id_diode)*(w_diode/w_vgd)
 let pfet_copy_pct = min(copy_d_pct, copy_vgd_pct)
 print idd_ma idd_pa_ma replica_mid_error_mv iref_delivered_ua copy_d_pct copy_vgd_pct pfet_copy_pct
+echo "rsource = $&rsource" > quiescent.meta
+echo "rload = $&rload" >> quiescent.meta
 .endc
 .end

@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -20,9 +21,9 @@ vrefp  irefm  iref  0
 
 * Ports: 1 inp, 2 inn, 3 out, each single-ended 50 ohm. The mixed-mode
 * two-port with a 100 ohm differential input is formed in the post.
-vp1  inp  0  dc 0 ac 1 portnum 1 z0 50
-vp2  inn  0  dc 0 ac 1 portnum 2 z0 50
-vp3  out  0  dc 0 ac 1 portnum 3 z0 50
+vp1  inp  0  dc 0 ac 1 portnum 1 z0 {rsource}
+vp2  inn  0  dc 0 ac 1 portnum 2 z0 {rsource}
+vp3  out  0  dc 0 ac 1 portnum 3 z0 {rload}
 
 .control
 set num_threads=1
@@ -32,8 +33,10 @@ set wr_vecnames
 * 50 MHz steps, so 1.9 GHz is a grid point
 sp lin 199 0.1e9 10e9
 wrdata sparam.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
-echo "f0 = 1.9e9" > sparam.meta
+echo "f0 = $&f0" > sparam.meta
 echo "fmin = 0.1e9" >> sparam.meta
 echo "fmax = 10e9" >> sparam.meta
+echo "rsource = $&rsource" >> sparam.meta
+echo "rload = $&rload" >> sparam.meta
 .endc
 .end

@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -20,9 +21,9 @@ iref   pref   0     dc 50u   pwl(0 0 10u 50u)
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -48,5 +49,7 @@ let error_vtb = 100*abs(end_vtb/op1.ref_vtb - 1)
 let error_vcg = 100*abs(end_vcg/op1.ref_vcg - 1)
 let bias_error_pct = max(max(error_vgo, error_vgd), max(error_vtb, error_vcg))
 print error_vgo error_vgd error_vtb error_vcg bias_error_pct
+echo "rsource = $&rsource" > startup.meta
+echo "rload = $&rload" >> startup.meta
 .endc
 .end

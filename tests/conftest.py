@@ -346,7 +346,7 @@ def sparam_text(frequency):
 
 
 def sparam_cases():
-    meta = {"f0": F0, "fmin": 1e8, "fmax": 1e10}
+    meta = {"f0": F0, "fmin": 1e8, "fmax": 1e10, "rsource": RSRC, "rload": RLOAD}
     return {
         "sparam_ok.dat":      sparam_text(np.linspace(1e8, 1e10, 41)),
         "sparam_ok.meta":     meta_text(meta),

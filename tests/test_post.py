@@ -170,6 +170,23 @@ def test_sparam_narrow_sweep_refused(stage):
     refused(run_post("sparam", folder), "does not cover")
 
 
+@pytest.mark.parametrize("key", ["rsource", "rload"])
+def test_sparam_port_impedance_refused(stage, key):
+    folder = stage(SPARAM_CASE)
+    meta = (folder / "sparam.meta").read_text()
+    (folder / "sparam.meta").write_text(meta.replace(f"{key} = 5.00000000e+01",
+                                                     f"{key} = 7.50000000e+01"))
+    refused(run_post("sparam", folder), f"{key} of 75 ohm")
+
+
+def test_sparam_port_impedance_missing_refused(stage):
+    folder = stage(SPARAM_CASE)
+    meta = (folder / "sparam.meta").read_text().splitlines()
+    (folder / "sparam.meta").write_text("\n".join(line for line in meta
+                                                  if not line.startswith("rload")) + "\n")
+    refused(run_post("sparam", folder), "missing key(s) rload")
+
+
 # ----------------------------------------------------------------------------
 # cm_kick
 # ----------------------------------------------------------------------------

@@ -149,10 +149,16 @@ def post_compression(folder):
 # sparam
 # ----------------------------------------------------------------------------
 def post_sparam(folder):
-    meta = read_meta(folder / "sparam.meta", ("f0", "fmin", "fmax"))
+    meta = read_meta(folder / "sparam.meta", ("f0", "fmin", "fmax", "rsource", "rload"))
     _positive(meta, "f0", "fmin", "fmax")
     if not meta["fmin"] <= meta["f0"] <= meta["fmax"]:
         raise WaveformError("meta f0 lies outside fmin to fmax")
+
+    # the ports' z0 comes from the conditions, the mixed-mode reference from sparam
+    for key in ("rsource", "rload"):
+        if abs(meta[key] - sparam.Z0_SINGLE) > 1e-9 * sparam.Z0_SINGLE:
+            raise WaveformError(f"meta {key} of {meta[key]:g} ohm is not the "
+                                f"{sparam.Z0_SINGLE:g} ohm port reference of the post")
 
     wave = read_waveform(folder / "sparam.dat", sparam.COLUMNS, scale="frequency")
     frequency = wave["frequency"]
