@@ -242,8 +242,8 @@ def full_columns():
         "v(inp)":        FULL_INPUT_DIV * source,
         "v(sn)":         -source,
         "v(inn)":        -FULL_INPUT_DIV * source,
-        "v(xdut.pa_dp)": FULL_VPA + FULL_DRAIN_P_V * drive,
-        "v(xdut.pa_dn)": FULL_VPA - FULL_DRAIN_N_V * drive,
+        "v(pa_dp)":      FULL_VPA + FULL_DRAIN_P_V * drive,
+        "v(pa_dn)":      FULL_VPA - FULL_DRAIN_N_V * drive,
     }
 
 

@@ -59,3 +59,47 @@ def test_every_deck_reads_the_conditions(deck):
     text = deck.read_text()
     assert any(card.lower() == ".include conditions.inc" for card in cards(text))
     assert own_conditions(text) == set()
+
+
+# ----------------------------------------------------------------------------
+# Drive body against the top level
+# ----------------------------------------------------------------------------
+def instances(lines, ground):
+    """Subcircuit instances as name -> (nets, cell), with ground renamed 0."""
+    found = {}
+    for card in lines:
+        fields = card.split()
+        if fields[0].lower().startswith("x"):
+            nets = tuple("0" if net == ground else net for net in fields[1:-1])
+            found[fields[0].lower()] = (nets, fields[-1])
+    return found
+
+
+def top_level():
+    lines = cards((ROOT / "spice" / "tramp19.spice").read_text())
+    start = next(index for index, card in enumerate(lines)
+                 if card.lower().startswith(".subckt tramp19 "))
+    end = next(index for index, card in enumerate(lines) if card.lower().startswith(".ends"))
+    ports = lines[start].split()[2:]
+    assert ports == ["vdd", "vddpa", "vss", "inp", "inn", "iref", "out"]
+    return instances(lines[start + 1:end], "vss")
+
+
+def test_drive_body_wires_the_blocks_as_the_top_level():
+    body = instances(cards((BENCHES / "drive.inc").read_text()), "0")
+    body.pop("xref")
+    assert body == top_level()
+
+
+def test_swapped_nets_are_told_apart():
+    top = top_level()
+    nets, cell = top["xpa"]
+    swapped = dict(top, xpa=((nets[1], nets[0]) + nets[2:], cell))
+    assert swapped != top
+
+
+@pytest.mark.parametrize("deck", ["full.sp", "overdrive.sp"])
+def test_drive_decks_share_the_body(deck):
+    lines = cards((BENCHES / deck).read_text())
+    assert lines[-2:] == [".include drive.inc", ".end"]
+    assert not any(card.lower().startswith((".control", "x", "b", "r", "v")) for card in lines)

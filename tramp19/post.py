@@ -46,7 +46,7 @@ def _transient_meta(path, extra=()):
 # ----------------------------------------------------------------------------
 FULL_COLUMNS = ("v(out)", "v(vddpa)", "i(vpa)", "v(vdd)", "i(vcore)",
                 "v(sp)", "v(inp)", "v(sn)", "v(inn)",
-                "v(xdut.pa_dp)", "v(xdut.pa_dn)")
+                "v(pa_dp)", "v(pa_dn)")
 
 
 def post_full(folder):
@@ -73,10 +73,10 @@ def post_full(folder):
         raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
 
     # drains
-    drain_p = measure.amplitude(time, wave["v(xdut.pa_dp)"], window)
-    drain_n = measure.amplitude(time, wave["v(xdut.pa_dn)"], window)
+    drain_p = measure.amplitude(time, wave["v(pa_dp)"], window)
+    drain_n = measure.amplitude(time, wave["v(pa_dn)"], window)
     drains = measure.balance(drain_p, drain_n)
-    common = 0.5 * (wave["v(xdut.pa_dp)"] + wave["v(xdut.pa_dn)"])
+    common = 0.5 * (wave["v(pa_dp)"] + wave["v(pa_dn)"])
     cm_swing = measure.amplitude(time, common, window)
 
     return [

@@ -1,0 +1,12 @@
+* overdrive: tramp19 at the absolute maximum input, +6 dBm available
+* ============================================================================
+* overdrive.sp    Full-drive deck at the absolute maximum input
+* ============================================================================
+.include blocks.inc
+.include reference.inc
+.include conditions.inc
+
+.param pavs={pmax}
+
+.include drive.inc
+.end
