@@ -4,15 +4,26 @@
 
 .subckt tramp19_interstage vdd dp dn gp gn vgo vss
 
-* Driver tanks: coil tunes the output gate load, 700 ohm shunt bounds the swing
-* 8.7 nH puts the peak of Sdd21 at 1.90 GHz on the extracted core (sparam
-* bench, signoff sim signoff/tramp19.toml sparam --corner tt). The 10.5 nH
+* Driver tanks
+* The halves of the centre-tapped coil, 4.58 nH at k 0.9, give 8.7 nH a side
+* in the differential mode, which puts the peak of Sdd21 at 1.90 GHz on the
+* extracted core (sparam bench, signoff sim signoff/tramp19.toml sparam
+* --corner tt, 1.904 GHz with separate coils and with this one). The 10.5 nH
 * of the schematic left it at 1.73 GHz there, mostly from the neutralization
-* MIMs on the output gates and the driver's drain wiring.
-xldp  vdd  dp   tramp19_coil  l=8.7n
-xldn  vdd  dn   tramp19_coil  l=8.7n
-xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=3.08
-xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=3.08
+* MIMs on the output gates and the driver's drain wiring. q is 30/(1 + k), so
+* the differential mode keeps the loss of Q 30.
+* The pair's common source swings at 2f and drives a common-mode 2f current
+* into both tanks. With a separate coil a side it dipped both output gates at
+* 2f, and the thin drain-gate peak reached 2.19 V at +6 dBm at
+* ff_3v6_hot_high. The coupled coil holds that common mode low, and the
+* 558 ohm shunts then bound the swing. Both were set with the overdrive and
+* full benches on the extracted core at every corner. The common mode left at
+* the gates trades the stress against the third harmonic. k 0.85 with 574 ohm
+* gave 1.83 V of drain-gate peak at +6 dBm at ff_3v6_hot_high, against 1.91 V
+* here, but -34.2 dBc of third harmonic at tt, against -35.7 dBc.
+xld   dp   dn   vdd  tramp19_coil_ct  l=4.5789n k=0.9 q=15.789
+xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
+xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
 
 * Coupling 2 x 27x27 um MIM, 3 pF: 4 x the output gate capacitance
 xccp1 dp   gp   sky130_fd_pr__cap_mim_m3_1  w=27 l=27
