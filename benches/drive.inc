@@ -4,8 +4,7 @@
 * Body of the full and overdrive benches, which include the blocks, the
 * reference and the conditions first and set pavs. The blocks are wired here
 * as in tramp19.spice, because ngspice's .probe reaches the ports of
-* top-level instances only. tests/test_benches.py holds the wiring to the
-* top level's.
+* top-level instances only. A test holds the wiring to the top level's.
 
 .param vdd=3.3
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
