@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -20,9 +21,9 @@ iref   pref   0     0
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -84,5 +85,7 @@ let vgd_drv_peak_v = max(vgdd_pk_p, vgdd_pk_n)
 
 print idd_core_off_ua idd_pa_off_ua idd_off_ua bias_off_mv
 print vds_thin_peak_v vgs_thin_peak_v vdg_thin_peak_v vgd_cas_peak_v vgd_drv_peak_v
+echo "rsource = $&rsource" > off.meta
+echo "rload = $&rload" >> off.meta
 .endc
 .end

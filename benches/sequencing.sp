@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -24,9 +25,9 @@ iref   pref   0     pwl(0 0 {tcore} 0 {tcore+tcore_ramp} {iset})
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -85,5 +86,7 @@ foreach figure vds_thin_peak_v vgs_thin_peak_v vdg_thin_peak_v vgd_cas_peak_v vg
   let {$figure} = max(first, second)
   print {$figure}
 end
+echo "rsource = $&rsource" > sequencing.meta
+echo "rload = $&rload" >> sequencing.meta
 .endc
 .end

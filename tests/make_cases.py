@@ -234,8 +234,8 @@ def full_columns():
         "v(inp)":        FULL_INPUT_DIV * source,
         "v(sn)":         -source,
         "v(inn)":        -FULL_INPUT_DIV * source,
-        "v(xdut.pa_dp)": FULL_VPA + FULL_DRAIN_P_V * drive,
-        "v(xdut.pa_dn)": FULL_VPA - FULL_DRAIN_N_V * drive,
+        "v(pa_dp)":      FULL_VPA + FULL_DRAIN_P_V * drive,
+        "v(pa_dn)":      FULL_VPA - FULL_DRAIN_N_V * drive,
     }
 
 
@@ -338,7 +338,7 @@ def sparam_text(frequency):
 
 
 def sparam_cases():
-    meta = {"f0": F0, "fmin": 1e8, "fmax": 1e10}
+    meta = {"f0": F0, "fmin": 1e8, "fmax": 1e10, "rsource": RSRC, "rload": RLOAD}
     return {
         "sparam_ok.dat":      sparam_text(np.linspace(1e8, 1e10, 41)),
         "sparam_ok.meta":     meta_text(meta),

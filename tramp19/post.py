@@ -46,7 +46,7 @@ def _transient_meta(path, extra=()):
 # ----------------------------------------------------------------------------
 FULL_COLUMNS = ("v(out)", "v(vddpa)", "i(vpa)", "v(vdd)", "i(vcore)",
                 "v(sp)", "v(inp)", "v(sn)", "v(inn)",
-                "v(xdut.pa_dp)", "v(xdut.pa_dn)")
+                "v(pa_dp)", "v(pa_dn)")
 
 
 def post_full(folder):
@@ -73,10 +73,10 @@ def post_full(folder):
         raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
 
     # drains
-    drain_p = measure.amplitude(time, wave["v(xdut.pa_dp)"], window)
-    drain_n = measure.amplitude(time, wave["v(xdut.pa_dn)"], window)
+    drain_p = measure.amplitude(time, wave["v(pa_dp)"], window)
+    drain_n = measure.amplitude(time, wave["v(pa_dn)"], window)
     drains = measure.balance(drain_p, drain_n)
-    common = 0.5 * (wave["v(xdut.pa_dp)"] + wave["v(xdut.pa_dn)"])
+    common = 0.5 * (wave["v(pa_dp)"] + wave["v(pa_dn)"])
     cm_swing = measure.amplitude(time, common, window)
 
     return [
@@ -149,10 +149,16 @@ def post_compression(folder):
 # sparam
 # ----------------------------------------------------------------------------
 def post_sparam(folder):
-    meta = read_meta(folder / "sparam.meta", ("f0", "fmin", "fmax"))
+    meta = read_meta(folder / "sparam.meta", ("f0", "fmin", "fmax", "rsource", "rload"))
     _positive(meta, "f0", "fmin", "fmax")
     if not meta["fmin"] <= meta["f0"] <= meta["fmax"]:
         raise WaveformError("meta f0 lies outside fmin to fmax")
+
+    # the ports' z0 comes from the conditions, the mixed-mode reference from sparam
+    for key in ("rsource", "rload"):
+        if abs(meta[key] - sparam.Z0_SINGLE) > 1e-9 * sparam.Z0_SINGLE:
+            raise WaveformError(f"meta {key} of {meta[key]:g} ohm is not the "
+                                f"{sparam.Z0_SINGLE:g} ohm port reference of the post")
 
     wave = read_waveform(folder / "sparam.dat", sparam.COLUMNS, scale="frequency")
     frequency = wave["frequency"]
