@@ -106,12 +106,11 @@ xcref  cref vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * The drive's common-mode charge kicks vcg by about 25 mV, and the divider
 * alone (5.1 kohm on the 23.6 pF bank) gave it back with 120 ns, longer than
 * the benches' windows. This loop holds vcg at cref with 25 to 49 MHz of unity
-* gain and 56 to 66 degrees of phase margin over the six corners (AC runs of a
-* scratch copy with a probe at the filter input, schematic). The sink is
-* 12 pair halves' current over half the tail, and its cascode gate on cref
-* keeps its unit near the tail's VDS, so the pair balances at vcg = cref. vcg
-* sits 0.4 to 5.2 mV under cref over the six corners (scratch transient with
-* no drive, schematic).
+* gain and 55.7 to 65.7 degrees of phase margin over the six corners
+* (vcg_loop bench, extracted core). The sink is 12 pair halves' current over
+* half the tail, and its cascode gate on cref keeps its unit near the tail's
+* VDS, so the pair balances at vcg = cref. vcg sits 0.4 to 5.2 mV under cref
+* over the six corners (scratch transient with no drive, schematic).
 xmbt   bs   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30   l=0.5   nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32    $ tail, 150 uA
 xmba   ba   cref bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
 xmbb   bb   vcf  bs   vss  sky130_fd_pr__nfet_g5v0d10v5  w=120  l=0.5   nf=24  ad=17.4   as=18.85  pd=126.96  ps=137.54
@@ -121,11 +120,16 @@ xmbp   vcg  ba   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=144  l=1     nf=24  a
 xmsc   vcg  cref sk   vss  sky130_fd_pr__nfet_g5v0d10v5  w=720  l=0.5   nf=144 ad=104.4  as=105.85 pd=761.76  ps=772.34
 xmsk   sk   vtb  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=180  l=0.5   nf=36  ad=26.1   as=27.55  pd=190.44  ps=201.02   $ 18 tail units
 
+* Loop-gain probe of the vcg_loop bench
+* Carries no current. vcg is the low-impedance side, so the loop gain with
+* this source injecting is -v(vcg)/v(vfb).
+vloopcg  vcg  vfb  dc 0  ac 0
+
 * Feedback filter
 * Keeps the 2f ripple of the cascode gates off the pair, where it would be
 * rectified into an offset. Its pole near 0.4 ns lies well above the loop's
 * unity gain.
-xrbf   vcg  vcf  vss  sky130_fd_pr__res_high_po  w=1  l=4
+xrbf   vfb  vcf  vss  sky130_fd_pr__res_high_po  w=1  l=4
 xcbf   vcf  vss  sky130_fd_pr__cap_mim_m3_1  w=8  l=8
 
 * ============================================================================
