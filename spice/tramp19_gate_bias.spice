@@ -79,12 +79,13 @@ vloop  ls   fg   dc 0  ac 0
 xmf    vdd  fg   vgo  vss  sky130_fd_pr__nfet_g5v0d10v5  w=20   l=0.5   nf=2   ad=2.9    as=5.8    pd=20.58   ps=41.16    $ gm/ID 12 at 90 uA
 
 * Loop compensation on D
+* One MIM. Six held the loop's unity gain near 9 MHz, and at full drive D
+* was still settling 45 ns after the drive started, so the full bench read
+* the cascode gate-drain peak 6.8 mV above its value at 600 ns (scratch
+* 600 ns copy of the full bench at ff_3v6_hot_high, extracted core). One
+* brings that to 4.2 mV and gives 33 to 67 MHz of unity gain with 77 to 84
+* degrees of phase margin (bias_loop bench, extracted core).
 xcc1   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xcc2   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xcc3   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xcc4   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xcc5   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-xcc6   d    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ============================================================================
 * Cascode gate line
@@ -106,7 +107,7 @@ xcref  cref vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * The drive's common-mode charge kicks vcg by about 25 mV, and the divider
 * alone (5.1 kohm on the 23.6 pF bank) gave it back with 120 ns, longer than
 * the benches' windows. This loop holds vcg at cref with 25 to 49 MHz of unity
-* gain and 55.7 to 65.7 degrees of phase margin over the six corners
+* gain and 55.6 to 65.6 degrees of phase margin over the six corners
 * (vcg_loop bench, extracted core). The sink is 12 pair halves' current over
 * half the tail, and its cascode gate on cref keeps its unit near the tail's
 * VDS, so the pair balances at vcg = cref. vcg sits 0.4 to 5.2 mV under cref
