@@ -35,8 +35,19 @@ let loop_gain = -v(xdut.xgb.ls)/v(xdut.xgb.fg)
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac dc_gain_db find gain_db at=1e3
+meas ac dc_phase_deg find phase_deg at=1e3
 meas ac unity_hz when gain_db=0 fall=1
-meas ac phase_at_unity find phase_deg at=unity_hz
+meas ac unity_last_hz when gain_db=0 cross=last
+
+* Crossing check
+* The margin is read only where the gain starts above 0 dB with the phase of
+* negative feedback and crosses 0 dB exactly once. Otherwise the phase is
+* sought outside the sweep, and that failed measure voids the run.
+let unity_read_hz = unity_hz
+if dc_gain_db <= 0 | abs(dc_phase_deg) >= 90 | abs(unity_last_hz/unity_hz - 1) > 1e-9
+  let unity_read_hz = 1e15
+end
+meas ac phase_at_unity find phase_deg at=$&unity_read_hz
 let phase_margin_deg = 180 + phase_at_unity
 print dc_gain_db unity_hz phase_margin_deg
 echo "rsource = $&rsource" > bias_loop.meta

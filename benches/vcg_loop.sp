@@ -4,6 +4,7 @@
 * ============================================================================
 .include blocks.inc
 .include reference.inc
+.include conditions.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -19,9 +20,9 @@ iref   pref   0     50u
 vrefp  irefm  iref  0
 
 * Quiet 100 ohm source and 50 ohm load
-rsp    inp  0  50
-rsn    inn  0  50
-rload  out  0  50
+rsp    inp  0  {rsource}
+rsn    inn  0  {rsource}
+rload  out  0  {rload}
 
 .control
 set num_threads=1
@@ -49,5 +50,7 @@ end
 meas ac phase_at_unity find phase_deg at=$&unity_read_hz
 let phase_margin_deg = 180 + phase_at_unity
 print dc_gain_db unity_hz phase_margin_deg
+echo "rsource = $&rsource" > vcg_loop.meta
+echo "rload = $&rload" >> vcg_loop.meta
 .endc
 .end
