@@ -406,3 +406,15 @@ ff_3v6_cold. A 0.5 um pfet mirror raised the margin but put vcg 6.6 mV
 above the divider at ff_3v6_hot, toward the thin limit. The kept sizing is
 a 150 uA tail, ratio 12, a 900 uA pull-up, a 1 um mirror and a 1.3 kohm
 filter in the feedback input.
+
+32. Coupled coils with half their loss
+======================================
+
+tramp19_coil_ct put a series loss of 2 pi f0 l / q on each half, but its
+differential mode sees 2 l (1 + k), so the drain coil (k 0.85) had a Q of
+55 in that mode, not the 30 that every coil of the amplifier is meant to
+carry. q now belongs to the differential mode, and each half carries
+2 pi f0 l (1 + k) / q. The full bench lost 0.11 dB and 1.2 points of drain
+efficiency with it, to 17.53 dBm at ss_3v0_hot and 36.7 % at ff_3v6_hot
+(``signoff sim signoff/tramp19.toml full --corner tt,ss_3v0_hot,ff_3v6_hot``
+on the extracted core before the power path was redrawn).

@@ -10,8 +10,7 @@
 * extracted core (sparam bench, signoff sim signoff/tramp19.toml sparam
 * --corner tt, 1.904 GHz with separate coils and with this one). The 10.5 nH
 * of the schematic left it at 1.73 GHz there, mostly from the neutralization
-* MIMs on the output gates and the driver's drain wiring. q is 30/(1 + k), so
-* the differential mode keeps the loss of Q 30.
+* MIMs on the output gates and the driver's drain wiring.
 * The pair's common source swings at 2f and drives a common-mode 2f current
 * into both tanks. With a separate coil a side it dipped both output gates at
 * 2f, and the thin drain-gate peak reached 2.19 V at +6 dBm at
@@ -21,7 +20,7 @@
 * the gates trades the stress against the third harmonic. k 0.85 with 574 ohm
 * gave 1.83 V of drain-gate peak at +6 dBm at ff_3v6_hot_high, against 1.91 V
 * here, but -34.2 dBc of third harmonic at tt, against -35.7 dBc.
-xld   dp   dn   vdd  tramp19_coil_ct  l=4.5789n k=0.9 q=15.789
+xld   dp   dn   vdd  tramp19_coil_ct  l=4.5789n k=0.9
 xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
 xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
 
