@@ -418,3 +418,97 @@ carry. q now belongs to the differential mode, and each half carries
 efficiency with it, to 17.53 dBm at ss_3v0_hot and 36.7 % at ff_3v6_hot
 (``signoff sim signoff/tramp19.toml full --corner tt,ss_3v0_hot,ff_3v6_hot``
 on the extracted core before the power path was redrawn).
+
+33. Overdrive past the tail's bound
+===================================
+
+The overdrive bench (+6 dBm available, extracted core) read a thin
+drain-gate peak of 2.19 V at ff_3v6_hot_high, against 1.89 V at 0 dBm, and
+a thin gate-source peak of 1.85 V at ss_3v0_cold. The pair is only partly
+switched at 0 dBm, with 0.46 V differential at its gates, and at
+ss_3v0_hot and ff_3v6_hot_high the driver drains' fundamental at 0 dBm was
+79 % of its value at +6 dBm (1.12 against 1.42 V, and 1.16 against
+1.47 V). The tail therefore bounds the swing only near the absolute maximum
+input, which the full bench never reached. The pair's gate-drain
+feedthrough is small beside this.
+
+34. Tank shunt alone
+====================
+
+Lowering the 700 ohm tank shunts with separate coils kept (overdrive at
+ff_3v6_hot_high and ss_3v0_cold, full at ss_3v0_hot, extracted core) gave
+a thin drain-gate peak of 2.055 V at +6 dBm with 606 ohm and 17.76 dBm at
+ss_3v0_hot, and 1.966 V with 525 ohm and 17.41 dBm at 35.6 % drain
+efficiency. The shunt alone could not meet the drain-gate limit and the
+power and efficiency budgets together.
+
+35. Common-mode 2f at the output gates
+======================================
+
+The pair's common source swings at 2f and drives a common-mode 2f current
+into both driver tanks. Each separate coil was capacitive for it, about
+70 ohm at 3.8 GHz, so both output gates dipped together at 2f. At +6 dBm at
+ff_3v6_hot_high the gate fell 1.37 V below its mean and rose only 1.09 V
+above it. A centre-tapped driver coil holds that common mode low, which
+takes the drain-gate stress off the gate's low side. The common mode left
+trades the drain-gate and gate-source peaks against the third harmonic, as
+the following table shows (each k with its shunt, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 22 22 18 18
+
+   * - k
+     - Shunt
+     - Thin VDG at +6 dBm, ff_3v6_hot_high
+     - Thin VGS at +6 dBm, ss_3v0_cold
+     - hd3 at tt
+     - Output power at ss_3v0_hot
+   * - 0.85
+     - 574 ohm
+     - 1.833 V
+     - 1.897 V
+     - -34.2 dBc
+     - 17.63 dBm
+   * - 0.9
+     - 558 ohm
+     - 1.908 V
+     - 1.811 V
+     - -35.66 dBc
+     - 17.64 dBm
+   * - 0.95
+     - 550 ohm
+     - 1.889 V
+     - 1.767 V
+     - -36.7 dBc
+     - 17.61 dBm
+
+k 0.9 with 558 ohm is kept, and the driver coil must reach that coupling.
+The Sdd21 peak stays at 1.904 GHz at tt. These runs were made before entry
+32 gave the coupled coils their full loss.
+
+36. Drain current at the stage's port
+=====================================
+
+ngspice's .probe reaches only top-level instances, so the full and
+overdrive benches wire the blocks themselves, in one body that a test holds
+equal to spice/tramp19.spice, and probe the output stage's ports dp and
+dn. On the schematic at tt the port peak read 77.5 and 80.5 mA against 72.1
+and 73.5 mA of cascode channel current, with the means within 5 uA. The
+difference is displacement current in the drain's own capacitance, about
+0.52 pF times the drain slope, which the drain metal carries as well.
+
+37. Replica loop still settling in the window
+=============================================
+
+With vcg fast (entry 30), a 600 ns copy of the full deck at ff_3v6_hot_high
+still read the cascode gate-drain peak 6.8 mV above its settled value in
+the 45.7 to 51 ns window. At the drive's onset vgo dips about 7 mV for some
+5 ns, the replica current falls and D charges to 9.7 mV above its final
+level. With six MIMs on D the replica loop's unity gain was 8.8 MHz
+(bias_loop bench), and D was still 6.2 mV high at 45 ns. D now carries one
+MIM. The loop's unity gain rose to 33 to 67 MHz and its phase margin to
+77.5 to 83.9 degrees over the six corners, and the same run read every
+stress figure within 4.2 mV of settled. A 1.8 pF MIM on vgo (5.7 mV), an RC
+on the replica's thin gate (6.8 mV) and two MIMs on D (5.1 mV) were tried
+and not kept. These runs used the driver tanks before entry 35.
