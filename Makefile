@@ -53,11 +53,14 @@ gds: venv
 	$(PYTHON) layout/tramp19_output_stage.py build/gds
 	$(PYTHON) layout/tramp19_driver.py build/gds
 
+# The output stage's configuration runs its row with wire resistance, so its
+# C-only netlist for the merge is asked for by setting parasitics to c.
+EXTRACT_C := -D merged=
+EXTRACT_C_tramp19_output_stage := -D merged= -D parasitics=c
+
 extracted: gds
-	@for cell in $(DRAWN); do \
-		$(SIGNOFF) extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
-		$(PYTHON) layout/merge_extracted.py $$cell || exit 1; \
-	done
+	@$(foreach cell,$(DRAWN),$(SIGNOFF) extract $(or $(EXTRACT_C_$(cell)),$(EXTRACT_C)) signoff/$(cell).toml $(cell) || exit 1; \
+		$(PYTHON) layout/merge_extracted.py $(cell) || exit 1;)
 
 pictures: gds
 	@for cell in $(DRAWN); do \

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # ============================================================================
-# merge_extracted.py    Schematic devices with Magic's extracted capacitors
+# merge_extracted.py    Schematic devices with Magic's extracted parasitics
 # ============================================================================
 import argparse
+import ast
+import operator
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -42,13 +45,17 @@ def logical_lines(path):
 # Schematic
 # ----------------------------------------------------------------------------
 def read_schematic(path, cell):
-    """Ports, nets and the raw body lines of one subcircuit."""
-    ports, body, nets, inside = None, [], set(), False
+    """Ports, nets, the raw body lines and the MOS instances of one subcircuit.
+
+    Each body entry is (raw lines, MOS instance or None).
+    """
+    ports, body, nets, params, inside = None, [], set(), {}, False
     for number, text, raw in logical_lines(path):
+        where = f"{path}:{number}"
         words = text.split()
         if not words:
             if inside:
-                body += raw
+                body.append((raw, None))
             continue
         head = words[0].lower()
         if head == ".subckt" and words[1] == cell:
@@ -59,21 +66,77 @@ def read_schematic(path, cell):
             continue
         if head == ".ends":
             return ports, nets, body
-        body += raw
-        if head.startswith("x"):
-            pins = [word for word in words[1:] if "=" not in word][:-1]
-            nets.update(pins)
+        device = None
+        if head == ".param":
+            for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", text[len(words[0]):]):
+                params[name] = evaluate(expression, params, where)
+        elif head.startswith("x"):
+            pins = [word for word in words[1:] if "=" not in word]
+            nets.update(pins[:-1])
+            if is_mos(pins[-1]):
+                if len(pins) != 5:
+                    raise MergeError(f"{where}: MOS instance without four pins '{text}'")
+                values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                if "w" not in values:
+                    raise MergeError(f"{where}: MOS instance without w '{text}'")
+                device = Mos(words[0], pins[-1], *pins[:4], evaluate(values["w"], params, where))
         elif head[0] in "rcm":
             nets.update(words[1:3] if head[0] in "rc" else words[1:5])
+        body.append((raw, device))
     raise MergeError(f"{path}: no complete subcircuit {cell}")
+
+
+class Mos:
+    def __init__(self, name, model, drain, gate, source, bulk, width):
+        self.name, self.model = name, model
+        self.drain, self.gate, self.source, self.bulk = drain, gate, source, bulk
+        self.width = width
+
+
+def is_mos(model):
+    return re.search(r"__[np]fet_", model) is not None
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, params, where):
+    """Value of a number or a {arithmetic} expression of earlier .param names."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    else:
+        return value(text, where)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in params:
+            return params[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise MergeError(f"{where}: cannot evaluate '{expression}'")
+    try:
+        return walk(ast.parse(text, mode="eval"))
+    except SyntaxError as error:
+        raise MergeError(f"{where}: cannot evaluate '{expression}'") from error
 
 
 # ----------------------------------------------------------------------------
 # Extraction
 # ----------------------------------------------------------------------------
-def read_capacitors(path, cell, ports, nets):
-    """Every capacitor of the extracted subcircuit, checked against the schematic's nets."""
+def read_extracted(path, cell, ports, nets):
+    """Every capacitor of the extracted subcircuit, and the junction area and
+    perimeter of each (model, net) of its MOS devices, checked against the
+    schematic's nets."""
     capacitors, inside, seen_ports = [], False, None
+    junctions = defaultdict(lambda: [0.0, 0.0])
+    wholes = defaultdict(lambda: [0.0, 0.0])
     for number, text, _ in logical_lines(path):
         where = f"{path}:{number}"
         words = text.split()
@@ -91,7 +154,26 @@ def read_capacitors(path, cell, ports, nets):
         elif not inside:
             raise MergeError(f"{where}: line outside the subcircuit '{text}'")
         elif head.startswith("x"):
-            continue
+            pins = [word for word in words[1:] if "=" not in word]
+            if not pins or not is_mos(pins[-1]):
+                continue
+            if len(pins) != 5:
+                raise MergeError(f"{where}: MOS line cannot be parsed '{text}'")
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            for net in pins[:4]:
+                if net not in nets:
+                    raise MergeError(f"{where}: net '{net}' is not in the schematic")
+            for net, area, perimeter in ((pins[0], "ad", "pd"), (pins[2], "as", "ps")):
+                if area not in values or perimeter not in values:
+                    raise MergeError(f"{where}: MOS line without {area} and {perimeter} '{text}'")
+                figures = (value(values[area], where), value(values[perimeter], where))
+                if area == "as" and pins[0] == pins[2]:
+                    whole = wholes[(pins[-1], net)]
+                    whole[:] = [max(whole[0], figures[0]), max(whole[1], figures[1])]
+                    continue
+                junction = junctions[(pins[-1], net)]
+                junction[0] += figures[0]
+                junction[1] += figures[1]
         elif head.startswith("c"):
             if len(words) != 4:
                 raise MergeError(f"{where}: capacitor line cannot be parsed '{text}'")
@@ -111,18 +193,61 @@ def read_capacitors(path, cell, ports, nets):
         raise MergeError(f"{path}: subcircuit {cell} has no .ends")
     if seen_ports != ports:
         raise MergeError(f"{path}: ports {' '.join(seen_ports)} differ from the schematic's {' '.join(ports)}")
-    return capacitors
+    # Magic gives every terminal its share of a diffusion, but on the source
+    # of a dummy whose drain and source share a node it writes the node's
+    # whole junction in place of that share. A node takes the larger of its
+    # shares' sum and that whole.
+    for key, whole in wholes.items():
+        junction = junctions[key]
+        junction[:] = [max(junction[0], whole[0]), max(junction[1], whole[1])]
+    return capacitors, dict(junctions)
 
 
 # ----------------------------------------------------------------------------
 # Merged netlist
 # ----------------------------------------------------------------------------
+def junction_areas(body, junctions):
+    """(ad, as, pd, ps) of every schematic MOS from the extracted junctions.
+
+    The junction on one (model, net), dummies' included, is shared among the
+    schematic terminals on it in proportion to their devices' widths.
+    """
+    terminals = defaultdict(list)
+    devices = [device for _, device in body if device]
+    for device in devices:
+        terminals[(device.model, device.drain)].append((device.name, "d", device.width))
+        terminals[(device.model, device.source)].append((device.name, "s", device.width))
+    for key in junctions:
+        if key not in terminals:
+            raise MergeError(f"extracted {key[0]} junction on net {key[1]} has no schematic device")
+    areas = {device.name: {} for device in devices}
+    for key, members in terminals.items():
+        if key not in junctions:
+            raise MergeError(f"no extracted {key[0]} junction on net {key[1]} for {members[0][0]}")
+        area, perimeter = junctions[key]
+        total = sum(width for *_, width in members)
+        for name, side, width in members:
+            areas[name][side] = (area * width / total, perimeter * width / total)
+    return {name: (sides["d"][0], sides["s"][0], sides["d"][1], sides["s"][1]) for name, sides in areas.items()}
+
+
+JUNCTION_WORD = re.compile(r"\s+(?:ad|as|pd|ps)\s*=\s*(?:\{[^}]*\}|\S+)", re.IGNORECASE)
+
+
 def merge(schematic, extracted, out, cell):
     ports, nets, body = read_schematic(schematic, cell)
-    capacitors = read_capacitors(extracted, cell, ports, nets)
+    capacitors, junctions = read_extracted(extracted, cell, ports, nets)
+    areas = junction_areas(body, junctions)
     lines = [f"* {cell}: generated by layout/merge_extracted.py from {schematic} and {extracted}",
              f".subckt {cell} {' '.join(ports)}"]
-    lines += body
+    for raw, device in body:
+        if device is None:
+            lines += raw
+            continue
+        kept = [JUNCTION_WORD.sub("", line) for line in raw]
+        lines += [line for line in kept if line.strip() != "+"]
+        drain_area, source_area, drain_perimeter, source_perimeter = areas[device.name]
+        lines.append(f"+ ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
     lines.append("")
     lines.append("* Extracted capacitance")
     lines += [f"{name} {first} {second} {farad:.6e}" for name, first, second, farad in capacitors]

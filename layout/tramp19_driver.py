@@ -45,6 +45,7 @@ DRAIN_COLUMN = (-38.6, -37.4)  # dp on the left; dn is its twin on the right
 VTB_COLUMN   = (-40.6, -39.4)
 TAIL_COLUMN  = (-35.8, -33.8)  # and its twin on the right
 RING_X       = 41.5
+VSS_COLUMN   = (-43.1, -41.5)  # over the ring, and its twin on the right
 
 STUB = 0.29
 STUB_OFFSET = 0.4
@@ -160,10 +161,15 @@ def upper_half():
     straps_to_lines(cell, pair, {"tail": TAIL_SHEET, **DRAIN_LINE})
     straps_to_lines(cell, tail, {"tail": (TAIL_Y, TAIL_SHEET[1]), "vss": VSS_LINE})
 
-    # vss line out to both sides of the ring
-    rect(cell, "met2", -RING_X - RING, VSS_LINE[0], RING_X + RING, VSS_LINE[1])
+    # vss line out to both sides of the ring. A met3 column over each ring
+    # side joins it to the other half's line, since the ring's 0.6 um of met1
+    # would carry the tail current at 1.5 times the kit's limit.
+    rect(cell, "met2", VSS_COLUMN[0], VSS_LINE[0], -VSS_COLUMN[0], VSS_LINE[1])
     for x0 in (-RING_X - RING, RING_X):
         cuts(cell, "via1", (x0, VSS_LINE[0], x0 + RING, VSS_LINE[1]))
+    rect(cell, "met3", VSS_COLUMN[0], -VSS_LINE[1], VSS_COLUMN[1], VSS_LINE[1])
+    for low, high in (VSS_LINE, (-VSS_LINE[1], -VSS_LINE[0])):
+        cuts(cell, "via2", (VSS_COLUMN[0], low, VSS_COLUMN[1], high))
 
     # vtb: stubs up to its line, a column at the left joins both lines
     rect(cell, "met2", VTB_COLUMN[0], VTB_LINE[0], -VTB_COLUMN[0], VTB_LINE[1])
@@ -206,7 +212,8 @@ def build():
     label(cell, "met3", "dn", -sum(DRAIN_COLUMN) / 2, 0.0)
     label(cell, "met3", "vtb", sum(VTB_COLUMN) / 2, 0.0)
     label(cell, "met2", "tail", 0.0, sum(TAIL_SHEET) / 2)
-    label(cell, "met1", "vss", 0.0, RING_Y + RING / 2)
+    label(cell, "met3", "vss", sum(VSS_COLUMN) / 2, 0.0)
+    label(cell, "met3", "vss", -sum(VSS_COLUMN) / 2, 0.0)
     return cell
 
 

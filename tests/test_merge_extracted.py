@@ -52,6 +52,46 @@ def test_merged_capacitance_reads_back(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Junction areas
+# ----------------------------------------------------------------------------
+def junction_line(text, name):
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith(name + " "))
+    return lines[index + 1]
+
+
+def test_junctions_come_from_extraction(tmp_path):
+    # Unequal drain and source areas, and a dummy on mid, catch a swap and a lost dummy
+    path = broken(tmp_path, "X1 vss in mid vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58",
+                  "X1 vss in mid vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.9 ps=6\n"
+                  "X9 mid mid mid vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0 ps=0 w=2 l=0.15")
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(SCHEMATIC, path, out, "pair")
+    assert junction_line(out.read_text(), "xm1") == "+ ad=1.68 as=0.88 pd=11.58 ps=6.58"
+
+
+def test_node_whole_on_a_dummy(tmp_path):
+    # A dummy with drain and source on mid carries mid's whole junction on its source
+    path = broken(tmp_path, "X1 vss in mid vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58",
+                  "X1 vss in mid vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58\n"
+                  "X9 mid mid mid vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=2.5 ps=12 w=2 l=0.15")
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(SCHEMATIC, path, out, "pair")
+    assert junction_line(out.read_text(), "xm1") == "+ ad=2.5 as=1.16 pd=12 ps=9.16"
+
+
+def test_junctions_shared_by_width(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace(
+        "xrg  cas", "xm2b out  cg   mid  vss  sky130_fd_pr__nfet_g5v0d10v5  w=24 l=0.5 nf=12\nxrg  cas"))
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(schematic, EXTRACTED, out, "pair")
+    text = out.read_text()
+    assert junction_line(text, "xm2") == "+ ad=0.25 as=0.25 pd=1 ps=1"
+    assert junction_line(text, "xm2b") == "+ ad=0.75 as=0.75 pd=3 ps=3"
+
+
+# ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("old, new, message", [
@@ -61,6 +101,12 @@ def test_merged_capacitance_reads_back(tmp_path):
     ("Cw2 cg vss 0.25fF", "Cw2 a_120_340# vss 0.25fF", "not in the schematic"),
     (".subckt pair in cas out vss", ".subckt pair in out cas vss", "differ"),
     (".ends pair", "", "no .ends"),
+    ("X2 out cg mid vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n+ mult=1", "",
+     "no extracted sky130_fd_pr__nfet_g5v0d10v5 junction on net out"),
+    ("C3 out vss 1e-16", "X8 in in in vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+     "junction on net in has no schematic device"),
+    ("ad=1 pd=4 as=1 ps=4", "ad=1 pd=4 w=2", "without as and ps"),
+    ("ad=1 pd=4 as=1 ps=4", "ad=1 pd=4 as=1x ps=4", "no number"),
 ])
 def test_merge_refuses(tmp_path, old, new, message):
     path = broken(tmp_path, old, new)
