@@ -53,14 +53,19 @@ gds: venv
 	$(PYTHON) layout/tramp19_output_stage.py build/gds
 	$(PYTHON) layout/tramp19_driver.py build/gds
 
-# The output stage's configuration runs its row with wire resistance, so its
-# C-only netlist for the merge is asked for by setting parasitics to c.
-EXTRACT_C := -D merged=
-EXTRACT_C_tramp19_output_stage := -D merged= -D parasitics=c
+# The output stage's configuration runs its row on Magic's rc netlist. Its
+# C-only netlist for the merge is asked for by setting parasitics to c, and
+# its merged netlist takes the power path's wire resistance from the rc one.
+EXTRACT   := -D merged=
+EXTRACT_tramp19_output_stage := -D merged= -D parasitics=c
+MERGE_tramp19_output_stage   := --resistance build/extracted/tramp19_output_stage_rc.spice \
+                                --wire vss,dp,dn,midp,midn
 
 extracted: gds
-	@$(foreach cell,$(DRAWN),$(SIGNOFF) extract $(or $(EXTRACT_C_$(cell)),$(EXTRACT_C)) signoff/$(cell).toml $(cell) || exit 1; \
-		$(PYTHON) layout/merge_extracted.py $(cell) || exit 1;)
+	$(SIGNOFF) extract -D merged= signoff/tramp19_output_stage.toml tramp19_output_stage
+	mv build/extracted/tramp19_output_stage.spice build/extracted/tramp19_output_stage_rc.spice
+	@$(foreach cell,$(DRAWN),$(SIGNOFF) extract $(or $(EXTRACT_$(cell)),$(EXTRACT)) signoff/$(cell).toml $(cell) \
+		|| exit 1; $(PYTHON) layout/merge_extracted.py $(cell) $(MERGE_$(cell)) || exit 1;)
 
 pictures: gds
 	@for cell in $(DRAWN); do \

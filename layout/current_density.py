@@ -488,7 +488,7 @@ def axis_position(box, where):
     return min(max(where[1], box[1]), box[3])
 
 
-def clusters(boxes, gap=0.5):
+def clusters(boxes, gap=1.0):
     """Cuts split into arrays wherever neighbours lie more than gap apart."""
     grid = Grid(boxes, size=max(gap, 1.0))
     parent = list(range(len(boxes)))

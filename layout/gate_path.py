@@ -17,6 +17,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 POLY_RESISTOR = "sky130_fd_pr__res_generic_po"
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5")
+POLY_SHEET = 48.2
 
 
 class PathError(Exception):
@@ -38,7 +39,7 @@ def base(node):
 
 def read_network(path, sheet_ohm):
     """Resistors of an rc netlist, poly resistors at sheet_ohm a square, and every MOS gate node."""
-    resistors, gates = [], []
+    resistors, gates, named = [], [], []
     lines = Path(path).read_text().splitlines()
     joined = []
     for number_, line in enumerate(lines, 1):
@@ -56,6 +57,7 @@ def read_network(path, sheet_ohm):
             if len(words) != 4:
                 raise PathError(f"{where}: resistor line cannot be parsed '{line}'")
             resistors.append((words[1], words[2], number(words[3], where)))
+            named.append((words[0],))
         elif head == "X":
             pins = [word for word in words[1:] if "=" not in word]
             model = pins[-1]
@@ -63,10 +65,11 @@ def read_network(path, sheet_ohm):
             if model == POLY_RESISTOR:
                 width, length = number(values["w"], where), number(values["l"], where)
                 resistors.append((pins[0], pins[1], sheet_ohm * length / width))
+                named.append((words[0],))
             elif model in MOS:
                 gates.append(pins[1])
-    if not resistors:
-        raise PathError(f"{path}: no resistor, so this is no rc extraction")
+    if not any(not name.lower().startswith("x") for name, *_ in named):
+        raise PathError(f"{path}: no wire resistor, so this is no rc extraction")
     return resistors, gates
 
 
@@ -123,7 +126,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="Magic's rc netlist")
     parser.add_argument("port")
     parser.add_argument("nets", nargs="+", help="gate nets, one figure each")
-    parser.add_argument("--poly-sheet", type=float, default=48.2,
+    parser.add_argument("--poly-sheet", type=float, default=POLY_SHEET,
                         help="res_generic_po sheet resistance, ohm/sq (the kit's typical rp1)")
     args = parser.parse_args(argv)
     try:

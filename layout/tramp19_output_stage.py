@@ -83,8 +83,8 @@ NEUTRAL_W, NEUTRAL_L = 1.92, 24.0
 NEUTRAL_CLEAR = 1.5
 
 # Mid straps: met4 columns join the thin row's mid bands to the cascode rows'
-# mid tracks. Each meets its band through 30 via3, 14 mA against the 9.5 mA
-# it carries.
+# mid tracks. Each meets its band through 30 via3, 14 mA against the 10.8 mA
+# that the worst of them carries in the check.
 MID_STRAPS = 8
 MID_STRAP = 4.0
 MET4_WIDE_SPACE = 0.4

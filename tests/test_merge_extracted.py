@@ -13,6 +13,7 @@ import merge_extracted  # noqa: E402
 CASES     = Path(__file__).parent / "cases"
 SCHEMATIC = CASES / "merge_schematic.spice"
 EXTRACTED = CASES / "merge_extracted_ok.spice"
+RC        = CASES / "merge_rc.spice"
 TOTAL_F   = 3.85e-15
 
 
@@ -89,6 +90,32 @@ def test_junctions_shared_by_width(tmp_path):
     text = out.read_text()
     assert junction_line(text, "xm2") == "+ ad=0.25 as=0.25 pd=1 ps=1"
     assert junction_line(text, "xm2b") == "+ ad=0.75 as=0.75 pd=3 ps=3"
+
+
+# ----------------------------------------------------------------------------
+# Wire resistance
+# ----------------------------------------------------------------------------
+def test_wire_resistance_of_the_power_path(tmp_path):
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(SCHEMATIC, EXTRACTED, out, "pair", RC, ["vss", "out", "mid"])
+    text = out.read_text()
+    # Port nets move the diffusion behind the resistor, the inner net its second device
+    assert "Rw_vss vss vss_w 0.1\n" in text
+    assert "Rw_out out out_w 0.5\n" in text
+    assert "Rw_mid mid mid_w 0.3\n" in text
+    assert "xm1 mid in vss_w vss sky130_fd_pr__nfet_01v8" in text
+    assert "xm2 out_w cg mid_w vss sky130_fd_pr__nfet_g5v0d10v5" in text
+
+
+def test_wire_resistance_refusals(tmp_path):
+    with pytest.raises(merge_extracted.MergeError, match="no MOS diffusion"):
+        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", RC, ["cg"])
+    rc = tmp_path / "rc.spice"
+    rc.write_text(RC.read_text().replace("Rw3 mid__2 mid__3 0.3\n", ""))
+    with pytest.raises(merge_extracted.gate_path.PathError, match="no resistive path"):
+        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", rc, ["mid"])
+    assert merge_extracted.main(["pair", "--schematic", str(SCHEMATIC), "--extracted", str(EXTRACTED),
+                                 "--out", str(tmp_path / "out.spice"), "--wire", "vss"]) == 1
 
 
 # ----------------------------------------------------------------------------
