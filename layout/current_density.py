@@ -238,7 +238,7 @@ class Layout:
         self.shapes = shapes
 
         for layer, members in self.layer_of.items():
-            for position, index in enumerate(members):
+            for index in members:
                 for other in self.find(layer, self.boxes[index][1]):
                     if other > index and touches(self.boxes[index][1], self.boxes[other][1]):
                         self.join(index, other)
@@ -369,6 +369,11 @@ class Element:
     ohm: float
 
 
+# Each shape is a wire along its long side, of the layer's sheet resistance,
+# and each cut a resistor of the LEF's value. A half's current enters at the
+# contacts of its fingers and leaves at the net's port labels, or at the
+# other fingers on an inner net, so the solved network gives the current in
+# every stretch of wire and every cut.
 class Network:
     def __init__(self, layout, net, limits):
         self.layout, self.limits = layout, limits
