@@ -55,11 +55,12 @@ gds: venv
 
 # The output stage's configuration runs its row on Magic's rc netlist. Its
 # C-only netlist for the merge is asked for by setting parasitics to c, and
-# its merged netlist takes the power path's wire resistance from the rc one.
+# its merged netlist takes the power path's wire resistance and the gate paths
+# from the rc one.
 EXTRACT   := -D merged=
 EXTRACT_tramp19_output_stage := -D merged= -D parasitics=c
 MERGE_tramp19_output_stage   := --resistance build/extracted/tramp19_output_stage_rc.spice \
-                                --wire vss,dp,dn,midp,midn
+                                --wire vss,dp,dn,midp,midn --gate gp:gp,gn:gn,cgp:vcg,cgn:vcg
 
 extracted: gds
 	$(SIGNOFF) extract -D merged= signoff/tramp19_output_stage.toml tramp19_output_stage

@@ -15,14 +15,15 @@
 * into both tanks. With a separate coil a side it dipped both output gates at
 * 2f, and the thin drain-gate peak reached 2.19 V at +6 dBm at
 * ff_3v6_hot_high. The coupled coil holds that common mode low, and the
-* 558 ohm shunts then bound the swing. Both were set with the overdrive and
-* full benches on the extracted core at every corner. The common mode left at
-* the gates trades the stress against the third harmonic. k 0.85 with 574 ohm
-* gave 1.83 V of drain-gate peak at +6 dBm at ff_3v6_hot_high, against 1.91 V
-* here, but -34.2 dBc of third harmonic at tt, against -35.7 dBc.
+* shunts then bound the swing. They were 558 ohm (l=2.2) before the merged
+* netlist carried the output stage's gate paths, which lowered the gate swing
+* and left 15.07 dB of gain at ff_3v6_hot. About 620 ohm (l=2.6) gives
+* 15.58 dB there and 1.88 V of thin drain-gate peak at +6 dBm at
+* ff_3v6_hot_high. l=3.0 gave 16.0 dB and 1.94 V (sparam and overdrive
+* benches on the extracted core).
 xld   dp   dn   vdd  tramp19_coil_ct  l=4.5789n k=0.9
-xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
-xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=2.2
+xrpp  vdd  dp   vss  sky130_fd_pr__res_high_po  w=2 l=2.6
+xrpn  vdd  dn   vss  sky130_fd_pr__res_high_po  w=2 l=2.6
 
 * Coupling 2 x 27x27 um MIM, 3 pF: 4 x the output gate capacitance
 xccp1 dp   gp   sky130_fd_pr__cap_mim_m3_1  w=27 l=27

@@ -118,6 +118,30 @@ def test_wire_resistance_refusals(tmp_path):
                                  "--out", str(tmp_path / "out.spice"), "--wire", "vss"]) == 1
 
 
+def test_gate_paths(tmp_path):
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(SCHEMATIC, EXTRACTED, out, "pair", RC, (), [("in", "in"), ("cg", "cas")])
+    text = out.read_text()
+    # in reaches both thin gates through 2 ohm each; cg lies 3 ohm past the 5.06 ohm body
+    assert "Rg_in in in_g 1\n" in text
+    assert "Rg_cg cg cg_g 3\n" in text
+    assert "xm1 mid in_g vss vss sky130_fd_pr__nfet_01v8" in text
+    assert "xm2 out cg_g mid vss sky130_fd_pr__nfet_g5v0d10v5" in text
+    assert "xrg  cas  cg   sky130_fd_pr__res_generic_po" in text
+
+
+def test_gate_path_refusals(tmp_path):
+    with pytest.raises(merge_extracted.MergeError, match="drives no MOS gate"):
+        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", RC, (), [("mid", "in")])
+    rc = tmp_path / "rc.spice"
+    rc.write_text(RC.read_text().replace("Rw7 cg__2 cg__1 3\n", ""))
+    with pytest.raises(merge_extracted.gate_path.PathError, match="no resistive path"):
+        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", rc, (), [("cg", "cas")])
+    common = ["pair", "--schematic", str(SCHEMATIC), "--extracted", str(EXTRACTED), "--out", str(tmp_path / "o")]
+    assert merge_extracted.main(common + ["--gate", "cg:cas"]) == 1
+    assert merge_extracted.main(common + ["--resistance", str(RC), "--gate", "cg"]) == 1
+
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
