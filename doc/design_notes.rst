@@ -512,3 +512,90 @@ MIM. The loop's unity gain rose to 33 to 67 MHz and its phase margin to
 stress figure within 4.2 mV of settled. A 1.8 pF MIM on vgo (5.7 mV), an RC
 on the replica's thin gate (6.8 mV) and two MIMs on D (5.1 mV) were tried
 and not kept. These runs used the driver tanks before entry 35.
+
+38. Power path through a ring side
+==================================
+
+In the first drawn output stage the thin sources reached vss only through
+the two 0.6 um met1 sides of the thin row's ring. The current-density check
+(layout/current_density.py) read 22.5 times the kit's met1 average limit
+there, and 4.1 times the via4 limit at a mid strap. The sources now rise
+through met1 and met2 straps into met3 bands at both row edges, then
+through met4 pads to a met5 plate labelled vss. The mid straps are 4 um
+met4 with 30 via3 at each band, and the drains run on met3 tracks into via3
+arrays at the trunks. The worst ratio is now 0.878, on a drain row track.
+The driver's vss reached its label through its 0.6 um ring as well (1.50
+times the limit at 5 mA of tail). met3 columns over the ring now join the
+two halves (0.45).
+
+39. Thin gate lines not mirrored
+================================
+
+The C-only extraction gave 14.46 fF from gp to midp against 10.42 fF from gn
+to midn, because both gate lines ran below the row beside the midp track.
+The thin gates are now contacted at both ends, and the lines are mirror
+images about the row's axis with the halves swapped. ``make extracted``
+gives 12.11 and 12.10 fF.
+
+40. Junction areas taken twice
+==============================
+
+Magic gives every MOS terminal its share of a diffusion, but on the source
+of one shorted dummy per node it writes the node's whole junction (480 um2
+on each cascode mid node). Summing every device's areas gave 945 um². The
+merge takes the larger of the shares' sum and that whole.
+
+41. Merged netlist without wire resistance
+==========================================
+
+At tt the output stage's rc run (Magic's own netlist with wire resistance)
+gave 17.81 dBm and 36.1 %, against 20.30 dBm and 48.8 % on the merged
+C-only netlist of the same drawing, far outside the 0.2 dB and 1 point that
+would let the merged netlist stay C-only. Lumped wire resistance of the
+power path read from the rc netlist (vss 0.234 ohm, each drain 0.735 ohm,
+each mid 0.666 ohm) brought the merged netlist to 19.71 dBm and 45.3 %.
+vss and the mid nodes cost 0.27 dB each and the drains 0.07 dB. These runs
+used the driver tanks before entry 35.
+
+42. Cascode gate path longer than estimated
+===========================================
+
+Magic's rc extraction, read by layout/gate_path.py, gives 12.72 ohm from vcg
+to the cgp gates and 8.95 ohm from gp to the thin gates, against the 3.9 ohm
+hand estimate plus the 1.04 ohm body that the schematic carried. 8.2 ohm of
+the cascode path is in the gate fingers, because Magic places each finger's
+gate at its middle, about R/4 of a finger contacted at both ends against the
+R/12 of a distributed line. 2.4 ohm is in half the vcg line, after the line
+was made 3 um taller from 4.7 ohm. LVS holds the schematic's resistor to its
+drawn body, so the merged netlist now carries the rest of each gate path as
+a lumped resistor read from the rc netlist (Rg_gp, Rg_gn, Rg_cgp, Rg_cgn).
+With the earlier passive vcg, a scratch sparam run of the rc netlist gave
+Rollett k of -1.01 at ss_3v0_cold and -1.35 at ff_3v6_cold. With vcg held
+by its loop (entry 30) the rc netlist gives k of 5.41 at worst
+(ff_3v6_cold) and the merged netlist 7.11 (``signoff sim
+signoff/tramp19_output_stage.toml sparam`` and ``signoff sim
+signoff/tramp19.toml sparam`` at every corner). The output stage's
+configuration now holds k and gain on the rc netlist as rows.
+
+43. Gain row nearly lost to the gate paths
+==========================================
+
+With the gate paths in the merged netlist the sparam bench read 15.07 dB at
+ff_3v6_hot against the 15 dB row, and the full bench 15.83 dBm at
+ss_3v0_hot, because less of the driver's swing reaches the thin gates.
+The lower gate swing also brought the thin drain-gate peak at +6 dBm down to
+1.81 V at ff_3v6_hot_high, so the tank shunts were raised from 558 ohm
+(l=2.2) to about 620 ohm (l=2.6). That gives 15.58 dB at ff_3v6_hot,
+16.09 dBm at ss_3v0_hot and 1.88 V at +6 dBm. l=3.0 gave 16.0 dB and 1.94 V,
+too close to the 1.95 V limit.
+
+44. Settled window on the final circuit
+=======================================
+
+A 600 ns copy of the full deck at ff_3v6_hot_high (scratch copy with the
+window moved to 594 to 600 ns, extracted core) against the full bench's
+45.7 to 51 ns window read thin gate-source 1.4274 against 1.4255 V, thin
+drain-source 1.5322 against 1.5317 V, thin drain-gate 1.6447 against
+1.6436 V, cascode gate-drain 3.2361 against 3.2319 V and driver gate-drain
+2.8966 against 2.8959 V. Every window figure lies within 4.2 mV of its
+settled value, and above it.
