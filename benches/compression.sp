@@ -36,7 +36,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Available power in dBm: one step far below compression, five 1.9 dB
-* apart across it, which covers an input 1 dB point from -3.8 to 3.8 dBm
+* apart across it, which covers an input 1 dB point from -3 to 4.6 dBm. The input
+* 1 dB point ran from -2.1 (ss_3v0_cold) to above 3.8 dBm (ff_3v6_hot) in
+* the sign-off run with the output stage's gate paths in the merged netlist.
 let steps  = 6
 save v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
@@ -45,27 +47,27 @@ reset
 tran 2p $&tstop 0 2p
 wrdata compression_1.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = -3.8
+alterparam pavs = -3
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_2.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = -1.9
+alterparam pavs = -1.1
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_3.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 0
+alterparam pavs = 0.8
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_4.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 1.9
+alterparam pavs = 2.7
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_5.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 3.8
+alterparam pavs = 4.6
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_6.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)

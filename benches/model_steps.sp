@@ -47,33 +47,33 @@ reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_1.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = -3.8
+alterparam pavs = -3
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_2.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = -1.9
+alterparam pavs = -1.1
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_3.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 0
+alterparam pavs = 0.8
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_4.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 1.9
+alterparam pavs = 2.7
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_5.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 3.8
+alterparam pavs = 4.6
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_6.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-* Bias lines held at the strongest drive for five times the slowest line's
-* 120 ns (vcg). The model's ramp lasts 1 us and relies on every line coming
+* Bias lines held at the strongest drive for 600 ns, five times the 120 ns
+* that vcg took before its loop was built. The model's ramp lasts 1 us and relies on every line coming
 * back to its quiescent level under drive, which a DC current drawn with
 * drive would prevent. A 10 ps step is enough for the lines' means.
 save v(xdut.vgd) v(xdut.vtb) v(xdut.vgo) v(xdut.vcg)

@@ -542,7 +542,7 @@ gives 12.11 and 12.10 fF.
 
 Magic gives every MOS terminal its share of a diffusion, but on the source
 of one shorted dummy per node it writes the node's whole junction (480 um2
-on each cascode mid node). Summing every device's areas gave 945 um². The
+on each cascode mid node). Summing every device's areas gave 945 um2. The
 merge takes the larger of the shares' sum and that whole.
 
 41. Merged netlist without wire resistance

@@ -19,6 +19,11 @@ BENCH_CONDITIONS = {
     "bias_loop":   "loop gain",
     "cm_kick":     "common-mode step",
     "model":       "fitted per corner",
+    "overdrive":   "+6 dBm available",
+    "off":         "iref absent",
+    "sequencing":  "four supply orders",
+    "vcg_loop":    "loop gain",
+    "current_density": "design current",
 }
 
 AT_UNITS = {"temp": "C", "vdd": "V"}
