@@ -36,9 +36,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Available power in dBm: one step far below compression, five 1.9 dB
-* apart across it, which covers an input 1 dB point from -3 to 4.6 dBm. The input
-* 1 dB point ran from -2.1 (ss_3v0_cold) to above 3.8 dBm (ff_3v6_hot) in
-* the sign-off run with the output stage's gate paths in the merged netlist.
+* apart across it, which covers an input 1 dB point from -3 to 4.6 dBm.
+* With the output stage's gate paths in the merged netlist the input 1 dB
+* point ran from -2.1 (ss_3v0_cold) to above 3.8 dBm (ff_3v6_hot).
 let steps  = 6
 save v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
