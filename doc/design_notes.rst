@@ -599,3 +599,14 @@ drain-source 1.5322 against 1.5317 V, thin drain-gate 1.6447 against
 1.6436 V, cascode gate-drain 3.2361 against 3.2319 V and driver gate-drain
 2.8966 against 2.8959 V. Every window figure lies within 4.2 mV of its
 settled value, and above it.
+
+45. Compression sweep short of the 1 dB drop
+============================================
+
+The first whole sign-off run with the gate paths in the merged netlist
+failed at ff_3v6_hot: the compression bench's strongest step, +3.8 dBm,
+showed a gain drop of only 0.936 dB, so the sweep never straddled the 1 dB
+point, and the model bench, which steps the same drives, failed with it.
+Lower gain moved the input 1 dB point up, from -2.1 dBm at ss_3v0_cold to
+past +3.8 dBm. The five steps across compression now run from -3 to
++4.6 dBm, 1.9 dB apart, because the post refuses steps 2 dB apart or more.
