@@ -13,6 +13,8 @@ COMMAND = "make crossings"
 
 FIGURE_LINE  = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<body>.*)$")
 FIGURE_PAIR  = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+# signoff shortens a long figure line to its first figures and a count
+FIGURE_MORE  = re.compile(r"^(?P<body>.*\S) and (?P<more>[1-9][0-9]*) more$")
 VERDICT_LINE = re.compile(
     r"^row (?P<row>\w+), (?P<status>met|missed) on the (?P<netlist>[\w -]+?): "
     r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^()]+?))? \((?P<limit>at (?:most|least) [-+0-9.eE]+)\) "
@@ -109,10 +111,14 @@ def read_run(folder, corner, bench):
         figure = FIGURE_LINE.match(line)
         if not figure or figure["bench"] != bench or figure["corner"] != corner:
             raise ReportError(f"{place}: line not understood: {line}")
-        pairs = [FIGURE_PAIR.match(item) for item in figure["body"].split(", ")]
+        body, more = figure["body"], 0
+        shortened = FIGURE_MORE.match(body)
+        if shortened:
+            body, more = shortened["body"], int(shortened["more"])
+        pairs = [FIGURE_PAIR.match(item) for item in body.split(", ")]
         if not all(pairs):
             raise ReportError(f"{place}: run failed or figures unreadable: {line}")
-        printed += len(pairs)
+        printed += len(pairs) + more
 
     if not printed:
         raise ReportError(f"{where}: no figure printed")

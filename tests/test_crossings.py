@@ -54,6 +54,20 @@ def test_known_table(tmp_path):
     assert "also judged rows that sign-off holds at named corners only (quiescent)." in flat
 
 
+def test_shortened_figure_line_read(tmp_path):
+    folder = runs_copy(tmp_path)
+    log = folder / "hot_low" / "quiescent.log"
+    log.write_text(log.read_text().replace("replica_mid_error_mv=5.5533\n",
+                                           "replica_mid_error_mv=5.5533 and 5 more\n", 1))
+    result = report("write", CONFIG, folder, tmp_path / "crossings.rst")
+    assert result.returncode == 0, result.stderr
+
+    log.write_text(log.read_text().replace(" and 5 more", " and more", 1))
+    result = report("write", CONFIG, folder, tmp_path / "crossings.rst")
+    assert result.returncode != 0
+    assert "figures unreadable" in result.stderr
+
+
 def test_history_appended(tmp_path):
     history = tmp_path / "history.rst"
     history.write_text("A crossing that left this document.\n")
