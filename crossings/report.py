@@ -16,7 +16,7 @@ FIGURE_PAIR  = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
 # signoff shortens a long figure line to its first figures and a count
 FIGURE_MORE  = re.compile(r"^(?P<body>.*\S) and (?P<more>[1-9][0-9]*) more$")
 VERDICT_LINE = re.compile(
-    r"^row (?P<row>\w+), (?P<status>met|missed) on the (?P<netlist>[\w -]+?): "
+    r"^row (?P<row>\w+), (?P<status>met|missed)(?: on the (?P<netlist>[\w -]+?))?: "
     r"(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^()]+?))? \((?P<limit>at (?:most|least) [-+0-9.eE]+)\) "
     r"at (?P<corner>\w+)(?P<where>.*)$")
 ROW_LINE     = re.compile(r"^row \w+, ")
@@ -105,7 +105,10 @@ def read_run(folder, corner, bench):
                 raise ReportError(f"{place}: row not judged or line not understood: {line}")
             if verdict["corner"] != corner:
                 raise ReportError(f"{place}: judged at {verdict['corner']}, not {corner}")
-            verdicts.append(dict(verdict.groupdict(), line=line))
+            found = verdict.groupdict()
+            # a row read from the drawn layout alone names no netlist
+            found["netlist"] = found["netlist"] or "drawn layout"
+            verdicts.append(dict(found, line=line))
             continue
 
         figure = FIGURE_LINE.match(line)

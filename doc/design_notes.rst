@@ -610,3 +610,16 @@ point, and the model bench, which steps the same drives, failed with it.
 Lower gain moved the input 1 dB point up, from -2.1 dBm at ss_3v0_cold to
 past +3.8 dBm. The five steps across compression now run from -3 to
 +4.6 dBm, 1.9 dB apart, because the post refuses steps 2 dB apart or more.
+
+46. Gain under the row at a crossing
+====================================
+
+``make crossings`` on the circuit of entry 43 gave 14.58 dB of gain at ss,
+3.0 V, 85 C on low passives, under the 15 dB row, and the model's gain
+14.60 dB there. The driver's tank shunt could not give more without taking
+the thin drain-gate peak at +6 dBm past 1.93 V (entry 43). The input
+termination was raised from 50 to 65 ohm a side, so the gates take 0.6 of
+the source voltage instead of 0.5, at a return loss of about 17 dB. Scratch
+runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
+ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
+ff_3v6_hot_high.

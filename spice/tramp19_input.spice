@@ -14,9 +14,13 @@ xccn2 inn  gn   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 xccn3 inn  gn   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 xccn4 inn  gn   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
-* Termination 50 ohm each side to vgd
-xrtp  gp   vgd  sky130_fd_pr__res_generic_po  w=6 l=6.25
-xrtn  gn   vgd  sky130_fd_pr__res_generic_po  w=6 l=6.25
+* Termination 65 ohm each side to vgd
+* Above the 50 ohm of a match, so the gates take 0.6 of the source voltage
+* instead of 0.5, for 0.9 dB more gain at a return loss of about 17 dB. A
+* matched 50 ohm left 14.58 dB of gain at the crossing ss, 3.0 V, 85 C on
+* low passives (make crossings), under the 15 dB row.
+xrtp  gp   vgd  sky130_fd_pr__res_generic_po  w=6 l=8.1
+xrtn  gn   vgd  sky130_fd_pr__res_generic_po  w=6 l=8.1
 
 * vgd decoupling 4 x 30x30 um MIM, 7.2 pF
 xcd1  vgd  vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30

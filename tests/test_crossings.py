@@ -68,6 +68,16 @@ def test_shortened_figure_line_read(tmp_path):
     assert "figures unreadable" in result.stderr
 
 
+def test_layout_row_without_netlist_read(tmp_path):
+    folder = runs_copy(tmp_path)
+    log = folder / "hot_low" / "quiescent.log"
+    log.write_text(log.read_text().replace("met on the schematic: 5.5533 mV", "met: 5.5533 mV", 1))
+    out = tmp_path / "crossings.rst"
+    result = report("write", CONFIG, folder, out)
+    assert result.returncode == 0, result.stderr
+    assert "met on the drawn layout" in out.read_text()
+
+
 def test_history_appended(tmp_path):
     history = tmp_path / "history.rst"
     history.write_text("A crossing that left this document.\n")
