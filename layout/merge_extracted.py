@@ -247,15 +247,11 @@ def rc_terminals(path):
         if not pins or not is_mos(pins[-1]) or len(pins) != 5:
             continue
         drain, gate, source = pins[:3]
-        if base(drain) == base(source):
+        if gate_path.base(drain) == gate_path.base(source):
             continue
         for node in (drain, source):
-            terminals[(pins[-1], base(node), base(gate))].append(node)
+            terminals[(pins[-1], gate_path.base(node), gate_path.base(gate))].append(node)
     return terminals
-
-
-def base(node):
-    return node.split("__")[0]
 
 
 def wire_resistors(body, ports, rc_path, nets):
@@ -322,7 +318,7 @@ def gate_resistors(body, rc_path, paths):
         ohm = gate_path.path_ohm(resistors, gates, port, net)
         if net != port:
             ohm -= sum(value for first, second, value, device in device_resistors(rc_path)
-                       if {base(first), base(second)} == {base(port), net})
+                       if {gate_path.base(first), gate_path.base(second)} == {gate_path.base(port), net})
         if ohm <= 0:
             raise MergeError(f"gate path of {net} from {port} is {ohm:.3g} ohm")
         for name in members:

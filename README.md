@@ -176,21 +176,32 @@ doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 <!-- end layout -->
 
 In the output stage the thin and thick-oxide devices lie on separate
-diffusion, and the thin drains reach the cascode sources through met3 trunks
-and met5 straps. Each cascode half is its own diffusion, with a break at
-every boundary between halves. The cascode gates are contacted at both ends
-of every finger, and the drawn gate path is counted inside the 5 ohm of
-cascode gate resistance. The drains leave on met3 and met4 tracks and 6 um
-met4 and met5 trunks, sized for 120 mA peak by the kit's current-density rule
-(cited in the script). A 100 fF MIM from each output gate to the other half's
-mid node cancels the thin devices' gate-drain charge, because the cascode's
-finger straps put 162 fF between each drain and its mid node.
+diffusion. The thin sources rise through met1 and met2 straps into met3
+bands at both edges of the thin row and through met4 pads to a met5 plate
+labelled vss. The thin drains reach the cascode sources through 4 um met4
+mid straps with 30 via3 at each band. Each cascode half is its own diffusion,
+with a break at every boundary between halves. The drains leave on met3
+tracks into via3 arrays at 6 um met4 and met5 trunks. Every wire and via
+array of these paths is sized for 120 mA peak a half by the kit's
+current-density limits at 90 C, which layout/current_density.py reads from
+the kit's technology LEF and checks on the drawn GDS. Both the thin and the
+cascode gates are contacted at both ends of every finger, and the two
+halves' gate lines are mirror images. A 100 fF MIM from each output gate to
+the other half's mid node cancels the thin devices' gate-drain charge,
+because the cascode's finger straps put about 157 fF between each drain and
+its mid node.
 
-`make extracted` runs `signoff extract` on each cell with the merged netlist
-switched off, which writes Magic's C-only extraction, and
-layout/merge_extracted.py then writes build/merged/CELL.spice, the schematic
-with every extracted capacitor added. The full bench costs about 1.7 times
-the schematic's CPU on it. Magic's one device per finger cost 24.5 times.
+`make extracted` runs `signoff extract` on each cell. For the output stage
+it takes both Magic's rc netlist and its C-only netlist.
+layout/merge_extracted.py then writes build/merged/CELL.spice, the
+schematic's devices with every extracted capacitor added, each device's
+junction areas from the extraction, and, for the output stage, lumped
+resistors for the power path (vss, the mid nodes and the drains) and for the
+gate paths beyond the schematic's cascode gate resistors, read from the rc
+netlist by layout/gate_path.py. The models configuration simulates that
+merged netlist. The output stage's own configuration simulates Magic's rc
+netlist itself, one device a finger with every wire resistance, which costs
+about 25 CPU minutes a corner on the full bench.
 
 ## 4 Use
 
