@@ -32,12 +32,13 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        so thin VGS and VDG exceed 1.95 V and the driver VGD reaches 6 V at
        3.6 V.
      - Serious
-     - Driver is a pair on a tail mirrored from iref, with 700 ohm poly
-       shunts on its tanks, so the tank swing is bounded by the tail current.
+     - Driver is a pair on a tail mirrored from iref, with about 620 ohm
+       poly shunts on a centre-tapped tank coil, so the tank swing is
+       bounded by the tail current.
      - full prints vgs_thin_peak_v, vdg_thin_peak_v and vgd_drv_peak_v,
        held by the rows thin_vgs_peak, thin_vdg_peak and driver_vgd_peak.
-     - Worst 1.69 V (ss_3v0_cold), 1.89 V and 2.97 V (ff_3v6_hot_high),
-       all met.
+     - Worst 1.61 V (ss_3v0_cold), 1.68 V and 2.96 V (ff_3v6_hot_high),
+       all met. The same rows hold at +6 dBm (R16).
    * - R2
      - A 150 ohm drain load gives 14.5 dBm at the load, under the 15 dBm
        limit.
@@ -45,19 +46,20 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
      - 100 ohm differential load through a lattice balun of Z0 = 71 ohm.
      - full prints drain_swing_p_v, drain_swing_n_v and idd_pa_ma, and the
        rows pout and drain_efficiency hold the power.
-     - 18.2 dBm and 38.4 % at ss_3v0_hot, met. 2.45 and 2.43 V per side
-       and 66.9 mA at tt.
+     - 16.3 dBm and 32.0 % at ss_3v0_hot, met. 2.02 and 2.02 V per side
+       and 53.5 mA at tt.
    * - R3
      - The balun is open to common mode at f0, so an imbalance swings both
        drains together and clips one side.
      - Serious
      - Centre-tapped coupled drain coil (k 0.85) keeps the common mode low;
-       cascode gate resistors of about 5 ohm.
+       cascode gate paths of 12.7 ohm as drawn, a 1.04 ohm resistor body and the
+       gate wiring.
      - full prints drain_imbalance_pct and cm_swing_v, held under mismatch
        by the row drain_imbalance; the cm_kick bench prints cm_decay_ns, held
        by the row cm_decay.
-     - Imbalance 0.94 % worst of ten samples, decay 0.42 ns worst
-       (ff_3v6_hot), met.
+     - Imbalance 0.39 % worst of ten samples, decay 0.36 ns worst
+       (ff_3v6_cold), met.
    * - R4
      - With the follower alone the replica cascode falls into triode, and
        the main quiescent current comes out 1.4 to 2 times too high.
@@ -67,7 +69,7 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        with the source raised.
      - quiescent prints replica_mid_error_mv, held by the rows
        replica_tracking and replica_tracking_mismatch.
-     - 33.7 mV at ff_3v6_hot, 21.3 mV worst of ten samples, met.
+     - 33.1 mV at ff_3v6_hot, 20.5 mV worst of ten samples, met.
    * - R5
      - An aborted transient still writes whole lines, and a reader that
        checks only syntax measures a window that never settled.
@@ -86,7 +88,8 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        layout fault at LVS. The core is signed off on merged-finger netlists.
      - The CPU table in the README.
      - The full bench at tt costs about 1.7 times the schematic's CPU on the
-       merged netlist (design note 21).
+       merged netlist (design note 21). The output stage's rc run costs
+       about 25 CPU minutes a corner and is the longest run of CI (R14).
 
 2. Serious findings of the first cut
 ====================================
@@ -124,7 +127,7 @@ in the same form.
      - None yet. The cause is recorded in design note 13.
      - full prints hd2_dbc, held by the stretch row hd2 (-30 dBc) under ten
        mismatch samples.
-     - -20.9 dBc worst of ten samples, missed, stretch only, listed in
+     - -18.95 dBc worst of ten samples, missed, stretch only, listed in
        signoff/pending.
    * - R9
      - A difference row between model and transistors cannot catch a circuit
@@ -138,8 +141,9 @@ in the same form.
        (faults: 2 of 2 caught).
        ``signoff sim signoff/tramp19.toml model full --corner tt`` on a
        patched copy gave the figures in the next column.
-     - Caught. Patched at tt: model gain 14.2 dB, 14.9 dBm and 13.3 % at
-       full drive. Unpatched: 20.3 dB at tt, 17.7 dB worst (ff_3v6_hot).
+     - Caught. Patched at tt, on an earlier revision: model gain 14.2 dB,
+       14.9 dBm and 13.3 % at full drive. Unpatched: 18.8 dB at tt, 16.5 dB
+       worst (ff_3v6_hot).
    * - R10
      - The transistors expand 2.2 dB before compressing, so the model's
        compression row passes a model whose gain is 2 dB wrong.
@@ -150,9 +154,9 @@ in the same form.
        analysis at the bias point. The row bias_hold shows that no bias line
        walks under drive (design notes 23, 26 and 27).
      - The model bench (``tramp19.model_bench``) at every corner.
-     - Met at six corners. Worst 0.14 dB of op1db (ss_3v0_cold), 0.08 dB
-       of AM-AM and 0.18 degrees of AM-PM (ss_3v0_hot), 0.08 dB of
-       small-signal gain (ff_3v6_hot_high) and 6.9 mV of bias shift
+     - Met at six corners. Worst 0.12 dB of op1db (ff_3v6_cold), 0.03 dB
+       of AM-AM (ff_3v6_hot_high), 0.04 degrees of AM-PM (tt), 0.07 dB of
+       small-signal gain (ff_3v6_hot_high) and 0.39 mV of bias shift
        (ff_3v6_cold).
    * - R11
      - Magic's one device per finger made the full bench 24.5 times slower
@@ -173,7 +177,9 @@ in the same form.
        stage) as its bench.
      - ``signoff run`` of signoff/tramp19_driver.toml and
        signoff/tramp19_output_stage.toml.
-     - SIGNOFF PASS on both: 17.5 dB and 1.56 V at worst (ff_3v6_hot).
+     - SIGNOFF PASS on both in their last runs: 18.0 dB (ff_3v6_hot) for
+       the driver, and the thin VDS row on Magic's rc netlist for the output
+       stage (R14).
    * - R13
      - The plan's two crossings were too mild. Flipping the passives at the
        hot corners gave 16.84 dBm and a thin VDG of 1.825 V.
@@ -182,8 +188,9 @@ in the same form.
        ff_3v6_hot_high, is now a corner of sign-off, and vcg was lowered to
        0.636 of vdd (design note 20).
      - doc/crossings.rst, and the whole sign-off run at ff_3v6_hot_high.
-     - Thin VDG 1.89 V at ff_3v6_hot_high, met. No row missed at the other
-       three crossings.
+     - Thin VDG 1.68 V at ff_3v6_hot_high, met. At the three crossings no
+       row is missed but the stretch row pae, held at tt alone (29.7 % at
+       ss_3v0_hot_low).
 
 3. Findings of this work
 ========================
@@ -208,17 +215,18 @@ in the same form.
      - Serious
      - Narrower cascode straps and spaced tracks (162 fF), and a 100 fF MIM
        from each output gate to the other half's mid node (design note 18).
-     - The rows rollett_k and rollett_delta on the extracted core. A scratch
-       run with the cascode gate resistor at 5.1 ohm stands in for the
-       layout's own gate resistance, which no netlist carries.
-     - k at least 8.0 (ss_3v0_hot), met. At least 4.2 with 5.1 ohm.
+     - The rows rollett_k and rollett_delta on the extracted core, whose
+       merged netlist carries the gate paths read from Magic's rc netlist,
+       and rc_rollett_k on that rc netlist.
+     - k at least 5.2 (ff_3v6_cold), met, with the drawn gate paths in the
+       merged netlist (R14).
    * - D2
      - The bias stack that sets vgd had a second state with no current, and
        stayed there at start-up.
      - Serious
      - A 200 kohm pull-up on the replica's top node (design note 11).
      - The startup row at -40 and 85 C at every corner.
-     - 5e-5 % worst, met.
+     - 4e-5 % worst, met.
    * - D3
      - The model's small-signal gain was compared with the transistors'
        weakest step 6.5 dB higher on an expanding gain, and the AM-PM curves
@@ -230,7 +238,7 @@ in the same form.
        note 27).
      - The rows model_gain_ss and model_am_pm, and the test
        test_agreement_am_pm_starts_at_the_lowest_step.
-     - 0.04 dB and 0.18 degrees worst, met.
+     - 0.07 dB and 0.04 degrees worst, met.
    * - D4
      - The model's ramp stopped 6 dB past the input 1 dB point, below the
        strongest stepped drive at ss_3v0_cold, and the bench failed there.
@@ -238,15 +246,111 @@ in the same form.
      - The ramp also spans every stepped drive with 0.5 dB to spare (design
        note 26).
      - The model bench at ss_3v0_cold.
-     - Runs, 0.14 dB of op1db error.
+     - Runs, 0.04 dB of op1db error. The steps moved up to -3 to +4.6 dBm
+       later, because lower gain moved the input 1 dB point (design note
+       45).
 
-4. Minor findings
+4. Serious findings of the drawn core
+=====================================
+
+The drawn core and the plan for operating states and stepped power were
+reviewed a third time. The following table lists each serious finding in the
+same form. R18 to R20 belong to the protection and stepped-power work, which
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 20 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R14
+     - The thin sources reached vss only through two 0.6 um met1 ring sides,
+       about 0.93 ohm at 20 times the kit's met1 density, and each mid strap
+       met the thin row through one via4 at 3.7 times its limit. The C-only
+       extraction saw none of it.
+     - Serious
+     - Source, mid and drain paths redrawn wide, in via arrays, to a met5
+       vss plate (design note 38). Magic's rc netlist gave 2.5 dB less
+       output power than the merged C-only netlist at tt, so the merged
+       netlist carries the power path's and the gate paths' resistance read
+       from it (design notes 41 and 42).
+     - The row current_density (layout/current_density.py on both GDS),
+       full prints the peak drain current held by drain_current_peak
+       (120 mA). signoff/tramp19_output_stage.toml runs its rows on Magic's
+       rc netlist.
+     - Worst ratio 0.878 (a drain track), met. Peak drain current 105.8 mA
+       (ff_3v6_cold), met. On the rc netlist 15.5 dBm at ss_3v0_hot in a
+       scratch run, about 0.5 dB under the merged netlist.
+   * - R15
+     - With vdd up and no iref the divider held vcg at 2.29 V, the mid nodes
+       floated to 1.84 V and peaked at 1.98 V when vddpa stepped on, and vdd
+       drew 0.2 mA.
+     - Serious
+     - The divider and the start-up resistor are switched by a line that
+       follows iref, vcg and vgo are clamped to vss without it (design notes
+       28 and 29).
+     - The off bench (rows off_current, off_bias_lines and five stress rows)
+       and the sequencing bench (five stress rows over four supply orders),
+       every corner. The startup row.
+     - 0.026 uA worst (ff_3v6_hot_high), thin VDS 0.38 V off and 1.31 V in
+       sequencing at worst, every row met.
+   * - R16
+     - At +6 dBm available the thin drain-gate peak reached 2.19 V at
+       ff_3v6_hot_high.
+     - Serious
+     - A centre-tapped driver coil holds the tanks' 2f common mode low and
+       the tank shunts bound the swing (design notes 33 to 35 and 43).
+     - The overdrive bench (the full deck at +6 dBm) with five stress rows,
+       every corner.
+     - Thin VDG 1.91 V at ff_3v6_hot_high and thin VGS 1.77 V at
+       ss_3v0_cold, met.
+   * - R17
+     - vcg took 120 ns to recover from the drive's 25 mV kick, and the full
+       bench's window read the thin drain-gate peak 18 mV under its settled
+       value.
+     - Serious
+     - A loop drives vcg from the divider (design notes 30 and 31), and the
+       replica loop's compensation was cut to one MIM (design note 37).
+     - The vcg_loop bench (row vcg_loop_phase_margin) and bias_loop, every
+       corner. A 600 ns copy of the full deck at ff_3v6_hot_high, outside CI
+       (design note 44).
+     - Margins 55.6 and 77.5 degrees at worst. Every window figure within
+       4.2 mV of its settled value, met.
+   * - R18
+     - Into a 3:1 load the cascode gate-drain peak reaches 6.03 V at
+       ff_3v6_cold.
+     - Serious
+     - Not built. Drain peak detector, comparator and fold-back by the
+       control logic come after stepped power.
+     - None yet.
+     - Open.
+   * - R19
+     - Switching binary segments of the tail kicks vtb by about 0.2 V.
+     - Serious
+     - Not built. Thermometer segments on their own bias line.
+     - None yet.
+     - Open.
+   * - R20
+     - A MIM neutralising the driver pair does not track its gate-drain
+       capacitance over the corners.
+     - Serious
+     - Not built. A matched dummy pair, cross-coupled.
+     - None yet.
+     - Open.
+
+5. Minor findings
 =================
 
 The minor findings are folded into the benches. The start-up bench takes its
 reference operating point with the sources at their DC values and ramps them
-only in the transient. Every bias line has a pull-down of 0.5 to 1 Mohm, so
-the amplifier draws no current without iref. The S-parameter bench uses
+only in the transient. Every bias line has a pull-down of 0.5 to 1 Mohm.
+That alone did not stop the current without iref, because the cascode
+divider ran from vdd (R15). The S-parameter bench uses
 three single-ended 50 ohm ports and forms the mixed-mode two-port in the
 post. The compression bench steps five of its six drive levels 1.9 dB
 apart across compression.
@@ -262,3 +366,14 @@ mismatch samples as the third harmonic. The follower bias copy (xmnf) now
 has L = 0.5 um and sits at VDS = vgo, 0.64 V at ff_3v6_hot. No bench checks
 its saturation voltage directly. The replica tracking and bias loop rows
 hold at every corner and crossing.
+
+The minor findings of the drawn core are folded in as follows. The thin
+gates are contacted at both ends of every finger, and the merged netlist
+carries each gate path as Magic's rc extraction reads it (8.95 ohm for the
+thin gates, 12.72 ohm for the cascode gates with the body), because LVS
+holds the schematic's resistor to its drawn body. The merged netlist takes
+each device's junction areas from the extraction (480 um2 on each cascode
+mid node). The output stage's gate lines are mirror images, 12.11 and
+12.10 fF from gp to midp and from gn to midn. The feedthrough, binary-step,
+unpowered-logic and switch-off charge findings belong to stepped power and
+are not built.

@@ -64,99 +64,121 @@ conditions.
 
 The driver and the output stage are drawn (section 3) and are signed off on
 their merged-finger extracted netlists: the schematic's devices with every
-capacitor of Magic's C-only extraction on the same nets. Every other block
-stays schematic. The figures below come from the whole sign-off run of
-signoff/tramp19.toml (`signoff run signoff/tramp19.toml`) on that extracted
-core, six corners (the five of the specification and ff_3v6_hot_high, a
-crossing kept as a corner), ten fixed-seed mismatch samples at tt. signoff
-prints "on the schematic" beside these rows because five blocks stay
-schematic. The following table gives each figure at tt and at its worst
-corner. "Extracted core" means the driver and output stage extracted, the
-other blocks schematic.
+capacitor of Magic's C-only extraction on the same nets, and for the output
+stage the wire resistance of its power path and gate paths read from Magic's
+rc extraction. Every other block stays schematic. This is called the
+extracted core below and in every document of the project. signoff's own
+tables print "on the schematic" beside such rows, because five blocks stay
+schematic.
 
-| Figure | Bench | Source | Value at tt | Worst, corner | Limit |
-|---|---|---|---|---|---|
-| Output power at full drive (0 dBm available) | full | extracted core | 20.4 dBm | 18.2 dBm, ss_3v0_hot | at least 15 dBm |
-| Drain efficiency | full | extracted core | 50.1 % | 38.4 %, ss_3v0_hot | at least 22 % |
-| Power-added efficiency | full | extracted core | 46.9 % | | at least 30 % at tt (stretch) |
-| Third harmonic at the load, 10 samples | full | extracted core | -37.0 dBc | -35.4 dBc, tt sample 8 | at most -35 dBc (stretch) |
-| Second harmonic at the load, 10 samples | full | extracted core | -21.8 dBc | -20.9 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
-| Thin-oxide peak VDS | full | extracted core | 1.21 V | 1.50 V, ff_3v6_hot_high | at most 1.95 V |
-| Thin-oxide peak VGS | full | extracted core | 1.46 V | 1.69 V, ss_3v0_cold | at most 1.95 V |
-| Thin-oxide peak VDG | full | extracted core | 1.38 V | 1.89 V, ff_3v6_hot_high | at most 1.95 V |
-| Cascode peak VGD | full | extracted core | 3.77 V | 4.27 V, ff_3v6_cold | at most 5.5 V |
-| Driver peak VGD | full | extracted core | 2.31 V | 2.97 V, ff_3v6_hot_high | at most 5.5 V |
-| Drain amplitude imbalance, 10 samples | full | extracted core | 0.79 % | 0.94 %, tt sample 8 | at most 10 % |
-| Output stage DC current at full drive | full | extracted core | 66.9 mA | | |
-| Driver and bias DC current at full drive | full | extracted core | 4.1 mA | | |
-| Small-signal power gain at 1.9 GHz | sparam | extracted core | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB |
-| Least Rollett k, 0.1 to 10 GHz | sparam | extracted core | 89 | 8.0, ss_3v0_hot | above 1 |
-| Greatest determinant magnitude | sparam | extracted core | 0.89 | 0.93, ff_3v6_cold | below 1 |
-| Output 1 dB compression | compression | extracted core | 20.7 dBm | 18.1 dBm, ss_3v0_hot | at least 12 dBm |
-| Quiescent supply current | quiescent | extracted core | 10.1 mA | 12.1 mA, tt sample 8 | at most 30 mA at tt |
-| Replica against main mid voltage | quiescent | extracted core | 9.4 mV | 33.7 mV, ff_3v6_hot | at most 50 mV |
-| Reference current delivered by a pfet mirror | quiescent | extracted core | 51.1 uA | 51.1 uA, tt | at least 49 uA |
-| Worst pfet copy of the gate bias against its ratio | quiescent | extracted core | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
-| Bias error after the supply ramp (-40 and 85 C) | startup | extracted core | 2e-5 % | 5e-5 %, ss_3v0_hot | at most 1 % |
-| Bias loop phase margin | bias_loop | extracted core | 76.3 deg | 74.4 deg, ff_3v6_hot | at least 45 deg |
-| Common-mode kick decay to 10 % | cm_kick | extracted core | 0.35 ns | 0.42 ns, ff_3v6_hot | at most 20 ns |
-| Model against transistors, output 1 dB compression | model | model and extracted core | 0.06 dB | 0.14 dB, ss_3v0_cold | at most 1 dB |
-| Model against transistors, gain at six stepped drives | model | model and extracted core | 0.04 dB | 0.08 dB, ss_3v0_hot | at most 0.3 dB |
-| Model against transistors, AM-PM at six stepped drives | model | model and extracted core | 0.06 deg | 0.18 deg, ss_3v0_hot | at most 3 deg |
-| Model against transistors, small-signal gain | model | model and extracted core | 0.04 dB | 0.08 dB, ff_3v6_hot_high | at most 0.3 dB |
-| Bias line shift after 600 ns at the strongest step | model | extracted core | 4.3 mV | 6.9 mV, ff_3v6_cold | at most 10 mV |
-| Model small-signal gain | model | model | 20.3 dB | 17.7 dB, ff_3v6_hot | at least 15 dB at tt |
-| Model output 1 dB compression | model | model | 20.7 dBm | 18.2 dBm, ss_3v0_hot | |
-| Model largest output power (6 dB or more past compression) | model | model | 21.4 dBm | 18.9 dBm, ss_3v0_hot | |
-| Model output noise density, estimate from .noise | model | model | -145.8 dBm/Hz | -144.0 dBm/Hz, ff_3v6_cold | |
+The figures below come from the whole sign-off run of signoff/tramp19.toml
+(`signoff run signoff/tramp19.toml`) on the extracted core, six corners (the
+five of the specification and ff_3v6_hot_high, a crossing kept as a corner)
+and ten fixed-seed mismatch samples at tt. The following table gives each
+figure at tt and at its worst corner.
 
-That run met every binding row and every project row at every corner, and
-caught both planted circuit faults. Its verdict is SIGNOFF PASS. The stretch
-row on the second harmonic is missed and stays in signoff/pending, because
-the lattice balun passes the drains' common-mode 2f current to the load
-(doc/design_notes.rst). The configurations of the two drawn cells,
-signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml, each give
-SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS match, and their
-one row with that cell extracted and the rest schematic, 17.5 dB of gain at
-worst (ff_3v6_hot) for the driver and 1.56 V of thin-oxide peak VDS at worst
-(ff_3v6_hot) for the output stage. The crossings outside CI are in
-doc/crossings.rst.
+| Figure | Bench | Value at tt | Worst, corner | Limit |
+|---|---|---|---|---|
+| Output power at full drive (0 dBm available) | full | 18.8 dBm | 16.3 dBm, ss_3v0_hot | at least 15 dBm |
+| Drain efficiency | full | 43.1 % | 32.0 %, ss_3v0_hot | at least 22 % |
+| Power-added efficiency | full | 38.9 % | | at least 30 % at tt (stretch) |
+| Third harmonic at the load, 10 samples | full | -35.7 dBc | -33.1 dBc, tt sample 1 | at most -35 dBc (stretch, missed) |
+| Second harmonic at the load, 10 samples | full | -19.6 dBc | -19.0 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
+| Thin-oxide peak VDS | full | 1.25 V | 1.54 V, ff_3v6_hot_high | at most 1.95 V |
+| Thin-oxide peak VGS | full | 1.46 V | 1.61 V, ss_3v0_cold | at most 1.95 V |
+| Thin-oxide peak VDG | full | 1.24 V | 1.68 V, ff_3v6_hot_high | at most 1.95 V |
+| Cascode peak VGD | full | 3.30 V | 3.90 V, ff_3v6_cold | at most 5.5 V |
+| Driver peak VGD | full | 2.36 V | 2.96 V, ff_3v6_hot_high | at most 5.5 V |
+| Peak drain current of the worse half | full | 94.1 mA | 105.8 mA, ff_3v6_cold | at most 120 mA |
+| Drain amplitude imbalance, 10 samples | full | 0.35 % | 0.39 %, tt sample 1 | at most 10 % |
+| Output stage DC current at full drive | full | 53.5 mA | | |
+| Driver and bias DC current at full drive | full | 5.1 mA | | |
+| Thin-oxide peak VDS, VGS and VDG at +6 dBm | overdrive | 1.27, 1.63, 1.42 V | 1.56 V, 1.77 V (ss_3v0_cold), 1.91 V (ff_3v6_hot_high) | at most 1.95 V |
+| Cascode and driver peak VGD at +6 dBm | overdrive | 3.48, 2.82 V | 4.13 V (ff_3v6_cold), 3.48 V (ff_3v6_hot_high) | at most 5.5 V |
+| Supply current without iref, both pins | off | 0.011 uA | 0.026 uA, ff_3v6_hot_high | at most 10 uA |
+| Highest bias line without iref | off | 16.8 mV | 20.1 mV, ff_3v6_hot_high | at most 50 mV |
+| Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.28, 1.08, 1.08 V | 0.38 V (ff_3v6_hot), 1.15, 1.15 V (ss_3v0_cold) | at most 1.95 V |
+| Stress peaks in four supply orders (thin VDS, VGS, VDG) | sequencing | 1.04, 0.74, 0.92 V | 1.31 V, 0.82 V, 1.10 V | at most 1.95 V |
+| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.28 V | 3.60, 3.59 V, ff_3v6_cold | at most 5.5 V |
+| Worst current density against the kit's limit | current_density | 0.878 | | at most 1 |
+| Small-signal power gain at 1.9 GHz | sparam | 18.7 dB | 16.5 dB, ff_3v6_hot | at least 15 dB |
+| Least Rollett k, 0.1 to 10 GHz | sparam | 31 | 5.2, ff_3v6_cold | above 1 |
+| Greatest determinant magnitude | sparam | 0.87 | 0.91, ff_3v6_cold | below 1 |
+| Output 1 dB compression | compression | 19.0 dBm | 16.3 dBm, ss_3v0_hot | at least 12 dBm |
+| Quiescent supply current | quiescent | 10.9 mA | 12.8 mA, tt sample 8 | at most 30 mA at tt |
+| Replica against main mid voltage | quiescent | 8.8 mV | 33.1 mV, ff_3v6_hot | at most 50 mV |
+| Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
+| Worst pfet copy of the gate bias against its ratio | quiescent | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
+| Bias error after the supply ramp (-40 and 85 C) | startup | 4e-5 % | 4e-5 %, ss_3v0_cold | at most 1 % |
+| Replica bias loop phase margin | bias_loop | 80.7 deg | 77.5 deg, ff_3v6_hot | at least 45 deg |
+| Cascode gate loop phase margin | vcg_loop | 61.3 deg | 55.6 deg, ff_3v6_cold | at least 45 deg |
+| Common-mode kick decay to 10 % | cm_kick | 0.30 ns | 0.36 ns, ff_3v6_cold | at most 20 ns |
+| Model against transistors, output 1 dB compression | model | 0.03 dB | 0.12 dB, ff_3v6_cold | at most 1 dB |
+| Model against transistors, gain at six stepped drives | model | 0.03 dB | 0.03 dB, ff_3v6_hot_high | at most 0.3 dB |
+| Model against transistors, AM-PM at six stepped drives | model | 0.04 deg | 0.04 deg, tt | at most 3 deg |
+| Model against transistors, small-signal gain | model | 0.04 dB | 0.07 dB, ff_3v6_hot_high | at most 0.3 dB |
+| Bias line shift after 600 ns at the strongest step | model | 0.21 mV | 0.39 mV, ff_3v6_cold | at most 10 mV |
+| Model small-signal gain | model | 18.8 dB | 16.5 dB, ff_3v6_hot | at least 15 dB at tt |
+| Model output 1 dB compression | model | 19.1 dBm | 16.3 dBm, ss_3v0_hot | |
+| Model largest output power of its table | model | 19.8 dBm | 17.0 dBm, ss_3v0_hot | |
+| Model output noise density, estimate from .noise | model | -148.2 dBm/Hz | -146.0 dBm/Hz, ff_3v6_cold | |
 
-The model of errors and noise (tramp19/model.py) is a memoryless
-complex-baseband model, output envelope G(|a|) exp(j Phi(|a|)) a, supply
-current I(|a|) and additive output noise of density N. The model bench fits
-G, Phi and I at each corner to a transient of the whole amplifier whose
-drive rises linearly in dB over 1 us, read cycle by cycle, and takes N from
-.noise at the bias point, an estimate because ngspice has no periodic noise
-analysis. It checks the model against six stepped transients of its own
-and an AC analysis, and holds the strongest drive for 600 ns to show that
-no bias line walks (design notes 22 to 27). The model's figures in the
-table above are printed by that bench in the same run. The model's
-two-tone third-order products at tt agree with a transistor two-tone run
-within 0.11 dB at three drives (doc/records/two_tone.csv). The datasheet,
-doc/datasheet.rst, gives minimum, typical and maximum figures over the
-corners and the main curves, each naming its source and run.
+In the "Source" sense of the datasheet the model rows are the model against
+the extracted core, and every other row is the extracted core. That run met
+every binding row and every project row at every corner and caught both
+planted circuit faults. Its verdict is SIGNOFF PASS. The stretch rows on the
+second and third harmonics are missed and stay in signoff/pending. The
+lattice balun passes the drains' common-mode 2f current to the load
+(doc/design_notes.rst), and the third harmonic lost about 2 dB when the
+output stage's gate paths entered the merged netlist.
 
-The following table gives the CPU time of one bench run at tt, taken as user
-plus system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
---samples 0` on the extracted core, the post included. The schematic's
-figure is the same command with `--schematic`, for the full bench.
+The output stage's own configuration, signoff/tramp19_output_stage.toml,
+runs the full and sparam benches on Magic's rc netlist of the output stage
+(one device a finger with every wire resistance) and holds there the
+thin-oxide peak VDS of the specification and its own rows on output power,
+drain efficiency, gain and Rollett k. Scratch runs of that netlist gave
+15.54 dBm and 29.2 % at ss_3v0_hot and 15.78 dBm and 28.5 % at ff_3v6_hot
+with the 50 ohm input termination of the step before the last (design notes
+41 to 46), against 16.09 and 16.98 dBm on the merged netlist, so the merged
+netlist still reads 0.5 to 1.2 dB high there. The rc netlist's least
+Rollett k was 5.4 (ff_3v6_cold) and its least gain 16.0 dB (ff_3v6_hot).
+The driver's configuration, signoff/tramp19_driver.toml, gives 18.0 dB of
+gain at worst (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout
+and an LVS match. The crossings outside CI are in doc/crossings.rst, where
+only the stretch row on power-added efficiency, held at tt alone in
+sign-off, was missed (29.7 % at ss, 3.0 V, 85 C on low passives).
 
-| Bench | Analysis | CPU at tt, extracted core | Schematic |
-|---|---|---|---|
-| full | 51 ns transient at full drive | 10.3, 10.9 and 15.7 s in three runs | 6.1 and 6.3 s in two runs |
-| sparam | S-parameters, 199 points | 6.9 s | |
-| compression | six 51 ns transients | 35.2 s | |
-| quiescent | 3 us transient, no drive | 8.3 s | |
-| startup | 15 us ramp and hold, two temperatures | 8.5 s | |
-| bias_loop | AC loop gain | 7.8 s | |
-| cm_kick | 60 ns transient | 10.5 s | |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 2 min 0 s | |
+The budgets of the power path work were 17.5 dBm and 36 % at the worst
+corner. They are missed: 16.3 dBm and 32.0 % at ss_3v0_hot. The wire and
+gate resistance of the drawn output stage, the full Q 30 loss of the coupled
+coils and the driver's bound on the overdrive swing each cost part of the
+margin (design notes 32, 41 to 43).
 
-`make signoff` (layouts, extraction and the three sign-off runs) took
-5 min 37 s of wall time and 21.4 CPU minutes on 8 cores. In the run of
-signoff/tramp19.toml the rows took 174 s and the two planted faults 127 s,
-most of both in the model bench, the longest bench at every corner.
+The following table gives the CPU time of one bench run at tt, user plus
+system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
+--samples 0` on the extracted core, the post included.
+
+| Bench | Analysis | CPU at tt, extracted core |
+|---|---|---|
+| full | 51 ns transient at full drive | 9.4 and 9.6 s in two runs |
+| overdrive | the full deck at +6 dBm | 9.6 and 9.9 s in two runs |
+| sparam | S-parameters, 199 points | 6.9 s |
+| compression | six 51 ns transients | 35.2 s |
+| quiescent | 3 us transient, no drive | 8.3 s |
+| startup | 15 us ramp and hold, two temperatures | 8.5 s |
+| bias_loop | AC loop gain of the replica loop | 5.6 s |
+| vcg_loop | AC loop gain of the cascode gate loop | 5.6 and 5.8 s in two runs |
+| cm_kick | 60 ns transient | 10.5 s |
+| off | 20 us transient, no iref | 7.1 and 7.7 s in two runs |
+| sequencing | four supply orders, 20 us each | 8.4 and 8.9 s in two runs |
+| current_density | GDS of both cells, no simulation, once for every corner | 26 s for six corners |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 2 min 51 s |
+
+The full bench of signoff/tramp19_output_stage.toml on Magic's rc netlist
+costs about 25 CPU minutes a corner (126 CPU minutes and 74 min 40 s of wall
+time for the five corners and the layout fault with `-j 2`, on the drawing
+before the last input and tank changes), against the 2.5 to 4 minutes that
+were planned for it. It is the longest run of CI.
 
 ## 3 Layout
 
