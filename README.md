@@ -250,7 +250,10 @@ five corners, runs the transistor check points at tt (records/ holds their
 configuration) and writes the CSV records under doc/records. A run that
 fails is written into the records as a failure and fails the target.
 `make datasheet` turns the spec/values.csv of the last `make signoff` and
-the records into doc/datasheet.rst and its plots.
+the records into doc/datasheet.rst and its plots, and writes the marked
+tables of this README from doc/product.toml. The records and the values are
+stamped with the commit and the ngspice and signoff versions they were made
+with.
 
 The model is a Python module, tramp19/model.py. A fitted table is read and
 used as follows:
@@ -266,7 +269,7 @@ turns a gm/ID point and a current into a width.
 
 The project needs ngspice and the sign-off command `signoff`, which are
 installed on the machines it runs on, Magic, netgen and KLayout, which
-signoff drives, and Python with numpy, scikit-rf, gdstk and matplotlib,
+signoff drives, and Python with numpy, scipy, scikit-rf, gdstk and matplotlib,
 which every make target that needs it installs into .venv. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
@@ -276,13 +279,13 @@ listed in signoff/pending.
 | Path | Content |
 |---|---|
 | spice/ | One subcircuit a block |
-| benches/ | ngspice decks of the sign-off benches |
+| benches/ | ngspice decks of the sign-off benches, the bench conditions that every deck reads (conditions.inc) and the body of the full and overdrive decks (drive.inc) |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
-| layout/ | Layout scripts of the drawn cells, the merged-netlist step and the picture renderer |
+| layout/ | Layout scripts of the drawn cells, the merged-netlist step, the gate-path reader of the rc netlist, the current-density check and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
 | records/ | Configuration of the transistor check points of the records |
-| tests/ | Python tests, their cases and the planted faults |
-| doc/ | Datasheet, design notes, the design review table, the crossings and the layout pictures |
+| tests/ | Python tests, their cases, the generator of those cases (tests/make_cases.py) and the planted faults |
+| doc/ | Datasheet, the product data that fills it and the README's marked tables (doc/product.toml), design notes, the design review table, the crossings and the layout pictures |
 | doc/records/ | Records of the model and the check points, written by `make records` and `make datasheet` |
