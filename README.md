@@ -15,16 +15,16 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
 ```
                   vdd                       vdd                        vddpa
                    |                         |                           | centre tap
-            700 ohm // coil            2 kohm feed from vgo     coupled coil, k 0.85
+        620 ohm // coupled coil, k 0.9  2 kohm feed from vgo     coupled coil, k 0.85
                    |                         |                           |
  inp --||--+-- [pair 280/0.5] -- drv_dp --||--+-- [M1 400/0.15]-midp-[M2]-- pa_dp --||--+
-           50                                                                   [lattice balun]-- out 50 ohm
+           65                                                                   [lattice balun]-- out 50 ohm
  inn --||--+-- [pair 280/0.5] -- drv_dn --||--+-- [M1 400/0.15]-midn-[M2]-- pa_dn --||--+
            |         |                       |                 |
-          vgd   [tail 700/0.5] vtb            vgo               vcg
+          vgd   [tail 700/0.5] vtb            vgo               vcg --[cascode bias: 23.6 pF MIM bank]
 
- iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop] --> vgd vtb vgo
- vdd        --> [cascode bias: poly divider 0.636, MIM decoupling]           --> vcg
+ iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop,  --> vgd vtb vgo
+                 vcg loop on a 0.636 divider of vdd switched by iref]          --> vcg
 ```
 <!-- end diagram -->
 
@@ -52,12 +52,30 @@ The pins of the top-level subcircuit tramp19 are described in the following
 table.
 
 <!-- begin pins, written by make datasheet from doc/product.toml -->
+| Pin | Type | Description |
+|---|---|---|
+| vdd | Supply | Core supply, 3.0 to 3.6 V. Feeds the driver tanks and the gate bias, which holds the cascode gates at 0.636 of vdd while iref flows. |
+| vddpa | Supply | Output-stage supply, held at the vdd voltage in every testbench. Feeds both drains through the centre tap of the coupled drain coil. |
+| vss | Ground | Ground, and the only net that taps the substrate. |
+| inp | RF input | Positive RF input, AC-coupled, 65 ohm to the driver gate bias, so 130 ohm differential with inn, for a 100 ohm differential source. |
+| inn | RF input | Negative RF input, AC-coupled, 65 ohm to the driver gate bias. |
+| iref | Bias input | Reference current of 50 uA sourced into the pin, for example by a pfet mirror. The pin sits about 1 V above vss, at the tail replica diode. Without it every bias line falls to vss and both supplies draw leakage alone. |
+| out | RF output | Single-ended RF output from the lattice balun into a 50 ohm load to vss. |
 <!-- end pins -->
 
 The characteristics of section 2 hold under the following operating
 conditions.
 
 <!-- begin conditions, written by make datasheet from doc/product.toml -->
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage, vdd and vddpa | 3.0 | 3.3 | 3.6 | V |
+| Ambient temperature | -40 | 27 | 85 | C |
+| Reference current into iref |  | 50 |  | uA |
+| Carrier frequency |  | 1.9 |  | GHz |
+| Source impedance, differential |  | 100 |  | ohm |
+| Load impedance, single-ended |  | 50 |  | ohm |
+| Available input power, differential |  | 0 |  | dBm |
 <!-- end conditions -->
 
 ## 2 Results
@@ -156,23 +174,26 @@ margin (design notes 32, 41 to 43).
 
 The following table gives the CPU time of one bench run at tt, user plus
 system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
---samples 0` on the extracted core, the post included.
+--samples 0` on the extracted core, the post included, each run once in turn
+after the whole sign-off run above. The merged netlist's gate and wire
+resistors made the transients about 1.5 times slower than on the C-only
+netlist before them (9.4 s for the full bench).
 
 | Bench | Analysis | CPU at tt, extracted core |
 |---|---|---|
-| full | 51 ns transient at full drive | 9.4 and 9.6 s in two runs |
-| overdrive | the full deck at +6 dBm | 9.6 and 9.9 s in two runs |
-| sparam | S-parameters, 199 points | 6.9 s |
-| compression | six 51 ns transients | 35.2 s |
-| quiescent | 3 us transient, no drive | 8.3 s |
-| startup | 15 us ramp and hold, two temperatures | 8.5 s |
-| bias_loop | AC loop gain of the replica loop | 5.6 s |
-| vcg_loop | AC loop gain of the cascode gate loop | 5.6 and 5.8 s in two runs |
-| cm_kick | 60 ns transient | 10.5 s |
-| off | 20 us transient, no iref | 7.1 and 7.7 s in two runs |
-| sequencing | four supply orders, 20 us each | 8.4 and 8.9 s in two runs |
+| full | 51 ns transient at full drive | 17.0 s |
+| overdrive | the full deck at +6 dBm | 13.6 s |
+| sparam | S-parameters, 199 points | 8.0 s |
+| compression | six 51 ns transients | 50.9 s |
+| quiescent | 3 us transient, no drive | 8.8 s |
+| startup | 15 us ramp and hold, two temperatures | 10.4 s |
+| bias_loop | AC loop gain of the replica loop | 7.5 s |
+| vcg_loop | AC loop gain of the cascode gate loop | 6.7 s |
+| cm_kick | 60 ns transient | 13.4 s |
+| off | 20 us transient, no iref | 9.0 s |
+| sequencing | four supply orders, 20 us each | 11.9 s |
 | current_density | GDS of both cells, no simulation, once for every corner | 26 s for six corners |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 2 min 51 s |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 3 min 44 s |
 
 The full bench of signoff/tramp19_output_stage.toml on Magic's rc netlist
 costs about 25 CPU minutes a corner (126 CPU minutes and 74 min 40 s of wall
@@ -193,8 +214,8 @@ doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 <!-- begin layout, written by make datasheet from doc/product.toml -->
 | Cell | Size | Content |
 |---|---|---|
-| tramp19_driver | 2821 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
-| tramp19_output_stage | 11635 um2 | Thin row between two groups of two cascode rows, cascode gate resistors, neutralization MIMs |
+| tramp19_driver | 2876 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
+| tramp19_output_stage | 12292 um2 | Thin row between two groups of two cascode rows, met3 source bands under a met5 vss plate, cascode gate resistors, neutralization MIMs |
 <!-- end layout -->
 
 In the output stage the thin and thick-oxide devices lie on separate
