@@ -177,9 +177,9 @@ in the same form.
        stage) as its bench.
      - ``signoff run`` of signoff/tramp19_driver.toml and
        signoff/tramp19_output_stage.toml.
-     - SIGNOFF PASS on both in their last runs: 18.0 dB (ff_3v6_hot) for
-       the driver, and the thin VDS row on Magic's rc netlist for the output
-       stage (R14).
+     - SIGNOFF PASS on both in the CI run: 18.0 dB (ff_3v6_hot) for the
+       driver, and 1.53 V of thin VDS (ff_3v6_hot) on Magic's rc netlist
+       for the output stage (R14).
    * - R13
      - The plan's two crossings were too mild. Flipping the passives at the
        hot corners gave 16.84 dBm and a thin VDG of 1.825 V.
@@ -284,8 +284,9 @@ is not built yet.
        (120 mA). signoff/tramp19_output_stage.toml runs its rows on Magic's
        rc netlist.
      - Worst ratio 0.878 (a drain track), met. Peak drain current 105.8 mA
-       (ff_3v6_cold), met. On the rc netlist 15.5 dBm at ss_3v0_hot in a
-       scratch run, about 0.5 dB under the merged netlist.
+       (ff_3v6_cold), met. On the rc netlist 15.70 dBm and 29.7 % at worst
+       (ss_3v0_hot) and k 4.3 (ff_3v6_cold) in the CI run, met, 0.6 to
+       1.3 dB under the merged netlist.
    * - R15
      - With vdd up and no iref the divider held vcg at 2.29 V, the mid nodes
        floated to 1.84 V and peaked at 1.98 V when vddpa stepped on, and vdd

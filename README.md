@@ -154,12 +154,12 @@ The output stage's own configuration, signoff/tramp19_output_stage.toml,
 runs the full and sparam benches on Magic's rc netlist of the output stage
 (one device a finger with every wire resistance) and holds there the
 thin-oxide peak VDS of the specification and its own rows on output power,
-drain efficiency, gain and Rollett k. Scratch runs of that netlist gave
-15.54 dBm and 29.2 % at ss_3v0_hot and 15.78 dBm and 28.5 % at ff_3v6_hot
-with the 50 ohm input termination of the step before the last (design notes
-41 to 46), against 16.09 and 16.98 dBm on the merged netlist, so the merged
-netlist still reads 0.5 to 1.2 dB high there. The rc netlist's least
-Rollett k was 5.4 (ff_3v6_cold) and its least gain 16.0 dB (ff_3v6_hot).
+drain efficiency, gain and Rollett k. In the CI run of this revision (.ci/run
+on a clean clone of 520e617) it gave SIGNOFF PASS. The rc netlist read
+17.77 dBm and 37.8 % at tt and 15.70 dBm and 29.7 % at worst (ss_3v0_hot),
+1.53 V of thin VDS (ff_3v6_hot), 17.0 dB of gain (ff_3v6_hot) and a Rollett
+k of 4.3 (ff_3v6_cold). The merged netlist of the models configuration
+therefore reads 0.6 to 1.3 dB more output power than the rc netlist.
 The driver's configuration, signoff/tramp19_driver.toml, gives 18.0 dB of
 gain at worst (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout
 and an LVS match. The crossings outside CI are in doc/crossings.rst, where
@@ -196,10 +196,14 @@ netlist before them (9.4 s for the full bench).
 | model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 3 min 44 s |
 
 The full bench of signoff/tramp19_output_stage.toml on Magic's rc netlist
-costs about 25 CPU minutes a corner (126 CPU minutes and 74 min 40 s of wall
-time for the five corners and the layout fault with `-j 2`, on the drawing
-before the last input and tank changes), against the 2.5 to 4 minutes that
-were planned for it. It is the longest run of CI.
+took 28 to 31 minutes of wall time a corner, the five corners side by side,
+in the CI run of this revision, against the 2.5 to 4 CPU minutes that were
+planned for it. It is the longest run of CI. That CI run (`bash .ci/run` on a
+clean clone of 520e617 with an empty HOME, 8 cores) took 41 min 15 s of wall
+time: 345 Python tests, then signoff/tramp19.toml (rows 292 s, faults
+226 s), signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml
+(rows 1864 s), all three SIGNOFF PASS. It misses the 15-minute budget of
+this work because of the rc run alone.
 
 ## 3 Layout
 
