@@ -38,8 +38,12 @@ def base(node):
 
 
 def read_network(path, sheet_ohm):
-    """Resistors of an rc netlist, poly resistors at sheet_ohm a square, and every MOS gate node."""
-    resistors, gates, named = [], [], []
+    """Resistors of an rc netlist, poly resistors at sheet_ohm a square, and every MOS gate node.
+
+    The kit's poly resistors are returned once more on their own, since the
+    schematic keeps them as devices.
+    """
+    resistors, gates, bodies, named = [], [], [], []
     lines = Path(path).read_text().splitlines()
     joined = []
     for number_, line in enumerate(lines, 1):
@@ -65,12 +69,13 @@ def read_network(path, sheet_ohm):
             if model == POLY_RESISTOR:
                 width, length = number(values["w"], where), number(values["l"], where)
                 resistors.append((pins[0], pins[1], sheet_ohm * length / width))
+                bodies.append(resistors[-1])
                 named.append((words[0],))
             elif model in MOS:
                 gates.append(pins[1])
     if not any(not name.lower().startswith("x") for name, *_ in named):
         raise PathError(f"{path}: no wire resistor, so this is no rc extraction")
-    return resistors, gates
+    return resistors, gates, bodies
 
 
 def path_ohm(resistors, gates, port, net):
@@ -130,7 +135,7 @@ def main(argv=None):
                         help="res_generic_po sheet resistance, ohm/sq (the kit's typical rp1)")
     args = parser.parse_args(argv)
     try:
-        resistors, gates = read_network(args.netlist, args.poly_sheet)
+        resistors, gates, _ = read_network(args.netlist, args.poly_sheet)
         figures = [(net, path_ohm(resistors, gates, args.port, net)) for net in args.nets]
     except (PathError, OSError, KeyError) as error:
         print(f"gate_path: {error}", file=sys.stderr)

@@ -261,7 +261,7 @@ def wire_resistors(body, ports, rc_path, nets):
     their own. On an inner net between two groups of devices (model and gate
     net) the second group moves behind the resistor.
     """
-    resistors, _ = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
+    resistors, _, _ = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
     terminals = rc_terminals(rc_path)
     moved, lumped = {}, []
     devices = [device for _, device in body if device]
@@ -308,7 +308,7 @@ def gate_resistors(body, rc_path, paths):
     already places between port and net is taken off, because the schematic
     keeps it as a device.
     """
-    resistors, gates = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
+    resistors, gates, bodies = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
     devices = [device for _, device in body if device]
     moved, lumped = {}, []
     for net, port in paths:
@@ -317,7 +317,7 @@ def gate_resistors(body, rc_path, paths):
             raise MergeError(f"net {net} drives no MOS gate in the schematic")
         ohm = gate_path.path_ohm(resistors, gates, port, net)
         if net != port:
-            ohm -= sum(value for first, second, value, device in device_resistors(rc_path)
+            ohm -= sum(value for first, second, value in bodies
                        if {gate_path.base(first), gate_path.base(second)} == {gate_path.base(port), net})
         if ohm <= 0:
             raise MergeError(f"gate path of {net} from {port} is {ohm:.3g} ohm")
@@ -325,21 +325,6 @@ def gate_resistors(body, rc_path, paths):
             moved[(name, "g")] = f"{net}_g"
         lumped.append((f"Rg_{net}", net, f"{net}_g", ohm))
     return moved, lumped
-
-
-def device_resistors(path):
-    """Kit poly resistors of an rc netlist with their nodes and value at the typical sheet."""
-    found = []
-    for number, text, _ in logical_lines(path):
-        words = text.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        pins = [word for word in words[1:] if "=" not in word]
-        if pins and pins[-1] == gate_path.POLY_RESISTOR:
-            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            ohm = gate_path.POLY_SHEET * value(values["l"], path) / value(values["w"], path)
-            found.append((pins[0], pins[1], ohm, words[0]))
-    return found
 
 
 def moved_line(raw, device, moved):

@@ -31,7 +31,7 @@ def test_paths_to_gates(capsys):
 
 
 def test_gates_in_parallel():
-    resistors, gates = gate_path.read_network(RC, 48.2)
+    resistors, gates, _ = gate_path.read_network(RC, 48.2)
     # Two 2 ohm branches in parallel, one cut, so the path doubles
     assert gate_path.path_ohm(resistors, gates, "in", "in") == pytest.approx(1.0)
     single = [r for r in resistors if r[1] != "in__2"]
@@ -46,7 +46,7 @@ def test_gates_in_parallel():
 def test_refusals(tmp_path, old, new, message):
     resistors_path = broken(tmp_path, old, new)
     with pytest.raises(gate_path.PathError, match=message):
-        resistors, gates = gate_path.read_network(resistors_path, 48.2)
+        resistors, gates, _ = gate_path.read_network(resistors_path, 48.2)
         gate_path.path_ohm(resistors, gates, "cas", "cg")
 
 
