@@ -43,8 +43,8 @@ full: venv extracted
 # ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
-# Magic keeps a device a finger, so the benches run on the schematic's devices
-# with Magic's extracted capacitors on the same nets.
+# Magic keeps a device a finger, so the models configuration runs on the
+# schematic's devices with Magic's parasitics merged onto them.
 DRAWN := tramp19_output_stage tramp19_driver
 
 .PHONY: gds extracted pictures
@@ -53,20 +53,19 @@ gds: venv
 	$(PYTHON) layout/tramp19_output_stage.py build/gds
 	$(PYTHON) layout/tramp19_driver.py build/gds
 
-# The output stage's configuration runs its row on Magic's rc netlist. Its
-# C-only netlist for the merge is asked for by setting parasitics to c, and
-# its merged netlist takes the power path's wire resistance and the gate paths
-# from the rc one.
-EXTRACT   := -D merged=
-EXTRACT_tramp19_output_stage := -D merged= -D parasitics=c
-MERGE_tramp19_output_stage   := --resistance build/extracted/tramp19_output_stage_rc.spice \
-                                --wire vss,dp,dn,midp,midn --gate gp:gp,gn:gn,cgp:vcg,cgn:vcg
+# Magic's rc netlist of the output stage is read twice: layout/rc_network.py
+# writes it with distributed gate fingers and tied bodies for the output
+# stage's configuration, and the merge step reduces it onto groups of fingers
+# for the models configuration. The driver is merged from its C-only netlist.
+RC_NETLIST := build/extracted/tramp19_output_stage_rc.spice
 
 extracted: gds
-	$(SIGNOFF) extract -D merged= signoff/tramp19_output_stage.toml tramp19_output_stage
-	mv build/extracted/tramp19_output_stage.spice build/extracted/tramp19_output_stage_rc.spice
-	@$(foreach cell,$(DRAWN),$(SIGNOFF) extract $(or $(EXTRACT_$(cell)),$(EXTRACT)) signoff/$(cell).toml $(cell) \
-		|| exit 1; $(PYTHON) layout/merge_extracted.py $(cell) $(MERGE_$(cell)) || exit 1;)
+	$(SIGNOFF) extract -D rcnet= signoff/tramp19_output_stage.toml tramp19_output_stage
+	mv build/extracted/tramp19_output_stage.spice $(RC_NETLIST)
+	$(PYTHON) layout/rc_network.py $(RC_NETLIST) build/rc/tramp19_output_stage.spice
+	$(PYTHON) layout/merge_extracted.py tramp19_output_stage --extracted $(RC_NETLIST) --groups 4
+	$(SIGNOFF) extract -D merged= signoff/tramp19_driver.toml tramp19_driver
+	$(PYTHON) layout/merge_extracted.py tramp19_driver
 
 pictures: gds
 	@for cell in $(DRAWN); do \

@@ -10,7 +10,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-import gate_path
+import rc_network
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
@@ -49,7 +49,7 @@ def logical_lines(path):
 def read_schematic(path, cell):
     """Ports, nets, the raw body lines and the MOS instances of one subcircuit.
 
-    Each body entry is (raw lines, MOS instance or None).
+    Each body entry is (raw lines, Mos, Instance or None).
     """
     ports, body, nets, params, inside = None, [], set(), {}, False
     for number, text, raw in logical_lines(path):
@@ -81,7 +81,10 @@ def read_schematic(path, cell):
                 values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
                 if "w" not in values:
                     raise MergeError(f"{where}: MOS instance without w '{text}'")
-                device = Mos(words[0], pins[-1], *pins[:4], evaluate(values["w"], params, where))
+                fingers = evaluate(values["nf"], params, where) if "nf" in values else 1
+                device = Mos(words[0], pins[-1], *pins[:4], evaluate(values["w"], params, where), round(fingers))
+            else:
+                device = Instance(words[0], pins[-1], pins[:-1])
         elif head[0] in "rcm":
             nets.update(words[1:3] if head[0] in "rc" else words[1:5])
         body.append((raw, device))
@@ -89,10 +92,18 @@ def read_schematic(path, cell):
 
 
 class Mos:
-    def __init__(self, name, model, drain, gate, source, bulk, width):
+    def __init__(self, name, model, drain, gate, source, bulk, width, fingers=1):
         self.name, self.model = name, model
         self.drain, self.gate, self.source, self.bulk = drain, gate, source, bulk
-        self.width = width
+        self.width, self.fingers = width, fingers
+
+
+class Instance:
+    """A subcircuit instance other than a MOS, whose pins the rc merge renames."""
+
+    def __init__(self, name, model, pins):
+        self.name, self.model, self.pins = name, model, pins
+        self.renamed = list(pins)
 
 
 def is_mos(model):
@@ -215,7 +226,7 @@ def junction_areas(body, junctions):
     schematic terminals on it in proportion to their devices' widths.
     """
     terminals = defaultdict(list)
-    devices = [device for _, device in body if device]
+    devices = [device for _, device in body if isinstance(device, Mos)]
     for device in devices:
         terminals[(device.model, device.drain)].append((device.name, "d", device.width))
         terminals[(device.model, device.source)].append((device.name, "s", device.width))
@@ -233,172 +244,285 @@ def junction_areas(body, junctions):
     return {name: (sides["d"][0], sides["s"][0], sides["d"][1], sides["s"][1]) for name, sides in areas.items()}
 
 
-# ----------------------------------------------------------------------------
-# Wire resistance of the power path
-# ----------------------------------------------------------------------------
-def rc_terminals(path):
-    """Diffusion nodes of every MOS of an rc netlist, by (model, net, gate net)."""
-    terminals = defaultdict(list)
-    for number, text, _ in logical_lines(path):
-        words = text.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        pins = [word for word in words[1:] if "=" not in word]
-        if not pins or not is_mos(pins[-1]) or len(pins) != 5:
-            continue
-        drain, gate, source = pins[:3]
-        if gate_path.base(drain) == gate_path.base(source):
-            continue
-        for node in (drain, source):
-            terminals[(pins[-1], gate_path.base(node), gate_path.base(gate))].append(node)
-    return terminals
-
-
-def wire_resistors(body, ports, rc_path, nets):
-    """Lumped wire resistance of each named net, read from Magic's rc netlist.
-
-    On a port the diffusion terminals move behind one resistor to a node of
-    their own. On an inner net between two groups of devices (model and gate
-    net) the second group moves behind the resistor.
-    """
-    resistors, _, _ = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
-    terminals = rc_terminals(rc_path)
-    moved, lumped = {}, []
-    devices = [device for _, device in body if device]
-    for net in nets:
-        groups = []
-        for device in devices:
-            for side, pin in (("d", device.drain), ("s", device.source)):
-                if pin == net and (device.model, device.gate) not in [key for key, _ in groups]:
-                    groups.append(((device.model, device.gate), []))
-                if pin == net:
-                    dict(groups)[(device.model, device.gate)].append((device.name, side))
-        if not groups:
-            raise MergeError(f"net {net} has no MOS diffusion in the schematic")
-        inner = f"{net}_w"
-        if net in ports:
-            nodes = [node for (model, gate), _ in groups for node in terminals.get((model, net, gate), [])]
-            if not nodes:
-                raise MergeError(f"no MOS diffusion on {net} in {rc_path}")
-            ohm = gate_path.path_ohm(resistors, nodes, net, net)
-            members = [member for _, group in groups for member in group]
-        elif len(groups) == 2:
-            (first, _), (second, members) = groups
-            near = terminals.get((first[0], net, first[1]), [])
-            far = terminals.get((second[0], net, second[1]), [])
-            if not near or not far:
-                raise MergeError(f"no MOS diffusion of both device groups on {net} in {rc_path}")
-            joined = [("near" if a in near else a, "near" if b in near else b, value) for a, b, value in resistors]
-            ohm = gate_path.path_ohm(joined, far, "near", net)
-        else:
-            raise MergeError(f"net {net} joins {len(groups)} device groups, which one resistor cannot stand for")
-        for name, side in members:
-            moved[(name, side)] = inner
-        lumped.append((f"Rw_{net}", net, inner, ohm))
-    return moved, lumped
-
-
-# ----------------------------------------------------------------------------
-# Gate paths
-# ----------------------------------------------------------------------------
-def gate_resistors(body, rc_path, paths):
-    """Lumped resistance from a port to the MOS gates of a net, read from Magic's rc netlist.
-
-    paths holds (net, port) pairs. A kit poly resistor that the schematic
-    already places between port and net is taken off, because the schematic
-    keeps it as a device.
-    """
-    resistors, gates, bodies = gate_path.read_network(rc_path, gate_path.POLY_SHEET)
-    devices = [device for _, device in body if device]
-    moved, lumped = {}, []
-    for net, port in paths:
-        members = [device.name for device in devices if device.gate == net]
-        if not members:
-            raise MergeError(f"net {net} drives no MOS gate in the schematic")
-        ohm = gate_path.path_ohm(resistors, gates, port, net)
-        if net != port:
-            ohm -= sum(value for first, second, value in bodies
-                       if {gate_path.base(first), gate_path.base(second)} == {gate_path.base(port), net})
-        if ohm <= 0:
-            raise MergeError(f"gate path of {net} from {port} is {ohm:.3g} ohm")
-        for name in members:
-            moved[(name, "g")] = f"{net}_g"
-        lumped.append((f"Rg_{net}", net, f"{net}_g", ohm))
-    return moved, lumped
-
-
-def moved_line(raw, device, moved):
-    """First line of a MOS instance with its terminals renamed as moved."""
-    words = raw[0].split()
-    pins = [moved.get((device.name, "d"), device.drain), moved.get((device.name, "g"), device.gate),
-            moved.get((device.name, "s"), device.source), device.bulk]
-    return [" ".join([words[0]] + pins + words[5:])] + raw[1:]
-
-
 JUNCTION_WORD = re.compile(r"\s+(?:ad|as|pd|ps)\s*=\s*(?:\{[^}]*\}|\S+)", re.IGNORECASE)
 
 
-def merge(schematic, extracted, out, cell, resistance=None, wire_nets=(), gate_paths=()):
-    ports, nets, body = read_schematic(schematic, cell)
-    capacitors, junctions = read_extracted(extracted, cell, ports, nets)
-    areas = junction_areas(body, junctions)
-    moved, lumped = wire_resistors(body, ports, resistance, wire_nets) if wire_nets else ({}, [])
-    gate_moved, gate_lumped = gate_resistors(body, resistance, gate_paths) if gate_paths else ({}, [])
-    moved.update(gate_moved)
-    lines = [f"* {cell}: generated by layout/merge_extracted.py from {schematic} and {extracted}"
-             + (f", wire resistance from {resistance}" if lumped or gate_lumped else ""),
-             f".subckt {cell} {' '.join(ports)}"]
-    for raw, device in body:
-        if device is None:
-            lines += raw
-            continue
-        if any(key[0] == device.name for key in moved):
-            raw = moved_line(raw, device, moved)
-        kept = [JUNCTION_WORD.sub("", line) for line in raw]
-        lines += [line for line in kept if line.strip() != "+"]
-        drain_area, source_area, drain_perimeter, source_perimeter = areas[device.name]
-        lines.append(f"+ ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
-    if lumped:
-        lines.append("")
-        lines.append("* Wire resistance of the power path")
-        lines += [f"{name} {first} {second} {ohm:.6g}" for name, first, second, ohm in lumped]
-    if gate_lumped:
-        lines.append("")
-        lines.append("* Gate paths beyond the schematic's resistors")
-        lines += [f"{name} {first} {second} {ohm:.6g}" for name, first, second, ohm in gate_lumped]
-    lines.append("")
-    lines.append("* Extracted capacitance")
-    lines += [f"{name} {first} {second} {farad:.6e}" for name, first, second, farad in capacitors]
+def write_netlist(out, header, cell, ports, body_lines, sections):
+    lines = [header, f".subckt {cell} {' '.join(ports)}"] + body_lines
+    for title, entries in sections:
+        lines += ["", f"* {title}"] + entries
     lines.append(f".ends {cell}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
+
+
+def junction_line(areas):
+    drain_area, source_area, drain_perimeter, source_perimeter = areas
+    return f"+ ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} ps={source_perimeter:.6g}"
+
+
+def merge(schematic, extracted, out, cell):
+    """Schematic devices with every capacitor of Magic's C-only extraction."""
+    ports, nets, body = read_schematic(schematic, cell)
+    capacitors, junctions = read_extracted(extracted, cell, ports, nets)
+    areas = junction_areas(body, junctions)
+    lines = []
+    for raw, device in body:
+        if not isinstance(device, Mos):
+            lines += raw
+            continue
+        kept = [JUNCTION_WORD.sub("", line) for line in raw]
+        lines += [line for line in kept if line.strip() != "+"]
+        lines.append(junction_line(areas[device.name]))
+    write_netlist(out, f"* {cell}: generated by layout/merge_extracted.py from {schematic} and {extracted}",
+                  cell, ports, lines,
+                  [("Extracted capacitance",
+                    [f"{name} {first} {second} {farad:.6e}" for name, first, second, farad in capacitors])])
     return sum(farad for *_, farad in capacitors), len(capacitors)
 
 
+# ----------------------------------------------------------------------------
+# Merged from the rc netlist
+# ----------------------------------------------------------------------------
+# The fingers of each schematic device are taken in groups of like gate
+# resistance, and the rc network is reduced onto the groups' terminals, the
+# ports, the other devices' terminals and the labelled nets. Capacitors move
+# onto those nodes with each end's DC weights, so a capacitor that sits
+# behind part of a gate or source path stays behind that part.
+POLY_STEP = 0.2
+SMALL_CONDUCTANCE = 1e-7
+SMALL_CAPACITANCE = 1e-19
+
+
+def finger_groups(devices, fingers, networks, groups):
+    """Fingers of each schematic MOS device, split into groups of like gate path.
+
+    devices are the schematic's MOS instances, fingers Magic's. Returns the
+    group instances as (device, name, fingers) and the dummy fingers, whose
+    terminals all lie on one net.
+    """
+    by_signature = defaultdict(list)
+    for device in devices:
+        by_signature[(device.model, device.gate, frozenset((device.drain, device.source)))].append(device)
+    members, dummies = defaultdict(list), []
+    for finger in fingers:
+        nets = {rc_network.base(finger.drain), rc_network.base(finger.source)}
+        if len(nets) == 1:
+            dummies.append(finger)
+            continue
+        key = (finger.model, rc_network.base(finger.gate), frozenset(nets))
+        if key not in by_signature:
+            raise MergeError(f"finger {finger.name} ({finger.model}, gate {key[1]}) has no schematic device")
+        members[key].append(finger)
+    instances = []
+    for key, owners in by_signature.items():
+        found = members.get(key, [])
+        expected = sum(owner.fingers for owner in owners)
+        if len(found) != expected:
+            raise MergeError(f"{owners[0].name}: {len(found)} extracted fingers against {expected} in the schematic")
+        count = min(groups, len(found))
+        count = max(count - count % len(owners), len(owners))
+        found.sort(key=networks[key[1]].get)
+        size = len(found) / count
+        chunks = [found[round(index * size):round((index + 1) * size)] for index in range(count)]
+        per_owner = count // len(owners)
+        for index, owner in enumerate(owners):
+            mine = chunks[index * per_owner:(index + 1) * per_owner]
+            if sum(len(chunk) for chunk in mine) != owner.fingers:
+                raise MergeError(f"{owner.name}: groups of {[len(chunk) for chunk in mine]} fingers "
+                                 f"do not make its {owner.fingers}")
+            for number, chunk in enumerate(mine, 1):
+                instances.append((owner, f"{owner.name}_{number}", chunk))
+    return instances, dummies
+
+
+def driving_points(resistors, anchor, nodes):
+    """Resistance from anchor to each node alone."""
+    figures = {}
+    for node in nodes:
+        figures[node] = rc_network.path_ohm(resistors, anchor, [node])
+    return figures
+
+
+def merge_rc(schematic, rc_path, out, cell, groups):
+    """Schematic devices in finger groups on a reduction of the rc netlist."""
+    ports, nets, body = read_schematic(schematic, cell)
+    network = rc_network.tie_bodies(rc_network.distribute(rc_network.read(rc_path)))
+    if network.ports != ports:
+        raise MergeError(f"{rc_path}: ports {' '.join(network.ports)} differ from the schematic's {' '.join(ports)}")
+    devices = [device for _, device in body if isinstance(device, Mos)]
+    others = [device for _, device in body if isinstance(device, Instance)]
+
+    # Anchors: each port, and each other device's pin on its net
+    anchor_of, retained = {}, {}
+    for port in ports:
+        retained[port] = port
+        anchor_of[port] = port
+    extracted_others = list(network.devices)
+    for device in others:
+        match = next((item for item in extracted_others
+                      if item[2] == device.model and [rc_network.base(pin) for pin in item[1]] == device.pins), None)
+        if match is None:
+            raise MergeError(f"{device.name} ({device.model} on {' '.join(device.pins)}) is not in {rc_path}")
+        extracted_others.remove(match)
+        for index, node in enumerate(match[1]):
+            name = retained.get(node) or f"{device.pins[index]}_{device.name}"
+            retained[node] = name
+            device.renamed[index] = name
+            anchor_of.setdefault(device.pins[index], node)
+    if extracted_others:
+        raise MergeError(f"{rc_path}: {extracted_others[0][0]} has no schematic device")
+    for net in nets:
+        if net not in retained and any(node == net for resistor in network.resistors
+                                       for node in (resistor.first, resistor.second)):
+            retained[net] = net
+
+    # Groups of like gate path from each gate net's anchor
+    gate_nets = {rc_network.base(finger.gate) for finger in network.fingers}
+    paths = {}
+    for net in gate_nets:
+        resistors = [resistor for resistor in network.resistors if rc_network.base(resistor.first) == net]
+        anchor = anchor_of.get(net)
+        if anchor is None:
+            raise MergeError(f"gate net {net} has neither port nor device terminal to reach it from")
+        nodes = {finger.gate: None for finger in network.fingers if rc_network.base(finger.gate) == net}
+        figures = driving_points(resistors, anchor, list(nodes))
+        paths[net] = {finger: figures[finger.gate] for finger in network.fingers if finger.gate in figures}
+    instances, dummies = finger_groups(devices, network.fingers, paths, groups)
+
+    # Each group's terminals become one node. Neighbouring fingers share a
+    # diffusion, so a node already taken by another group stays with it, and
+    # a group left with no node of its own for a pin joins the group that
+    # took its first one.
+    pins_of = {}
+    for device, name, chunk in instances:
+        pins, taken = {}, {}
+        for finger in chunk:
+            for node, role in _roles(finger, device):
+                own = f"{name}_{role}"
+                if node not in retained:
+                    retained[node] = own
+                taken.setdefault(role, retained[node])
+                if retained[node] == own:
+                    taken[role] = own
+        for role in "dgsb":
+            pins[role] = taken[role]
+        pins_of[name] = pins
+
+    # Reduction at the typical poly and with it raised, for the poly part
+    names, typical, weights = rc_network.reduce(network.resistors, retained)
+    _, raised, _ = rc_network.reduce(network.resistors, retained, 1.0 + POLY_STEP)
+    wires, poly_lines = [], []
+    for (first, second), conductance in sorted(typical.items()):
+        if conductance < SMALL_CONDUCTANCE:
+            continue
+        ohm = 1.0 / conductance
+        poly = (1.0 / raised[(first, second)] - ohm) / POLY_STEP if raised.get((first, second), 0) > 0 else 0.0
+        poly = min(max(poly, 0.0), ohm)
+        metal = ohm - poly
+        tag = f"{first}_{second}"
+        if poly > 1e-6 * ohm and metal > 1e-6 * ohm:
+            wires.append(f"Rw_{tag} {first} {tag}_p {metal:.6g}")
+            poly_lines.append(rc_network.poly_line(f"Rg_{tag}", f"{tag}_p", second, poly))
+        elif poly > 1e-6 * ohm:
+            poly_lines.append(rc_network.poly_line(f"Rg_{tag}", first, second, poly))
+        else:
+            wires.append(f"Rw_{tag} {first} {second} {metal:.6g}")
+
+    # Capacitors onto the kept nodes
+    moved = defaultdict(float)
+    for name, first, second, farad in network.capacitors:
+        for node in (first, second):
+            if node not in weights:
+                raise MergeError(f"capacitor {name} on {node}, which reaches no kept node")
+        for near, share in weights[first].items():
+            for far, other in weights[second].items():
+                if near != far and share * other > 0:
+                    moved[tuple(sorted((near, far)))] += farad * share * other
+    capacitors = [(f"C{index}", first, second, farad)
+                  for index, ((first, second), farad) in enumerate(sorted(moved.items())) if farad > SMALL_CAPACITANCE]
+
+    # Junctions: each group's own fingers and a width share of the dummies'
+    areas = {name: [0.0, 0.0, 0.0, 0.0] for _, name, _ in instances}
+    for device, name, chunk in instances:
+        for finger in chunk:
+            drain_side = "ad" if rc_network.base(finger.drain) == device.drain else "as"
+            source_side = "as" if drain_side == "ad" else "ad"
+            perimeter = {"ad": "pd", "as": "ps"}
+            areas[name][0] += finger.values[drain_side]
+            areas[name][2] += finger.values[perimeter[drain_side]]
+            areas[name][1] += finger.values[source_side]
+            areas[name][3] += finger.values[perimeter[source_side]]
+    for dummy in dummies:
+        net = rc_network.base(dummy.drain)
+        sharing = [(name, index, sum(finger.values["w"] for finger in chunk))
+                   for device, name, chunk in instances if device.model == dummy.model
+                   for index, pin in ((0, device.drain), (1, device.source)) if pin == net]
+        if not sharing:
+            raise MergeError(f"dummy {dummy.name} on {net} shares no net with a schematic device")
+        total = sum(width for *_, width in sharing)
+        for name, index, width in sharing:
+            areas[name][index] += (dummy.values["ad"] + dummy.values["as"]) * width / total
+            areas[name][index + 2] += (dummy.values["pd"] + dummy.values["ps"]) * width / total
+
+    # Netlist
+    lines = []
+    for raw, device in body:
+        if device is None:
+            lines += raw
+        elif isinstance(device, Instance):
+            words = raw[0].split()
+            lines += [" ".join([words[0]] + device.renamed + words[1 + len(device.pins):])] + raw[1:]
+        else:
+            words = [word for word in raw[0].split()[6:]
+                     if not re.match(r"(?:w|nf|ad|as|pd|ps)\s*=", word, re.IGNORECASE)]
+            for owner, name, chunk in instances:
+                if owner is not device:
+                    continue
+                pins = pins_of[name]
+                width = sum(finger.values["w"] for finger in chunk)
+                lines.append(" ".join([name, pins["d"], pins["g"], pins["s"], pins["b"], device.model,
+                                       f"w={width:.6g}", *words, f"nf={len(chunk)}"]))
+                lines.append(junction_line(areas[name]))
+    write_netlist(out, f"* {cell}: generated by layout/merge_extracted.py from {schematic} and {rc_path}, "
+                       f"{groups} finger groups a device, gate fingers distributed, bodies tied",
+                  cell, ports, lines,
+                  [("Wire networks, reduced", wires),
+                   ("Gate finger poly, reduced", poly_lines),
+                   ("Extracted capacitance, moved onto the kept nodes",
+                    [f"{name} {first} {second} {farad:.6e}" for name, first, second, farad in capacitors])])
+    return sum(farad for *_, farad in capacitors), len(capacitors)
+
+
+def _roles(finger, device):
+    """(node, role) of a finger's terminals, drain and source as the schematic device has them."""
+    if rc_network.base(finger.drain) == device.drain:
+        drain, source = finger.drain, finger.source
+    else:
+        drain, source = finger.source, finger.drain
+    return [(drain, "d"), (finger.gate, "g"), (source, "s"), (finger.bulk, "b")]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Merge the schematic's devices with Magic's capacitors")
+    parser = argparse.ArgumentParser(description="Merge the schematic's devices with Magic's parasitics")
     parser.add_argument("cell")
     parser.add_argument("--schematic", default="spice/{cell}.spice")
-    parser.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    parser.add_argument("--extracted", default="build/extracted/{cell}.spice",
+                        help="Magic's C-only netlist, or its rc netlist with --groups")
     parser.add_argument("--out", default="build/merged/{cell}.spice")
-    parser.add_argument("--resistance", help="Magic's rc netlist of the cell, for --wire")
-    parser.add_argument("--wire", default="", help="nets, with commas between them, that get lumped wire resistance")
-    parser.add_argument("--gate", default="",
-                        help="NET:PORT pairs, with commas between them, whose gate path gets lumped resistance")
+    parser.add_argument("--groups", type=int, default=0,
+                        help="finger groups a device, reduced from an rc netlist (0: C-only merge)")
     args = parser.parse_args(argv)
     paths = [path.format(cell=args.cell) for path in (args.schematic, args.extracted, args.out)]
-    wire_nets = [net for net in args.wire.split(",") if net]
-    gate_paths = [tuple(pair.split(":", 1)) for pair in args.gate.split(",") if pair]
-    if any(len(pair) != 2 or not all(pair) for pair in gate_paths):
-        print(f"merge_extracted: --gate takes NET:PORT pairs, not '{args.gate}'", file=sys.stderr)
-        return 1
-    if (wire_nets or gate_paths) and not args.resistance:
-        print("merge_extracted: --wire and --gate need --resistance", file=sys.stderr)
+    if args.groups < 0:
+        print(f"merge_extracted: --groups takes a count, not {args.groups}", file=sys.stderr)
         return 1
     try:
-        resistance = args.resistance.format(cell=args.cell) if args.resistance else None
-        total, count = merge(*paths, args.cell, resistance, wire_nets, gate_paths)
-    except (MergeError, gate_path.PathError, OSError) as error:
+        if args.groups:
+            total, count = merge_rc(*paths, args.cell, args.groups)
+        else:
+            total, count = merge(*paths, args.cell)
+    except (MergeError, rc_network.NetworkError, OSError) as error:
         print(f"merge_extracted: {error}", file=sys.stderr)
         return 1
     print(f"{paths[2]}: {count} capacitors, {total * 1e15:.1f} fF")

@@ -9,11 +9,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import merge_extracted  # noqa: E402
+import rc_network  # noqa: E402
 
 CASES     = Path(__file__).parent / "cases"
 SCHEMATIC = CASES / "merge_schematic.spice"
 EXTRACTED = CASES / "merge_extracted_ok.spice"
-RC        = CASES / "merge_rc.spice"
 TOTAL_F   = 3.85e-15
 
 
@@ -93,53 +93,83 @@ def test_junctions_shared_by_width(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Wire resistance
+# Merged from the rc netlist
 # ----------------------------------------------------------------------------
-def test_wire_resistance_of_the_power_path(tmp_path):
+RC_PAIR = CASES / "rc_pair.spice"
+RC_TOTAL_F = 6.75e-15
+
+
+def merged_rc(tmp_path, groups=2, rc=RC_PAIR):
     out = tmp_path / "pair.spice"
-    merge_extracted.merge(SCHEMATIC, EXTRACTED, out, "pair", RC, ["vss", "out", "mid"])
-    text = out.read_text()
-    # Port nets move the diffusion behind the resistor, the inner net its second device
-    assert "Rw_vss vss vss_w 0.1\n" in text
-    assert "Rw_out out out_w 0.5\n" in text
-    assert "Rw_mid mid mid_w 0.3\n" in text
-    assert "xm1 mid in vss_w vss sky130_fd_pr__nfet_01v8" in text
-    assert "xm2 out_w cg mid_w vss sky130_fd_pr__nfet_g5v0d10v5" in text
+    merge_extracted.merge_rc(SCHEMATIC, rc, out, "pair", groups)
+    return out.read_text()
 
 
-def test_wire_resistance_refusals(tmp_path):
-    with pytest.raises(merge_extracted.MergeError, match="no MOS diffusion"):
-        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", RC, ["cg"])
+def resistors_of(text):
+    resistors = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("R"):
+            resistors.append(rc_network.Resistor(words[0], words[1], words[2], float(words[3]), len(words) > 4))
+    return resistors
+
+
+def test_rc_merge_groups_the_fingers(tmp_path):
+    text = merged_rc(tmp_path)
+    devices = [line.split() for line in text.splitlines() if line.startswith("xm")]
+    assert [words[0] for words in devices] == ["xm1_1", "xm1_2", "xm2_1", "xm2_2"]
+    for words in devices:
+        assert "w=4" in words and "nf=2" in words and words[4] == "vss"
+    assert "xrg cas cg_xrg sky130_fd_pr__res_generic_po w=4 l=0.42" in text
+    assert text.rstrip().endswith(".ends pair")
+
+
+def test_rc_merge_keeps_the_capacitance(tmp_path):
+    text = merged_rc(tmp_path)
+    total = sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("C"))
+    assert total == pytest.approx(RC_TOTAL_F, rel=1e-3)
+
+
+def test_rc_merge_keeps_the_dc_gate_path(tmp_path):
+    text = merged_rc(tmp_path)
+    distributed = rc_network.tie_bodies(rc_network.distribute(rc_network.read(RC_PAIR)))
+    fingers = [finger.gate for finger in distributed.fingers if finger.gate.startswith("in__")]
+    expected = rc_network.path_ohm([r for r in distributed.resistors if r.first.startswith("in")], "in", fingers)
+    merged = resistors_of(text)
+    assert rc_network.path_ohm(merged, "in", ["xm1_1_g", "xm1_2_g"]) == pytest.approx(expected, rel=1e-5)
+    # the poly part is marked to follow the sheet
+    assert any(resistor.poly for resistor in merged)
+
+
+def test_rc_merge_junctions(tmp_path):
+    text = merged_rc(tmp_path)
+    lines = text.splitlines()
+    areas = []
+    for name in ("xm1_1", "xm1_2"):
+        index = next(i for i, line in enumerate(lines) if line.startswith(name + " "))
+        areas.append(dict(word.split("=") for word in lines[index + 1].split()[1:]))
+    # drain on mid: 0.58 and 0 from each group's two fingers; source on vss:
+    # 0.29 a finger and half the dummy's 0.29 each
+    assert [float(area["ad"]) for area in areas] == pytest.approx([0.58, 0.58])
+    assert [float(area["as"]) for area in areas] == pytest.approx([0.725, 0.725])
+
+
+def test_rc_merge_refuses(tmp_path):
     rc = tmp_path / "rc.spice"
-    rc.write_text(RC.read_text().replace("Rw3 mid__2 mid__3 0.3\n", ""))
-    with pytest.raises(merge_extracted.gate_path.PathError, match="no resistive path"):
-        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", rc, ["mid"])
-    assert merge_extracted.main(["pair", "--schematic", str(SCHEMATIC), "--extracted", str(EXTRACTED),
-                                 "--out", str(tmp_path / "out.spice"), "--wire", "vss"]) == 1
-
-
-def test_gate_paths(tmp_path):
-    out = tmp_path / "pair.spice"
-    merge_extracted.merge(SCHEMATIC, EXTRACTED, out, "pair", RC, (), [("in", "in"), ("cg", "cas")])
-    text = out.read_text()
-    # in reaches both thin gates through 2 ohm each; cg lies 3 ohm past the 5.06 ohm body
-    assert "Rg_in in in_g 1\n" in text
-    assert "Rg_cg cg cg_g 3\n" in text
-    assert "xm1 mid in_g vss vss sky130_fd_pr__nfet_01v8" in text
-    assert "xm2 out cg_g mid vss sky130_fd_pr__nfet_g5v0d10v5" in text
-    assert "xrg  cas  cg   sky130_fd_pr__res_generic_po" in text
-
-
-def test_gate_path_refusals(tmp_path):
-    with pytest.raises(merge_extracted.MergeError, match="drives no MOS gate"):
-        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", RC, (), [("mid", "in")])
-    rc = tmp_path / "rc.spice"
-    rc.write_text(RC.read_text().replace("Rw7 cg__2 cg__1 3\n", ""))
-    with pytest.raises(merge_extracted.gate_path.PathError, match="no resistive path"):
-        merge_extracted.merge(SCHEMATIC, EXTRACTED, tmp_path / "out.spice", "pair", rc, (), [("cg", "cas")])
-    common = ["pair", "--schematic", str(SCHEMATIC), "--extracted", str(EXTRACTED), "--out", str(tmp_path / "o")]
-    assert merge_extracted.main(common + ["--gate", "cg:cas"]) == 1
-    assert merge_extracted.main(common + ["--resistance", str(RC), "--gate", "cg"]) == 1
+    rc.write_text(RC_PAIR.read_text().replace(
+        "X3 vss__3 in__t3 mid__2 vss__b2 sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0 ps=0 w=2 l=0.15\n", ""))
+    with pytest.raises(merge_extracted.MergeError, match="3 extracted fingers against 4"):
+        merge_extracted.merge_rc(SCHEMATIC, rc, tmp_path / "out.spice", "pair", 2)
+    rc.write_text(RC_PAIR.read_text().replace("X9 cas cg__0", "X9 in cg__0"))
+    with pytest.raises(merge_extracted.MergeError, match="xrg"):
+        merge_extracted.merge_rc(SCHEMATIC, rc, tmp_path / "out.spice", "pair", 2)
+    rc.write_text(RC_PAIR.read_text().replace(".subckt pair in cas out vss", ".subckt pair in out cas vss"))
+    with pytest.raises(merge_extracted.MergeError, match="differ"):
+        merge_extracted.merge_rc(SCHEMATIC, rc, tmp_path / "out.spice", "pair", 2)
+    assert not (tmp_path / "out.spice").exists()
+    common = ["pair", "--schematic", str(SCHEMATIC), "--out", str(tmp_path / "o")]
+    assert merge_extracted.main(common + ["--extracted", str(RC_PAIR), "--groups", "-1"]) == 1
+    assert merge_extracted.main(common + ["--extracted", str(EXTRACTED), "--groups", "2"]) == 1
 
 
 # ----------------------------------------------------------------------------
