@@ -172,6 +172,7 @@ class Row:
     strips: list = field(default_factory=list)   # (net, x0, x1) of every source/drain
     groups: list = field(default_factory=list)   # (net, x0, x1) of every run of same-gate fingers
     islands: list = field(default_factory=list)  # (x0, x1) of every diffusion
+    taps: list = field(default_factory=list)     # tap box in every break between diffusions
     gates: list = field(default_factory=list)    # (end, net, li1 box) of every gate bar
     box: tuple = ()                              # diffusion extent
     y0: float = 0.0
@@ -184,14 +185,15 @@ def island_length(island, length, sd):
 
 
 def mos_row(cell, x0, y0, islands, width, length, sd, gap, gate_ends=("bottom",), bar=0.5, strap=0.26,
-            strap_extend=None):
+            strap_extend=None, tap_space=None):
     """Draw the fingers of one row and return where every net sits.
 
     Every source and drain gets a licon column, an li1 strip and a met1 strap
     over the diffusion. Runs of adjacent fingers on one gate net are joined
     by a poly bar, contacted to li1, at each end named in gate_ends.
     strap_extend maps a net to (y_low, y_high) for straps that run on past
-    the diffusion.
+    the diffusion. With tap_space, every break between diffusions holds a
+    p-tap column that far from both, with li1 and met1 over it.
     """
     row = Row(y0=snap(y0), y1=snap(y0 + width))
     top = y0 + width
@@ -215,7 +217,13 @@ def mos_row(cell, x0, y0, islands, width, length, sd, gap, gate_ends=("bottom",)
         x += gap
     row.groups = [group[:3] for group in row.groups]
     row.box = (x0, y0, x - gap, top)
-    rect(cell, "nsdm", *grow(row.box, IMPLANT))
+    if tap_space is None:
+        rect(cell, "nsdm", *grow(row.box, IMPLANT))
+    else:
+        for (_, left), (right, _) in zip(row.islands, row.islands[1:]):
+            row.taps.append(substrate_column(cell, (left + tap_space, y0, right - tap_space, top)))
+        for left, right in row.islands:
+            rect(cell, "nsdm", *grow((left, y0, right, top), IMPLANT))
 
     # Source and drain contacts
     inset = 0.1
@@ -267,8 +275,19 @@ def mos_row(cell, x0, y0, islands, width, length, sd, gap, gate_ends=("bottom",)
 
 
 # ----------------------------------------------------------------------------
-# Substrate-contact ring
+# Substrate contacts
 # ----------------------------------------------------------------------------
+def substrate_column(cell, box):
+    """p-tap column in a diffusion break, li1 and met1 over its whole length."""
+    rect(cell, "tap", *box)
+    rect(cell, "psdm", *grow(box, IMPLANT))
+    cut_array(cell, "licon", box, LICON, LICON_SPACE, LICON_TAP)
+    rect(cell, "li", *box)
+    cut_array(cell, "mcon", box, *CUT["mcon"][:2], (0.03, 0.06))
+    rect(cell, "met1", *box)
+    return box
+
+
 def tap_ring(cell, box, width=0.5, metal_width=None, thick=False, bars=()):
     """p-tap ring whose inner edge is box, with li1 and met1 over it.
 
