@@ -19,7 +19,19 @@ CELL = "tramp19_output_stage"
 W1, L1, SD1, UNITS1 = 5.0, 0.15, 0.29, 40
 W2, L2, SD2, UNITS2 = 10.0, 0.50, 0.50, 60
 M2_ROWS = 4
-ISLAND_GAP = 0.6
+
+# ----------------------------------------------------------------------------
+# Substrate taps in the rows
+# ----------------------------------------------------------------------------
+# Every break between diffusions holds a p-tap column to vss, kept 0.27 um
+# from thin and 0.37 um from thick-oxide diffusion (diff/tap.3, diff/tap.15b).
+# The cascode breaks are 1.1 um wide so that the tip implants of the two
+# sides stay 0.7 um apart (hvntm.2). The thin row breaks every ten units, at
+# boundaries between halves that mirror about the row's centre, so each half
+# gets the same number of fingers beside a break.
+CASCODE_BREAK, CASCODE_TAP_SPACE = 1.1, 0.37
+THIN_BREAK, THIN_TAP_SPACE = 0.8, 0.27
+THIN_BREAKS = (5, 15, 25, 35, 45, 55, 65, 75)
 
 HALF = {
     "p": {"gate": "gp", "mid": "midp", "cas": "cgp", "drain": "dp"},
@@ -32,7 +44,7 @@ HALF = {
 # The kit's models carry no gate resistance, so the drawn poly and wiring
 # add to the resistor body. The resistor is drawn w=30 l=0.65 (1.0 ohm), since
 # at the schematic's first w=4 the licons of the heads alone would come to
-# about 15 ohm. Magic's rc extraction reads 12.7 ohm from the vcg port to the
+# about 15 ohm. Magic's rc extraction reads 12.9 ohm from the vcg port to the
 # cascode gates of one half (spice/tramp19_output_stage.spice names the run),
 # 8.2 ohm of it in the gate fingers, against the hand estimate of 3.9 ohm
 # of wiring that took each finger's poly as R/12.
@@ -100,14 +112,16 @@ def abba(units, first):
 # Rows
 # ----------------------------------------------------------------------------
 def thin_islands():
-    sd, gates = ["vss", "vss"], ["vss"]
-    for half in abba(2 * UNITS1, "p"):
+    islands = [Island(["vss", "vss"], ["vss"])]
+    for index, half in enumerate(abba(2 * UNITS1, "p")):
+        if index in THIN_BREAKS:
+            islands.append(Island(["vss"], []))
         net = HALF[half]
-        gates += [net["gate"], net["gate"]]
-        sd += [net["mid"], "vss"]
-    gates.append("vss")
-    sd.append("vss")
-    return [Island(sd, gates)]
+        islands[-1].gates += [net["gate"], net["gate"]]
+        islands[-1].sd += [net["mid"], "vss"]
+    islands[-1].gates.append("vss")
+    islands[-1].sd.append("vss")
+    return islands
 
 
 def cascode_islands(first):
@@ -194,8 +208,8 @@ def thin_bands(row):
 
 
 def thin_straps(cell, row, bands):
-    """met2 over every met1 strap, via1 along it, via2 into its own bands."""
-    for net, left, right in row.strips:
+    """met2 over every met1 strap and tap column, via1 along it, via2 into its own bands."""
+    for net, left, right in row.strips + [("vss", tap[0], tap[2]) for tap in row.taps]:
         middle = (left + right) / 2
         x0, x1 = middle - THIN_STRAP / 2, middle + THIN_STRAP / 2
         if net == "vss":
@@ -232,25 +246,26 @@ def build():
 
     def cascode_pair(y0, firsts):
         return [mos_row(cell, 0.0, y0 + gate_area + index * row_pitch, cascode_islands(first), W2, L2, SD2,
-                        ISLAND_GAP, gate_ends=("bottom", "top"), strap=CASCODE_STRAP)
+                        CASCODE_BREAK, gate_ends=("bottom", "top"), strap=CASCODE_STRAP,
+                        tap_space=CASCODE_TAP_SPACE)
                 for index, first in enumerate(firsts)]
 
     lower = cascode_pair(0.0, cascode_first[:2])
     low_band = (group_height + ring_width + NEUTRAL_CLEAR, group_height + ring_width + NEUTRAL_CLEAR + NEUTRAL_W)
     thin_ring_bottom = low_band[1] + NEUTRAL_CLEAR + ring_width
     y_thin = thin_ring_bottom + thin_gate_area
-    thin_island = thin_islands()[0]
-    thin_length = island_length(thin_island, L1, SD1)
+    thin_length = sum(island_length(island, L1, SD1) for island in thin_islands()) + THIN_BREAK * len(THIN_BREAKS)
     x_thin = (lower[0].box[0] + lower[0].box[2] - thin_length) / 2
     thin_ring_top = y_thin + W1 + thin_gate_area
-    thin = mos_row(cell, x_thin, y_thin, thin_islands(), W1, L1, SD1, 0.0, gate_ends=("bottom", "top"),
-                   strap=THIN_STRAP)
+    thin = mos_row(cell, x_thin, y_thin, thin_islands(), W1, L1, SD1, THIN_BREAK, gate_ends=("bottom", "top"),
+                   strap=THIN_STRAP, tap_space=THIN_TAP_SPACE)
     high_band = (thin_ring_top + ring_width + NEUTRAL_CLEAR, thin_ring_top + ring_width + NEUTRAL_CLEAR + NEUTRAL_W)
     y_upper = high_band[1] + NEUTRAL_CLEAR + ring_width
     upper = cascode_pair(y_upper, cascode_first[2:])
     cascode_rows = lower + upper
     for row in cascode_rows:
-        tip_implant(cell, row.box)
+        for left, right in row.islands:
+            tip_implant(cell, (left, row.y0, right, row.y1))
     x_left = min(row.box[0] for row in cascode_rows + [thin]) - margin_x
     x_right = max(row.box[2] for row in cascode_rows + [thin]) + margin_x
 
@@ -262,6 +277,11 @@ def build():
                           bars=[(upper[0].y1 + gate_area, upper[0].y1 + gate_area + ring_width)])
     rect(cell, "met1", x_left - ring_width, lower_ring[3] - ring_width, x_right + ring_width, thin_ring[1] + ring_width)
     rect(cell, "met1", x_left - ring_width, thin_ring[3] - ring_width, x_right + ring_width, upper_ring[1] + ring_width)
+
+    # Cascode tap columns run on met1 between the gate bars to the ring and the bar
+    for row in cascode_rows:
+        for tap in row.taps:
+            rect(cell, "met1", tap[0], row.y0 - gate_area - ring_width / 2, tap[2], row.y1 + gate_area + ring_width / 2)
 
     # Trunks: the positive half on the left, the negative half mirrored on the right
     space = 1.0
@@ -409,7 +429,7 @@ def build():
         heads[net] = top
     # vcg is a virtual ground at its middle, so half the line lies in each
     # cascode gate's path. The rc extraction read 4.7 ohm in that half of a
-    # head-high met2 line, and reads 2.4 ohm with the line 3 um taller on met2
+    # head-high met2 line, and reads 2.5 ohm with the line 3 um taller on met2
     # and met3.
     vcg = (heads["cgp"][0], heads["cgp"][1], heads["cgn"][2], heads["cgp"][3] + VCG_REACH)
     via_stack(cell, vcg, "met2", "met3")

@@ -19,8 +19,8 @@
 * rg: damps each cascode gate against the vcg line. The body is drawn
 * w=30 l=0.65 (1.04 ohm), which LVS holds the schematic to. Magic's rc
 * extraction of the drawn stage (make extracted, read by layout/gate_path.py
-* at the kit's typical 48.2 ohm/sq) gives 12.72 ohm from the vcg port to the
-* cascode gates of cgp and 12.76 ohm for cgn: the body, 2.42 ohm of half the
+* at the kit's typical 48.2 ohm/sq) gives 12.88 ohm from the vcg port to the
+* cascode gates of cgp and 12.92 ohm for cgn: the body, 2.54 ohm of half the
 * vcg line, 8.2 ohm in the gate poly fingers and the rest in the heads, trunk
 * and gate lines. The merged netlist carries the path beyond the body as
 * Rg_cgp and Rg_cgn, and the thin gate paths as Rg_gp and Rg_gn.

@@ -219,7 +219,7 @@ doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 | Cell | Size | Content |
 |---|---|---|
 | tramp19_driver | 2876 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
-| tramp19_output_stage | 12292 um2 | Thin row between two groups of two cascode rows, met3 source bands under a met5 vss plate, cascode gate resistors, neutralization MIMs |
+| tramp19_output_stage | 13053 um2 | Thin row between two groups of two cascode rows, p-tap columns in the row breaks, met3 source bands under a met5 vss plate, cascode gate resistors, neutralization MIMs |
 <!-- end layout -->
 
 In the output stage the thin and thick-oxide devices lie on separate
@@ -227,7 +227,10 @@ diffusion. The thin sources rise through met1 and met2 straps into met3
 bands at both edges of the thin row and through met4 pads to a met5 plate
 labelled vss. The thin drains reach the cascode sources through 4 um met4
 mid straps with 30 via3 at each band. Each cascode half is its own diffusion,
-with a break at every boundary between halves. The drains leave on met3
+with a break at every boundary between halves, and the thin row breaks every
+ten units. Every break holds a p-tap column joined to the vss metal, so that
+no cascode channel lies more than 2.2 um from a substrate contact along its
+row. The drains leave on met3
 tracks into via3 arrays at 6 um met4 and met5 trunks. Every wire and via
 array of these paths is sized for 120 mA peak a half by the kit's
 current-density limits at 90 C, which layout/current_density.py reads from
@@ -248,7 +251,9 @@ gate paths beyond the schematic's cascode gate resistors, read from the rc
 netlist by layout/gate_path.py. The models configuration simulates that
 merged netlist. The output stage's own configuration simulates Magic's rc
 netlist itself, one device a finger with every wire resistance, which costs
-about 25 CPU minutes a corner on the full bench.
+about 25 CPU minutes a corner on the full bench. layout/body_path.py prints
+the resistance from every device body to vss in that netlist, which Magic
+builds from a substrate model of its own, described in doc/design_notes.rst.
 
 ## 4 Use
 
