@@ -623,3 +623,95 @@ the source voltage instead of 0.5, at a return loss of about 17 dB. Scratch
 runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
 ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
 ff_3v6_hot_high.
+
+70. Bodies behind Magic's substrate line
+========================================
+
+In Magic's rc netlist of the first drawn output stage (``make extracted``,
+read by layout/body_path.py) the device bodies reached the vss port through
+10.4 to 449.5 ohm, median 356 ohm (364 ohm over the thin bodies), and
+adjacent thin bodies were chained by 19.1 ohm. The network is Magic's model
+of the substrate and not the drawing. No well is drawn, so the substrate is
+one tile of the kit's 4.4 kohm/sq (the pwell resistance of the extract
+section of sky130A.tech) as tall as the cell, 101.4 um. Magic lays every
+body on one line along x through that tile, at 43.4 ohm/um, whatever the
+row, and joins each tap tile to the line at the centre of the tile. The line
+had three joins: both side strips of the rings (x = -1.8 and 80.8 um) and the
+centre of every horizontal strip (x = 39.5 um). The four cascode rows shared
+one body node a column of fingers (62 nodes for 248 devices), and the thin
+bodies joined the cascode bodies of the same column, through taps and rings
+that lie between them in the drawing.
+
+The drawing itself had no substrate contact inside any row. In the thin row
+each channel's middle lay 5.7 um from the ring (its 3.2 um gate-line areas
+and half the 5 um finger), and the middle fingers 40 um from the ring's ends.
+In the cascode rows, which take the 5 V drain swing, it lay 7.9 um from the
+ring or the tap bar, and the 0.6 um breaks between halves were empty. That
+distance is real, and the rows now carry tap columns (entry 71).
+
+71. Body figures above 10 ohm with taps in the rows
+===================================================
+
+Every break between diffusions now holds a p-tap column with li1 and met1,
+joined to the ring or the tap bar on met1 in the cascode rows and to the met3
+vss bands through met2 in the thin row. The cascode breaks were widened from
+0.6 to 1.1 um (0.37 um to each diffusion, tip implants 0.7 um apart), and the
+thin row breaks at eight boundaries between halves, ten units apart. No
+cascode channel now lies more than 2.2 um from a tap column or the ring
+along its row. The cell grew from
+12292 to 13053 um2 (``signoff run signoff/tramp19_output_stage.toml --only
+drc,lvs``, which passes both DRC decks and LVS).
+
+In Magic's rc netlist (``make extracted``, layout/body_path.py) the bodies
+now reach vss through 10.1 to 68.6 ohm, median 50.1 ohm, so all 410 stay above
+10 ohm. On Magic's line a body comes within 10 ohm only with a join less than
+0.23 um away along x, that is a tap beside every finger. The rules keep a
+p-tap 0.27 um from thin and 0.37 um from thick-oxide channels, which rules
+out a butted tap in the 0.29 um thin sources, and the cascode sources are the
+mid nodes. The figure also follows only the x position of each tap, so it
+cannot show the distance that the columns shortened. The 10 ohm aim is
+therefore left unmet on that netlist.
+
+The extracted figures moved as follows (``make extracted``, merged netlist
+and Magic's rc netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Capacitance of the merged netlist, total
+     - 1971.5 fF
+     - 2138.9 fF
+   * - midp and midn to vss
+     - 227.1 fF
+     - 296.3 fF
+   * - midp to midn
+     - 120.6 fF
+     - 75.9 fF
+   * - cgp and cgn to vss
+     - 139.3 fF
+     - 165.4 fF
+   * - gp to midp, gp to midn
+     - 12.11, 2.66 fF
+     - 12.10, 2.82 fF
+   * - cgp to midp, cgp to midn
+     - 81.70, 15.25 fF
+     - 82.67, 15.06 fF
+   * - Rg_gp, Rg_gn
+     - 8.95, 8.98 ohm
+     - 9.17, 9.20 ohm
+   * - Rg_cgp, Rg_cgn
+     - 11.68, 11.71 ohm
+     - 11.84, 11.87 ohm
+   * - Current-density ratio at tt
+     - 0.878
+     - 0.878
+
+Most of the added capacitance is the mid tracks and strips facing the
+cascode tap columns, which took over the coupling that the empty breaks gave
+between the two mid nodes. The load that these two pairs put on each mid node
+in differential mode (to vss plus twice mid to mid) fell from 468 to 448 fF. The gate paths grew with the longer rows. The
+current-density ratio is from ``signoff sim signoff/tramp19.toml
+current_density --corner tt``.
