@@ -624,6 +624,103 @@ runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
 ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
 ff_3v6_hot_high.
 
+50. Gate fingers lumped at their middle
+======================================
+
+Magic's rc extraction puts each finger's gate terminal at the middle of its
+poly, so a finger contacted at both ends reached its gate through R/4 of the
+poly over the channel (R = 48.2 ohm/sq x w/l, 1607 ohm for a 5/0.15 thin
+finger) where the distributed line gives R/12. Both netlists of the output
+stage carried that lumping, and the merged one took its gate paths at the
+typical sheet at every corner: 8.95 ohm from gp to the thin gates and
+11.68 ohm from vcg past the cascode gate resistor body, read with every
+gate of a net joined. Magic puts about 1015 ohm on either side of a thin
+finger's terminal, of which 803 ohm is the channel and the rest the poly
+beyond it to the contacts, which stays lumped.
+
+layout/rc_network.py now scales the resistors that meet each gate terminal
+so that the terminal's resistance to its gate line falls by R/6, and writes
+them as plain resistors with ``scale={rp1/48.2}`` and the kit's poly
+temperature coefficients, so that they follow the resistance corner and the
+temperature. signoff's netlist match counts a kit res_generic_po as a
+device, which the schematic's gates do not have, while it reads a plain
+resistor with a scale. With the fingers distributed the path from gp to the
+thin gates is 5.47 ohm at the typical sheet and 6.03 ohm with the high sheet
+at 85 C, and from vcg past the body to the cascode gates 2.20 and 2.38 ohm
+(drawing of entry 70, read by layout/rc_network.py). The same netlist
+written out is what the output stage's configuration now simulates, and the
+merged netlist is reduced from it (entry 52).
+
+51. Magic's substrate line in the rc netlist
+============================================
+
+Entry 70 found that the body network of Magic's rc netlist is Magic's model
+of an undrawn substrate, one line through every row and across the rings,
+and entry 71 that the 10 ohm aim cannot be reached on that model. The line
+also held the two netlists apart (entry 52) and made the rc run slow. Both
+netlists of the output stage therefore leave the line out and put each
+finger's body on the vss port, which the tap columns of entry 71 bring
+within 2.2 um of every cascode channel and 4.4 um of every thin channel.
+The rc full deck of 14 ns at tt (scratch copy of benches/full.sp with the
+window at 8.7 to 14 ns and KLU, driver merged, ``signoff sim`` on a scratch
+configuration of the output stage) took 110 CPU s with the line and 41 s
+without it.
+
+52. Two extractions of the output stage apart
+=============================================
+
+The output stage's rc rows read 1.0 dB and 5.3 points under the models
+configuration at tt in the last whole CI run. The rc netlist is now the one
+of entry 50, and its configuration's decks take the merged driver. The
+merged netlist of the models configuration is no longer the schematic's
+devices with lumped resistors. layout/merge_extracted.py reduces the rc
+network onto a few groups of fingers a device (fingers of like gate path
+from the port, four groups a device), the ports, the other devices'
+terminals and the labelled nets, by a Kron reduction that is exact at DC.
+It moves every capacitor onto those nodes with the DC weights of its two
+ends, so a capacitor that sits behind part of a path stays behind that part,
+and it splits each reduced resistor into a plain part and a poly part that
+follows the sheet. Neighbouring fingers share diffusions, so a node that two
+groups share stays with the first.
+
+Each figure below is from a scratch copy of the full deck with a 14 ns stop,
+a ten-cycle window from 8.7 ns and KLU, the driver merged in both, run with
+``signoff sim`` at tt on the drawing before entry 71 (pout in dBm, drain
+efficiency in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists of the output stage
+     - rc
+     - merged
+   * - Every resistor shorted in both
+     - 20.111, 50.55
+     - 20.097, 50.34
+   * - Fingers distributed, Magic's body line in the rc netlist
+     - 18.503, 40.96
+     - 18.632, 42.11
+   * - The same, gate nets shorted in both
+     - 19.291, 44.85
+     - 19.436, 46.17
+   * - The same, drain and mid nets shorted in both
+     - 18.853, 42.99
+     - 18.990, 44.23
+   * - Fingers distributed, bodies tied in both
+     - 18.632, 42.28
+     - 18.658, 42.32
+   * - The same at ss_3v0_hot
+     - 15.996, 31.20
+     - 16.030, 31.20
+
+One, two and eight groups a device read 18.676, 18.622 and 18.637 dBm with
+the body line, so the grouping is not what held the two apart. The gap
+stayed when the gate nets or the drain and mid nets were shorted, and it
+went with the body line, whose bodies the merged netlist can only join group
+by group, shorting the line between them. With the bodies tied the two
+agree within 0.03 dB and 0.05 points at tt and within 0.04 dB and 0.01
+points at ss_3v0_hot.
+
 70. Bodies behind Magic's substrate line
 ========================================
 
