@@ -644,10 +644,12 @@ them as plain resistors with ``scale={rp1/48.2}`` and the kit's poly
 temperature coefficients, so that they follow the resistance corner and the
 temperature. signoff's netlist match counts a kit res_generic_po as a
 device, which the schematic's gates do not have, while it reads a plain
-resistor with a scale. With the fingers distributed the path from gp to the
-thin gates is 5.47 ohm at the typical sheet and 6.03 ohm with the high sheet
-at 85 C, and from vcg past the body to the cascode gates 2.20 and 2.38 ohm
-(drawing of entry 70, read by layout/rc_network.py). The same netlist
+resistor with a scale. On the drawing with the tap columns of entry 71, read with
+every gate of a net joined, the path from gp to the thin gates falls from
+9.17 to 5.67 ohm at the typical sheet (6.24 ohm with the high sheet at
+85 C), and the path from vcg past the body to the cascode gates from 11.84
+to 10.43 ohm (10.62 ohm high and hot), because most of it is metal and the
+poly beyond the fingers. The same netlist
 written out is what the output stage's configuration now simulates, and the
 merged netlist is reduced from it (entry 52).
 
