@@ -63,7 +63,7 @@ extracted: gds
 	$(SIGNOFF) extract -D rcnet= signoff/tramp19_output_stage.toml tramp19_output_stage
 	mv build/extracted/tramp19_output_stage.spice $(RC_NETLIST)
 	$(PYTHON) layout/rc_network.py $(RC_NETLIST) build/rc/tramp19_output_stage.spice
-	$(PYTHON) layout/merge_extracted.py tramp19_output_stage --extracted $(RC_NETLIST) --groups 4
+	$(PYTHON) layout/merge_extracted.py tramp19_output_stage --extracted $(RC_NETLIST) --groups 2
 	$(SIGNOFF) extract -D merged= signoff/tramp19_driver.toml tramp19_driver
 	$(PYTHON) layout/merge_extracted.py tramp19_driver
 

@@ -677,8 +677,9 @@ of entry 50, and its configuration's decks take the merged driver. The
 merged netlist of the models configuration is no longer the schematic's
 devices with lumped resistors. layout/merge_extracted.py reduces the rc
 network onto a few groups of fingers a device (fingers of like gate path
-from the port, four groups a device), the ports, the other devices'
-terminals and the labelled nets, by a Kron reduction that is exact at DC.
+from the port), the ports, the other devices'
+terminals and the labelled nets, by a Kron reduction that is exact at DC
+(two groups a device in ``make extracted``).
 It moves every capacitor onto those nodes with the DC weights of its two
 ends, so a capacitor that sits behind part of a path stays behind that part,
 and it splits each reduced resistor into a plain part and a poly part that
@@ -721,7 +722,41 @@ stayed when the gate nets or the drain and mid nets were shorted, and it
 went with the body line, whose bodies the merged netlist can only join group
 by group, shorting the line between them. With the bodies tied the two
 agree within 0.03 dB and 0.05 points at tt and within 0.04 dB and 0.01
-points at ss_3v0_hot.
+points at ss_3v0_hot (four groups a device).
+
+The tap columns of entry 71 widened the gap a little. On that drawing the
+same decks gave the following figures, with the CPU of the merged netlist's
+51 ns full bench at tt (``signoff sim signoff/tramp19.toml full --corner tt
+--samples 0``, user time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the output stage
+     - tt
+     - ss_3v0_hot
+     - CPU, 51 ns at tt
+   * - rc
+     - 18.516, 41.79
+     - 15.893, 30.89
+     -
+   * - merged, one group a device
+     - 18.654, 42.27
+     - 16.009, 31.07
+     - 17.5 s
+   * - merged, two groups a device
+     - 18.622, 42.11
+     - 15.980, 30.96
+     - 22.6 s
+   * - merged, four groups a device
+     - 18.630, 42.27
+     - 16.001, 31.15
+     - 32.8 s
+
+Two groups a device hold the merged netlist within 0.11 dB and 0.32 points
+of the rc netlist at both corners, against the 0.2 dB and 1 point that the
+models configuration needs, and four cost half as much CPU again for no
+closer figure.
 
 70. Bodies behind Magic's substrate line
 ========================================

@@ -17,13 +17,12 @@
 * M1 400/0.15: 3 mA idle at gm/ID 14.8 (vgs 0.70 V), 80 mA at vgs 1.3 V
 * M2 2 x 600/0.5: gm/ID 14.8 idle, holds mid above 0.5 V at 80 mA
 * rg: damps each cascode gate against the vcg line. The body is drawn
-* w=30 l=0.65 (1.04 ohm), which LVS holds the schematic to. Magic's rc
-* extraction of the drawn stage (make extracted, read by layout/gate_path.py
-* at the kit's typical 48.2 ohm/sq) gives 12.88 ohm from the vcg port to the
-* cascode gates of cgp and 12.92 ohm for cgn: the body, 2.54 ohm of half the
-* vcg line, 8.2 ohm in the gate poly fingers and the rest in the heads, trunk
-* and gate lines. The merged netlist carries the path beyond the body as
-* Rg_cgp and Rg_cgn, and the thin gate paths as Rg_gp and Rg_gn.
+* w=30 l=0.65 (1.04 ohm), which LVS holds the schematic to. With the gate
+* fingers distributed (make extracted, layout/rc_network.py at the kit's
+* typical 48.2 ohm/sq) Magic's rc extraction gives 11.47 ohm from the vcg
+* port to the cascode gates of cgp, every gate joined: the body, 2.54 ohm of
+* half the vcg line, and the heads, trunk, gate lines and fingers. Both
+* extracted netlists carry the path beyond the body from that network.
 xm1p  midp  gp    vss   vss  sky130_fd_pr__nfet_01v8       w={wf1*nf1} l={l1} nf={nf1}
 + ad={nf1/2*wf1*sd1} as={(nf1/2+1)*wf1*sd1} pd={nf1*(wf1+sd1)} ps={(nf1+2)*(wf1+sd1)}
 xm2p1 dp    cgp   midp  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wf2*nf2} l={l2} nf={nf2}
