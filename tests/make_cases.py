@@ -27,6 +27,7 @@ SINE_POUT_DBM = 13.0
 FULL_POUT_DBM  = 16.0
 FULL_HD3_DBC   = -30.0
 FULL_HD2_DBC   = -22.0
+FULL_HD4_DBC   = -34.0
 FULL_SOURCE_V  = math.sqrt(0.2)
 FULL_INPUT_DIV = 0.6
 FULL_VPA       = 3.3
@@ -209,17 +210,19 @@ def settle_case(time, pout_ramp, current_ramp):
 # ----------------------------------------------------------------------------
 # Bench cases
 # ----------------------------------------------------------------------------
-def full_columns():
+def full_columns(hd2_dbc=FULL_HD2_DBC, hd4_dbc=FULL_HD4_DBC):
     time = uniform_time(2.5, 128)
     omega = 2 * np.pi * F0
     envelope = ramp(time, 0.3 * PERIOD)
     fundamental = peak_for_dbm(FULL_POUT_DBM, RLOAD)
-    second = fundamental * 10.0 ** (FULL_HD2_DBC / 20.0)
+    second = fundamental * 10.0 ** (hd2_dbc / 20.0)
     third = fundamental * 10.0 ** (FULL_HD3_DBC / 20.0)
+    fourth = fundamental * 10.0 ** (hd4_dbc / 20.0)
 
     out = envelope * (fundamental * np.sin(omega * time + 0.4)
                       + second * np.sin(2 * omega * time + 1.1)
-                      + third * np.sin(3 * omega * time - 0.7))
+                      + third * np.sin(3 * omega * time - 0.7)
+                      + fourth * np.sin(4 * omega * time + 2.3))
     ripple = envelope * np.cos(2 * omega * time)
     source = envelope * FULL_SOURCE_V * np.sin(omega * time)
     drive = envelope * np.sin(omega * time + 0.1)
@@ -252,6 +255,7 @@ def full_expected():
         "pae_pct":             100.0 * (pout - pin) / (ppa + pcore),
         "hd2_dbc":             FULL_HD2_DBC,
         "hd3_dbc":             FULL_HD3_DBC,
+        "hd4_dbc":             FULL_HD4_DBC,
         "idd_pa_ma":           1e3 * FULL_IPA_A,
         "idd_core_ma":         1e3 * FULL_ICORE_A,
         "drain_swing_p_v":     FULL_DRAIN_P_V,
@@ -274,11 +278,16 @@ def full_cases():
     names = list(columns)
     flipped = dict(columns)
     flipped["i(vpa)"] = -columns["i(vpa)"]
+
+    # second and fourth harmonics traded, with every other column as full_ok
+    swapped = full_columns(hd2_dbc=FULL_HD4_DBC, hd4_dbc=FULL_HD2_DBC)
     return {
         "full_ok.dat":       wrdata_text(names, columns.values()),
         "full_ok.meta":      meta_text(full_meta()),
         "full_flipped.dat":  wrdata_text(names, flipped.values()),
         "full_flipped.meta": meta_text(full_meta()),
+        "full_swapped.dat":  wrdata_text(names, swapped.values()),
+        "full_swapped.meta": meta_text(full_meta()),
     }
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from make_cases import (CASES, CHECK_PIN_DBM, KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
+from make_cases import (CASES, CHECK_PIN_DBM, FULL_HD2_DBC, FULL_HD3_DBC, FULL_HD4_DBC,
+                      KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
                       TONE_K3, TONE_PIN_DBM, TONE_SKEW_DBC, checkpoints_expected,
                       full_expected, meta_text, rapp_ip1db_dbm, record_cases, sparam_mixed,
                       two_tone_columns, two_tone_expected, two_tone_meta, two_tone_text)
@@ -75,6 +76,7 @@ FULL_TOLERANCE = {
     "pae_pct":             0.05,
     "hd2_dbc":             0.05,
     "hd3_dbc":             0.05,
+    "hd4_dbc":             0.05,
     "idd_pa_ma":           1e-6,
     "idd_core_ma":         1e-6,
     "drain_swing_p_v":     2e-3,
@@ -96,6 +98,30 @@ def test_full_end_to_end(stage):
     assert list(result) == list(expected)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, abs=FULL_TOLERANCE[name]), name
+
+
+def test_full_even_harmonics_by_order(stage):
+    # full_ok has -22, -30 and -34 dBc at 2f, 3f and 4f, full_swapped trades 2f and 4f
+    ok = figures(run_post("full", stage(FULL_CASE)).stdout)
+    assert ok["hd4_dbc"] == pytest.approx(FULL_HD4_DBC, abs=0.05)
+    assert ok["hd2_dbc"] - ok["hd4_dbc"] == pytest.approx(FULL_HD2_DBC - FULL_HD4_DBC, abs=0.05)
+
+    folder = stage({"full_swapped.dat": "full.dat", "full_swapped.meta": "full.meta"})
+    swapped = figures(run_post("full", folder).stdout)
+    assert swapped["hd2_dbc"] == pytest.approx(FULL_HD4_DBC, abs=0.05)
+    assert swapped["hd3_dbc"] == pytest.approx(FULL_HD3_DBC, abs=0.05)
+    assert swapped["hd4_dbc"] == pytest.approx(FULL_HD2_DBC, abs=0.05)
+    assert swapped["pout_dbm"] == pytest.approx(ok["pout_dbm"], abs=1e-6)
+
+
+def test_full_garbled_output_refused(stage):
+    folder = stage(FULL_CASE)
+    lines = (folder / "full.dat").read_text().splitlines(keepends=True)
+    fields = lines[40].split()
+    fields[1] = fields[1].replace("e", "x")
+    lines[40] = " ".join(fields) + "\n"
+    (folder / "full.dat").write_text("".join(lines))
+    refused(run_post("full", folder), "not a number")
 
 
 def test_full_inverted_supply_refused(stage):

@@ -66,6 +66,7 @@ def post_full(folder):
     out1 = measure.phasor(time, wave["v(out)"], window, 1)
     out2 = measure.phasor(time, wave["v(out)"], window, 2)
     out3 = measure.phasor(time, wave["v(out)"], window, 3)
+    out4 = measure.phasor(time, wave["v(out)"], window, 4)
     pout = measure.sine_power(abs(out1), rload)
     pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
            + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
@@ -86,6 +87,7 @@ def post_full(folder):
         ("pae_pct",             100.0 * (pout - pin) / (pa.power + core.power)),
         ("hd2_dbc",             measure.db_ratio(abs(out2) ** 2, abs(out1) ** 2)),
         ("hd3_dbc",             measure.db_ratio(abs(out3) ** 2, abs(out1) ** 2)),
+        ("hd4_dbc",             measure.db_ratio(abs(out4) ** 2, abs(out1) ** 2)),
         ("idd_pa_ma",           1e3 * pa.current),
         ("idd_core_ma",         1e3 * core.current),
         ("drain_swing_p_v",     drain_p),
