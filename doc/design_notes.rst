@@ -623,3 +623,59 @@ the source voltage instead of 0.5, at a return loss of about 17 dB. Scratch
 runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
 ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
 ff_3v6_hot_high.
+
+60. Separate 2f traps raised the third harmonic
+===============================================
+
+A series LC of its own from each drain to vss (1.2 nH, its MIM tuned to
+3.8 GHz, the drain coil retuned to 1.0 to 1.4 nH) took the second harmonic
+to -40.5 dBc at tt, but the third rose to -22.5 to -28.2 dBc against
+-35.7 dBc without a trap (``signoff sim signoff/tramp19.toml full --corner
+tt`` on trial copies of the output network, extracted core). A 1.35 nH trap
+gave -25.8 to -28.4 dBc. Above its resonance each trap is inductive, and at
+3f it cancels most of the drain capacitance that kept the differential
+impedance at 3f low. The two traps now share their coil at a node tx, which
+is a virtual ground of the differential mode, so the differential mode sees
+only the MIMs. The third harmonic then came to -44.3 dBc at tt.
+
+61. Trap MIM past the kit's 5 V
+===============================
+
+With one MIM from each drain to tx, the MIM carried vddpa and the drain
+swing, 1.65 to 5.45 V at full drive at ff_3v6_hot_high (scratch copy of the
+full deck saving the trap nodes, extracted core), past the 0 to 5 V over
+which the kit's MIM model is valid. Each MIM is now a stack of two, of 3 and
+1.5 times the series value, with a 10 kohm res_high_po across the lower one
+that holds the middle at the DC of tx. The upper MIM carries the DC and a
+third of the swing. At +6 dBm it peaks at 4.65 V and the lower one at
+2.15 V (ff_3v6_cold, same kind of copy of the overdrive deck).
+
+62. Fourth harmonic over the row at the ss corners
+==================================================
+
+With the 2f trap alone the fourth harmonic read -29.2 dBc at ss_3v0_cold
+with the drain coil at 1.2 nH, and -29.8 dBc at ss_3v0_hot at 1.3 nH,
+against the -30 dBc row (``signoff sim signoff/tramp19.toml full``, one
+corner at a time, extracted core). Above 2f the trap is inductive and leaves
+the drains' common mode at 4f to the drain coil. The network from tx to vss
+became xlt in parallel with xly and xcy, which adds a zero at 4f, and the
+fourth harmonic came to -34.3 dBc at worst (ss_3v0_cold). The extra branch
+steepens the residual at 2f away from low MIM. Before the retune below, xly
+at 0.8 nH gave -33.0 dBc of second harmonic at ss_3v0_hot against -33.9 dBc
+at 1.2 nH, so xly is 1.2 nH. The zeros were first placed without the 40 fF wire estimates at
+tx and ty, which moved the 4f zero to 7.23 GHz at ff_3v6_hot
+(``signoff sim signoff/tramp19.toml cm_impedance``). xlt and xcy were
+retuned with them.
+
+63. Thin drain-gate peak at +6 dBm raised by the retuned drain coil
+===================================================================
+
+With the drain coil at 1.3 nH, which gave the most output power at tt
+(18.69 dBm), the overdrive bench read a thin drain-gate peak of 1.927 V at
+ff_3v6_hot_high, against 1.910 V without the trap (``signoff sim
+signoff/tramp19.toml overdrive --corner ff_3v6_hot_high``, extracted core).
+The drain coil is 1.2 nH, which gives 1.913 V and 18.59 dBm at tt. The
+trap's MIMs now hold a larger share of the tank capacitance, so the tank
+detunes further at low MIM. The gain at ff_3v6_hot is 15.47 dB against
+16.51 dB without the trap (sparam bench), and it would be 15.92 dB at
+1.3 nH.
