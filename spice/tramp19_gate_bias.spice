@@ -50,16 +50,22 @@ xctb   vtb  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * pfet mirror
 * Units of 60/6 at gm/ID 5. L = 6 um keeps each copy within 2 % of its ratio
 * with its drain 1 V above the diode's at 3.0 V. The diode is trimmed 2.5 %
-* narrow to give 3.0 mA per output half at tt.
+* narrow. Six units into D give 3.9 mA per output half at tt (7.74 mA from
+* vddpa, quiescent bench, extracted core). Five gave 3.0 mA, and with the
+* thin gate fingers distributed the thin drain-gate peak at +6 dBm then read
+* 1.902 V at ff_3v6_hot_high. The higher idle lifts the gates' DC level
+* (1.880 V there) and the gain (17.6 dB against 15.4 dB at ff_3v6_hot), for
+* 2.3 mA more of quiescent current (signoff sim signoff/tramp19.toml
+* overdrive sparam quiescent, extracted core).
 xmpp   pg   pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=117  l=6     nf=8   ad=29.25  as=36.56  pd=121     ps=151.25   $ 2 units
-xmpd   d    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=300  l=6     nf=20  ad=75     as=82.5   pd=310     ps=341      $ 5 units, 125 uA into D
+xmpd   d    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=360  l=6     nf=24  ad=90     as=97.5   pd=372     ps=403      $ 6 units, 150 uA into D
 
 * Replica stack at 1/40
-* The level shift takes 50 uA of the 125 uA, leaving 75 uA for the stack.
+* The level shift takes 50 uA of the 150 uA, leaving 100 uA for the stack.
 * The cascode gets 4 fingers instead of 3. The main cascode drain sits at
 * vdd and this one at D, and the extra width offsets the DIBL difference that
 * otherwise puts the replica mid node up to 52 mV under the main one.
-xmr1   mr   vgo  vss  vss  sky130_fd_pr__nfet_01v8        w=10   l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 2 fingers of M1, gm/ID 14.5
+xmr1   mr   vgo  vss  vss  sky130_fd_pr__nfet_01v8        w=10   l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16    $ 2 fingers of M1
 xmr2   d    vcg  mr   vss  sky130_fd_pr__nfet_g5v0d10v5  w=40   l=0.5   nf=4   ad=5.8    as=8.7    pd=41.16   ps=61.74    $ 4 fingers of M2
 
 * Level shift, 8 kohm at 50 uA

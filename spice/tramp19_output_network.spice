@@ -13,10 +13,12 @@
 * Drain coil
 * Retuned for the trap's MIM stacks, which add about 1.65 pF a side at f0
 * (signoff sim signoff/tramp19.toml full and overdrive, extracted core).
-* 1.3 nH gives 18.69 dBm at tt against 18.59 dBm here, but takes the thin
-* drain-gate peak at +6 dBm at ff_3v6_hot_high to 1.927 V. 1.2 nH holds it
-* at 1.913 V, against 1.910 V without the trap.
-xld   dp   dn   vddpa  tramp19_coil_ct  l=1.2n k=0.85
+* 1.3 nH gives the most power at tt. With 3.0 mA of idle a half it took the
+* thin drain-gate peak at +6 dBm at ff_3v6_hot_high to 1.927 V, and 1.2 nH
+* was used. With 3.9 mA it reads 1.894 V there, and against 1.2 nH it gives
+* 18.71 against 18.61 dBm at tt and 32.1 against 29.5 % of drain efficiency
+* at ff_3v6_hot.
+xld   dp   dn   vddpa  tramp19_coil_ct  l=1.3n k=0.85
 
 * DC blocks 6 x 30x30 um MIM, 10.9 pF each side
 xcbp1 dp   bp   sky130_fd_pr__cap_mim_m3_1  w=30 l=30

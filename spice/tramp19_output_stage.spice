@@ -14,8 +14,8 @@
 .param sd1=0.29 sd2=0.5
 
 * Positive half
-* M1 400/0.15: 3 mA idle at gm/ID 14.8 (vgs 0.70 V), 80 mA at vgs 1.3 V
-* M2 2 x 600/0.5: gm/ID 14.8 idle, holds mid above 0.5 V at 80 mA
+* M1 400/0.15: 3.9 mA idle (quiescent bench, extracted core), 80 mA at vgs 1.3 V
+* M2 2 x 600/0.5: holds mid above 0.5 V at 80 mA
 * rg: damps each cascode gate against the vcg line. The body is drawn
 * w=30 l=0.65 (1.04 ohm), which LVS holds the schematic to. With the gate
 * fingers distributed (make extracted, layout/rc_network.py at the kit's
