@@ -3,7 +3,8 @@
 * ============================================================================
 * Every deck reads these and echoes the ones it used into its .meta, from
 * which the posts and the model bench take them. A deck that drives the
-* amplifier sets pavs itself, from pfull, pmax or its own steps.
+* amplifier sets pavs itself, from pfull, pmax or its own steps, and a
+* full-drive deck picks its window.
 
 * Carrier
 .param f0=1.9e9
@@ -25,5 +26,12 @@
 .param tstop=51n
 .param cycles=10
 
+* Short window of the rc rows on Magic's rc netlist. The thin drain-gate
+* peak is still falling there, and `make rc-window` holds every figure to the
+* 51 ns window.
+.param tstart_short=22n
+.param tstop_short=28n
+
 .csparam f0={f0} pfull={pfull} pmax={pmax} rsource={rsource} rload={rload}
 .csparam tturn={tturn} tstart={tstart} tstop={tstop} cycles={cycles}
+.csparam tstart_short={tstart_short} tstop_short={tstop_short}

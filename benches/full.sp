@@ -7,6 +7,7 @@
 .include conditions.inc
 
 .param pavs={pfull}
+.param run_tstart={tstart} run_tstop={tstop}
 
 .include drive.inc
 .end

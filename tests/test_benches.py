@@ -10,7 +10,8 @@ ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECKS   = sorted(BENCHES.glob("*.sp"))
 
-CONDITIONS = ("f0", "pfull", "pmax", "rsource", "rload", "tturn", "tstart", "tstop", "cycles")
+CONDITIONS = ("f0", "pfull", "pmax", "rsource", "rload", "tturn", "tstart", "tstop", "cycles",
+              "tstart_short", "tstop_short")
 _PARAM     = re.compile(r"\.param\s+(.*)", re.IGNORECASE)
 _NAME      = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=")
 
@@ -98,8 +99,51 @@ def test_swapped_nets_are_told_apart():
     assert swapped != top
 
 
-@pytest.mark.parametrize("deck", ["full.sp", "overdrive.sp"])
+@pytest.mark.parametrize("deck", ["full.sp", "overdrive.sp", "full_rc.sp", "full_rc_short.sp"])
 def test_drive_decks_share_the_body(deck):
     lines = cards((BENCHES / deck).read_text())
     assert lines[-2:] == [".include drive.inc", ".end"]
     assert not any(card.lower().startswith((".control", "x", "b", "r", "v")) for card in lines)
+    assert sum(card.startswith(".param run_tstart=") for card in lines) == 1
+
+
+@pytest.mark.parametrize("deck", ["sparam.sp", "sparam_rc.sp"])
+def test_sparam_decks_share_the_body(deck):
+    lines = cards((BENCHES / deck).read_text())
+    assert lines[-2:] == [".include sparam.inc", ".end"]
+    assert not any(card.lower().startswith((".control", "x", "b", "r", "v")) for card in lines)
+
+
+# ----------------------------------------------------------------------------
+# Decks of the rc rows
+# ----------------------------------------------------------------------------
+RC_DECKS     = ["full_rc.sp", "full_rc_short.sp", "sparam_rc.sp"]
+MODELS_DECKS = ["full.sp", "overdrive.sp", "sparam.sp"]
+
+
+def includes(lines):
+    return [card.split()[1] for card in lines if card.lower().startswith(".include ")]
+
+
+@pytest.mark.parametrize("deck", RC_DECKS)
+def test_rc_decks_take_the_extracted_driver_on_klu(deck):
+    lines = cards((BENCHES / deck).read_text())
+    assert includes(lines)[0] == "blocks_rc.inc"
+    assert ".option klu" in [card.lower() for card in lines]
+
+
+@pytest.mark.parametrize("deck", MODELS_DECKS)
+def test_models_decks_keep_the_schematic_driver_on_sparse(deck):
+    lines = cards((BENCHES / deck).read_text())
+    assert includes(lines)[0] == "blocks.inc"
+    assert not any("klu" in card.lower() for card in lines)
+
+
+def test_block_lists_differ_only_in_the_driver():
+    schematic = includes(cards((BENCHES / "blocks.inc").read_text()))
+    extracted = includes(cards((BENCHES / "blocks_rc.inc").read_text()))
+    assert schematic == ["../spice/tramp19_driver.spice", "other_blocks.inc"]
+    assert extracted == ["../build/merged/tramp19_driver.spice", "other_blocks.inc"]
+    others = includes(cards((BENCHES / "other_blocks.inc").read_text()))
+    assert not any("driver" in path for path in others)
+    assert len(others) == 8
