@@ -139,6 +139,31 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
+# Short rc window outside CI
+# ----------------------------------------------------------------------------
+# The rc rows' short full-drive deck against the 51 ns deck on Magic's rc
+# netlist. signoff sim also exits 1 on a missed row, so its status is left
+# to the comparison, which fails on any figure that a run did not print.
+RC_WINDOW_CONFIG  := rc_window/tramp19_rc_window.toml
+RC_WINDOW_RUNS    := build/rc_window
+RC_WINDOW_CORNERS := ff_3v6_hot_high,ss_3v0_hot
+
+.PHONY: rc-window
+
+rc-window: venv extracted
+	rm -rf $(RC_WINDOW_RUNS)
+	mkdir -p $(RC_WINDOW_RUNS)
+	-@for bench in full_long full_short; do \
+		echo "== signoff sim $(RC_WINDOW_CONFIG) $$bench --corner $(RC_WINDOW_CORNERS) -j 2"; \
+		/usr/bin/time -f "$$bench: %U s user, %S s system, both corners" -o $(RC_WINDOW_RUNS)/$$bench.cpu \
+			$(SIGNOFF) sim $(RC_WINDOW_CONFIG) $$bench --corner $(RC_WINDOW_CORNERS) -j 2 \
+			--out $(RC_WINDOW_RUNS)/$$bench; \
+	done
+	@cat $(RC_WINDOW_RUNS)/full_long.cpu $(RC_WINDOW_RUNS)/full_short.cpu
+	$(PYTHON) rc_window/compare.py $(RC_WINDOW_RUNS)/full_long/spec/full_long \
+		$(RC_WINDOW_RUNS)/full_short/spec/full_short
+
+# ----------------------------------------------------------------------------
 # Crossings outside CI
 # ----------------------------------------------------------------------------
 # signoff sim exits 1 on a missed row as well as on a failed run, so each
