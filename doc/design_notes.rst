@@ -623,3 +623,120 @@ the source voltage instead of 0.5, at a return loss of about 17 dB. Scratch
 runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
 ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
 ff_3v6_hot_high.
+
+80. rc rows on the schematic driver
+===================================
+
+The output stage's configuration lists that cell alone, so its decks took
+every other block from spice/, the driver as a schematic without its
+extracted capacitance, while the coils had been tuned on the driver's
+merged extracted netlist (entry 19). Its tanks were detuned, and the rc
+rows read low. The rc decks (full_rc.sp, full_rc_short.sp and sparam_rc.sp)
+now include blocks_rc.inc, which takes build/merged/tramp19_driver.spice in
+place of the schematic and shares the list of the other blocks with
+blocks.inc. The decks of signoff/tramp19.toml keep blocks.inc, since that
+configuration puts its own extracted driver in. The driver's two netlists
+were compared at tt on Magic's rc netlist of the output stage with the
+short full-drive deck of entry 81 on KLU (the schematic-driver copy is a
+scratch deck), and with the sparam deck, as given in the following table.
+
+=========================  ==========  ===========  ===============
+Driver netlist             pout, dBm   drain eff.   sparam gain, dB
+=========================  ==========  ===========  ===============
+Schematic                  17.791      37.9 %       19.014
+Merged extracted           18.306      40.0 %       18.433
+=========================  ==========  ===========  ===============
+
+The extracted driver gives 0.52 dB more output power and 2.1 points more
+drain efficiency at full drive, and 0.58 dB less small-signal gain, with
+Rollett k of 36.5 against 29.9 (``signoff sim
+signoff/tramp19_output_stage.toml full --corner tt`` and ``... sparam
+--corner tt``). At the five corners of the output stage's limits the sparam
+bench now gives 16.3 dB of gain at worst (ss_3v0_hot) and a Rollett k of
+6.5 at worst (ff_3v6_cold), against 17.0 dB and 4.3 with the schematic
+driver in the CI run of 520e617.
+
+81. rc full-drive run most of the CI time
+=========================================
+
+The full bench on Magic's rc netlist of the output stage took 28 to 31
+minutes a corner in the CI run of 520e617, most of that run. Two causes
+added up. ngspice ran its default Sparse solver, and the 51 ns deck, shared
+with the models configuration, runs 45 ns before its window. The rc decks
+now set ``.option klu``, which ngspice reports in the run log ("Using KLU
+as Direct Linear Solver"). CPU times below are the user and system time of
+the whole ``signoff sim``, extraction included. On the sparam deck at tt
+(schematic driver, scratch copies of sparam.sp) KLU printed every figure
+equal to Sparse to the last digit (gain 19.014 dB, k 29.939, delta
+0.86742) in 15.1 CPU s against 46.8 s. The short full-drive deck below at
+tt, with the extracted driver, took 133.0 CPU s on KLU (``signoff sim
+signoff/tramp19_output_stage.toml full --corner tt``) against 965.5 s on
+Sparse (a scratch copy without the option), and every figure that the
+deck and its post print was equal (18.306 dBm, 39.97 %).
+
+The window was chosen from a scratch copy of full_rc.sp that also writes
+every stress node, run by ``signoff sim`` of a scratch configuration that
+includes rc_window/tramp19_rc_window.toml, at ff_3v6_hot_high and
+ss_3v0_hot, with each figure computed from its waveform over ten cycles
+ending at a range of times. At 51 ns it printed the same figures as the
+committed deck. Output power,
+drain efficiency and the thin drain-source peak are within their bounds of
+the 51 ns figures by 20 ns. The thin drain-gate and driver gate-drain peaks
+fall slowly to the end of the run (about 0.3 mV a ns at 40 ns at
+ff_3v6_hot_high), and they set the window. The following table
+gives the figures at a few window ends.
+
+========  ===============  ===============  ===============  ===============
+End, ns   ff_3v6_hot_high  ff_3v6_hot_high  ss_3v0_hot       ss_3v0_hot
+          pout, dBm        thin VDG, V      pout, dBm        thin VDG, V
+========  ===============  ===============  ===============  ===============
+20        18.250           1.6553           15.769           1.0172
+24        18.258           1.6524           15.781           1.0150
+28        18.262           1.6495           15.786           1.0127
+36        18.262           1.6461           15.789           1.0097
+51        18.253           1.6430           15.785           1.0074
+========  ===============  ===============  ===============  ===============
+
+A window ending at 24 ns is the earliest in bounds, with the thin drain-gate
+peak 9.4 mV over the 51 ns deck at ff_3v6_hot_high. The short deck
+(full_rc_short.sp) stops at 28 ns, with tstart_short at 22 ns, to keep some
+margin for later changes of the netlist, and the rc rows run on it.
+``make rc-window`` runs both decks on Magic's rc netlist at both corners
+from rc_window/tramp19_rc_window.toml and compares them. It gave the
+differences (short less 51 ns) in the following table, all within 0.05 dB of
+output power, 0.5 points of drain efficiency, 10 mV on every stress peak and
+0.5 mA of peak drain current, the bounds of rc_window/compare.py.
+
+========================  ===============  ==========
+Figure                    ff_3v6_hot_high  ss_3v0_hot
+========================  ===============  ==========
+Output power              +0.0085 dB       +0.0007 dB
+Drain efficiency          +0.053 points    +0.016 points
+Thin VGS peak             +1.6 mV          +1.2 mV
+Thin VDS peak             +0.2 mV          +0.5 mV
+Thin VDG peak             +6.5 mV          +5.2 mV
+Cascode VGD peak          +1.9 mV          +0.5 mV
+Driver VGD peak           +5.3 mV          +4.3 mV
+Peak drain current        +0.16 mA         +0.03 mA
+========================  ===============  ==========
+
+Every short figure lies at or above its 51 ns value, so the short deck reads
+the stress rows on the safe side. In the same run the two corners together
+took 768.5 CPU s on the 51 ns deck and 384.2 s on the short one.
+
+The output stage's full bench on the short deck at its five corners
+(``signoff sim signoff/tramp19_output_stage.toml full --corner
+tt,ss_3v0_hot,ss_3v0_cold,ff_3v6_cold,ff_3v6_hot -j 2``) took 721 CPU s and
+431 s of wall time, and gave the figures in the following table. The sparam
+bench at the same corners took 37.7 CPU s.
+
+============  ==========  ===========  ===========  ===========
+Corner        pout, dBm   drain eff.   thin VDS, V  thin VDG, V
+============  ==========  ===========  ===========  ===========
+tt            18.306      40.0 %       1.262        1.206
+ss_3v0_hot    15.786      29.9 %       1.062        1.013
+ss_3v0_cold   17.642      38.3 %       0.961        0.905
+ff_3v6_cold   19.936      47.1 %       1.463        1.397
+ff_3v6_hot    17.045      33.0 %       1.540        1.477
+============  ==========  ===========  ===========  ===========
+

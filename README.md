@@ -160,6 +160,12 @@ on a clean clone of 520e617) it gave SIGNOFF PASS. The rc netlist read
 1.53 V of thin VDS (ff_3v6_hot), 17.0 dB of gain (ff_3v6_hot) and a Rollett
 k of 4.3 (ff_3v6_cold). The merged netlist of the models configuration
 therefore reads 0.6 to 1.3 dB more output power than the rc netlist.
+Its decks now take the driver's merged netlist, on which the coils were
+tuned, in place of the driver's schematic, and run on KLU with a 28 ns
+full-drive deck. `signoff sim` of its two benches at the five corners then
+gave 18.31 dBm and 40.0 % at tt, 15.79 dBm and 29.9 % at worst
+(ss_3v0_hot), 1.54 V of thin VDS (ff_3v6_hot), 16.3 dB of gain
+(ss_3v0_hot) and a Rollett k of 6.5 (ff_3v6_cold).
 The driver's configuration, signoff/tramp19_driver.toml, gives 18.0 dB of
 gain at worst (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout
 and an LVS match. The crossings outside CI are in doc/crossings.rst, where
@@ -247,8 +253,10 @@ resistors for the power path (vss, the mid nodes and the drains) and for the
 gate paths beyond the schematic's cascode gate resistors, read from the rc
 netlist by layout/gate_path.py. The models configuration simulates that
 merged netlist. The output stage's own configuration simulates Magic's rc
-netlist itself, one device a finger with every wire resistance, which costs
-about 25 CPU minutes a corner on the full bench.
+netlist itself, one device a finger with every wire resistance, with the
+driver's merged netlist. Its decks run on ngspice's KLU solver, and its full
+bench stops at 28 ns, which took 721 CPU s for the five corners (`signoff sim
+signoff/tramp19_output_stage.toml full` at the five corners, `-j 2`).
 
 ## 4 Use
 
@@ -265,7 +273,10 @@ This runs the Python tests, then `signoff run` on each configuration in
 signoff/, then prints signoff/pending, and fails when any of them fails.
 It builds the layouts and the merged netlists first. `make crossings` runs
 every bench once at the crossings that the locked corners leave out and
-writes doc/crossings.rst.
+writes doc/crossings.rst. `make rc-window` runs the output stage's short
+full-drive deck and the 51 ns deck on Magic's rc netlist at ff_3v6_hot_high
+and ss_3v0_hot, and fails where they differ by more than the bounds of
+rc_window/compare.py.
 
 Three targets outside CI serve the datasheet. `make touchstone` writes the
 three-port S-parameters of the five corners of the specification
@@ -304,12 +315,13 @@ listed in signoff/pending.
 | Path | Content |
 |---|---|
 | spice/ | One subcircuit a block |
-| benches/ | ngspice decks of the sign-off benches, the bench conditions that every deck reads (conditions.inc) and the body of the full and overdrive decks (drive.inc) |
+| benches/ | ngspice decks of the sign-off benches, the bench conditions that every deck reads (conditions.inc), the block lists (blocks.inc, and blocks_rc.inc with the driver extracted), and the bodies of the full-drive decks (drive.inc) and the sparam decks (sparam.inc) |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
 | layout/ | Layout scripts of the drawn cells, the merged-netlist step, the gate-path reader of the rc netlist, the current-density check and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
+| rc_window/ | Configuration and comparison of the short rc window against the 51 ns deck, run outside CI |
 | records/ | Configuration of the transistor check points of the records |
 | tests/ | Python tests, their cases, the generator of those cases (tests/make_cases.py) and the planted faults |
 | doc/ | Datasheet, the product data that fills it and the README's marked tables (doc/product.toml), design notes, the design review table, the crossings and the layout pictures |
