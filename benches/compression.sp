@@ -5,6 +5,10 @@
 .include blocks.inc
 .include reference.inc
 .include conditions.inc
+
+* KLU runs the merged core about a third faster than the default solver,
+* with equal figures
+.option klu
 .include ../spice/tramp19.spice
 
 .param vdd=3.3

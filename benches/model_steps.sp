@@ -8,6 +8,10 @@
 .include cells.spice
 .include reference.inc
 .include conditions.inc
+
+* KLU runs the merged core about a third faster than the default solver,
+* with equal figures
+.option klu
 .include ../spice/tramp19.spice
 
 .param pavs=-25

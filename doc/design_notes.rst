@@ -624,141 +624,7 @@ runs gave 15.52 dB at that crossing, 16.51 dB at ff_3v6_hot, 16.28 dBm at
 ss_3v0_hot and a thin drain-gate peak of 1.910 V at +6 dBm at
 ff_3v6_hot_high.
 
-50. Gate fingers lumped at their middle
-===============================
-
-Magic's rc extraction puts each finger's gate terminal at the middle of its
-poly, so a finger contacted at both ends reached its gate through R/4 of the
-poly over the channel (R = 48.2 ohm/sq x w/l, 1607 ohm for a 5/0.15 thin
-finger) where the distributed line gives R/12. Both netlists of the output
-stage carried that lumping, and the merged one took its gate paths at the
-typical sheet at every corner: 8.95 ohm from gp to the thin gates and
-11.68 ohm from vcg past the cascode gate resistor body, read with every
-gate of a net joined. Magic puts about 1015 ohm on either side of a thin
-finger's terminal, of which 803 ohm is the channel and the rest the poly
-beyond it to the contacts, which stays lumped.
-
-layout/rc_network.py now scales the resistors that meet each gate terminal
-so that the terminal's resistance to its gate line falls by R/6, and writes
-them as plain resistors with ``scale={rp1/48.2}`` and the kit's poly
-temperature coefficients, so that they follow the resistance corner and the
-temperature. signoff's netlist match counts a kit res_generic_po as a
-device, which the schematic's gates do not have, while it reads a plain
-resistor with a scale. On the drawing with the tap columns of entry 71, read with
-every gate of a net joined, the path from gp to the thin gates falls from
-9.17 to 5.67 ohm at the typical sheet (6.24 ohm with the high sheet at
-85 C), and the path from vcg past the body to the cascode gates from 11.84
-to 10.43 ohm (10.62 ohm high and hot), because most of it is metal and the
-poly beyond the fingers. The same netlist
-written out is what the output stage's configuration now simulates, and the
-merged netlist is reduced from it (entry 52).
-
-51. Magic's substrate line in the rc netlist
-============================================
-
-Entry 70 found that the body network of Magic's rc netlist is Magic's model
-of an undrawn substrate, one line through every row and across the rings,
-and entry 71 that the 10 ohm aim cannot be reached on that model. The line
-also held the two netlists apart (entry 52) and made the rc run slow. Both
-netlists of the output stage therefore leave the line out and put each
-finger's body on the vss port, which the tap columns of entry 71 bring
-within 2.2 um of every cascode channel and 4.4 um of every thin channel.
-The rc full deck of 14 ns at tt (scratch copy of benches/full.sp with the
-window at 8.7 to 14 ns and KLU, driver merged, ``signoff sim`` on a scratch
-configuration of the output stage) took 110 CPU s with the line and 41 s
-without it.
-
-52. Two extractions of the output stage apart
-=============================================
-
-The output stage's rc rows read 1.0 dB and 5.3 points under the models
-configuration at tt in the last whole CI run. The rc netlist is now the one
-of entry 50, and its configuration's decks take the merged driver. The
-merged netlist of the models configuration is no longer the schematic's
-devices with lumped resistors. layout/merge_extracted.py reduces the rc
-network onto a few groups of fingers a device (fingers of like gate path
-from the port), the ports, the other devices'
-terminals and the labelled nets, by a Kron reduction that is exact at DC
-(two groups a device in ``make extracted``).
-It moves every capacitor onto those nodes with the DC weights of its two
-ends, so a capacitor that sits behind part of a path stays behind that part,
-and it splits each reduced resistor into a plain part and a poly part that
-follows the sheet. Neighbouring fingers share diffusions, so a node that two
-groups share stays with the first.
-
-Each figure below is from a scratch copy of the full deck with a 14 ns stop,
-a ten-cycle window from 8.7 ns and KLU, the driver merged in both, run with
-``signoff sim`` at tt on the drawing before entry 71 (pout in dBm, drain
-efficiency in %).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlists of the output stage
-     - rc
-     - merged
-   * - Every resistor shorted in both
-     - 20.111, 50.55
-     - 20.097, 50.34
-   * - Fingers distributed, Magic's body line in the rc netlist
-     - 18.503, 40.96
-     - 18.632, 42.11
-   * - The same, gate nets shorted in both
-     - 19.291, 44.85
-     - 19.436, 46.17
-   * - The same, drain and mid nets shorted in both
-     - 18.853, 42.99
-     - 18.990, 44.23
-   * - Fingers distributed, bodies tied in both
-     - 18.632, 42.28
-     - 18.658, 42.32
-   * - The same at ss_3v0_hot
-     - 15.996, 31.20
-     - 16.030, 31.20
-
-One, two and eight groups a device read 18.676, 18.622 and 18.637 dBm with
-the body line, so the grouping is not what held the two apart. The gap
-stayed when the gate nets or the drain and mid nets were shorted, and it
-went with the body line, whose bodies the merged netlist can only join group
-by group, shorting the line between them. With the bodies tied the two
-agree within 0.03 dB and 0.05 points at tt and within 0.04 dB and 0.01
-points at ss_3v0_hot (four groups a device).
-
-The tap columns of entry 71 widened the gap a little. On that drawing the
-same decks gave the following figures, with the CPU of the merged netlist's
-51 ns full bench at tt (``signoff sim signoff/tramp19.toml full --corner tt
---samples 0``, user time).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Netlist of the output stage
-     - tt
-     - ss_3v0_hot
-     - CPU, 51 ns at tt
-   * - rc
-     - 18.516, 41.79
-     - 15.893, 30.89
-     -
-   * - merged, one group a device
-     - 18.654, 42.27
-     - 16.009, 31.07
-     - 17.5 s
-   * - merged, two groups a device
-     - 18.622, 42.11
-     - 15.980, 30.96
-     - 22.6 s
-   * - merged, four groups a device
-     - 18.630, 42.27
-     - 16.001, 31.15
-     - 32.8 s
-
-Two groups a device hold the merged netlist within 0.11 dB and 0.32 points
-of the rc netlist at both corners, against the 0.2 dB and 1 point that the
-models configuration needs, and four cost half as much CPU again for no
-closer figure.
-
-70. Bodies behind Magic's substrate line
+47. Bodies behind Magic's substrate line
 ========================================
 
 In Magic's rc netlist of the first drawn output stage (``make extracted``,
@@ -781,9 +647,9 @@ each channel's middle lay 5.7 um from the ring (its 3.2 um gate-line areas
 and half the 5 um finger), and the middle fingers 40 um from the ring's ends.
 In the cascode rows, which take the 5 V drain swing, it lay 7.9 um from the
 ring or the tap bar, and the 0.6 um breaks between halves were empty. That
-distance is real, and the rows now carry tap columns (entry 71).
+distance is real, and the rows now carry tap columns (entry 48).
 
-71. Body figures above 10 ohm with taps in the rows
+48. Body figures above 10 ohm with taps in the rows
 ===================================================
 
 Every break between diffusions now holds a p-tap column with li1 and met1,
@@ -850,7 +716,141 @@ in differential mode (to vss plus twice mid to mid) fell from 468 to 448 fF. The
 current-density ratio is from ``signoff sim signoff/tramp19.toml
 current_density --corner tt``.
 
-60. Separate 2f traps raised the third harmonic
+49. Gate fingers lumped at their middle
+=======================================
+
+Magic's rc extraction puts each finger's gate terminal at the middle of its
+poly, so a finger contacted at both ends reached its gate through R/4 of the
+poly over the channel (R = 48.2 ohm/sq x w/l, 1607 ohm for a 5/0.15 thin
+finger) where the distributed line gives R/12. Both netlists of the output
+stage carried that lumping, and the merged one took its gate paths at the
+typical sheet at every corner: 8.95 ohm from gp to the thin gates and
+11.68 ohm from vcg past the cascode gate resistor body, read with every
+gate of a net joined. Magic puts about 1015 ohm on either side of a thin
+finger's terminal, of which 803 ohm is the channel and the rest the poly
+beyond it to the contacts, which stays lumped.
+
+layout/rc_network.py now scales the resistors that meet each gate terminal
+so that the terminal's resistance to its gate line falls by R/6, and writes
+them as plain resistors with ``scale={rp1/48.2}`` and the kit's poly
+temperature coefficients, so that they follow the resistance corner and the
+temperature. signoff's netlist match counts a kit res_generic_po as a
+device, which the schematic's gates do not have, while it reads a plain
+resistor with a scale. On the drawing with the tap columns of entry 48, read with
+every gate of a net joined, the path from gp to the thin gates falls from
+9.17 to 5.67 ohm at the typical sheet (6.24 ohm with the high sheet at
+85 C), and the path from vcg past the body to the cascode gates from 11.84
+to 10.43 ohm (10.62 ohm high and hot), because most of it is metal and the
+poly beyond the fingers. The same netlist
+written out is what the output stage's configuration now simulates, and the
+merged netlist is reduced from it (entry 51).
+
+50. Magic's substrate line in the rc netlist
+============================================
+
+Entry 47 found that the body network of Magic's rc netlist is Magic's model
+of an undrawn substrate, one line through every row and across the rings,
+and entry 48 that the 10 ohm aim cannot be reached on that model. The line
+also held the two netlists apart (entry 51) and made the rc run slow. Both
+netlists of the output stage therefore leave the line out and put each
+finger's body on the vss port, which the tap columns of entry 48 bring
+within 2.2 um of every cascode channel and 4.4 um of every thin channel.
+The rc full deck of 14 ns at tt (scratch copy of benches/full.sp with the
+window at 8.7 to 14 ns and KLU, driver merged, ``signoff sim`` on a scratch
+configuration of the output stage) took 110 CPU s with the line and 41 s
+without it.
+
+51. Two extractions of the output stage apart
+=============================================
+
+The output stage's rc rows read 1.0 dB and 5.3 points under the models
+configuration at tt in the last whole CI run. The rc netlist is now the one
+of entry 49, and its configuration's decks take the merged driver. The
+merged netlist of the models configuration is no longer the schematic's
+devices with lumped resistors. layout/merge_extracted.py reduces the rc
+network onto a few groups of fingers a device (fingers of like gate path
+from the port), the ports, the other devices'
+terminals and the labelled nets, by a Kron reduction that is exact at DC
+(two groups a device in ``make extracted``).
+It moves every capacitor onto those nodes with the DC weights of its two
+ends, so a capacitor that sits behind part of a path stays behind that part,
+and it splits each reduced resistor into a plain part and a poly part that
+follows the sheet. Neighbouring fingers share diffusions, so a node that two
+groups share stays with the first.
+
+Each figure below is from a scratch copy of the full deck with a 14 ns stop,
+a ten-cycle window from 8.7 ns and KLU, the driver merged in both, run with
+``signoff sim`` at tt on the drawing before entry 48 (pout in dBm, drain
+efficiency in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists of the output stage
+     - rc
+     - merged
+   * - Every resistor shorted in both
+     - 20.111, 50.55
+     - 20.097, 50.34
+   * - Fingers distributed, Magic's body line in the rc netlist
+     - 18.503, 40.96
+     - 18.632, 42.11
+   * - The same, gate nets shorted in both
+     - 19.291, 44.85
+     - 19.436, 46.17
+   * - The same, drain and mid nets shorted in both
+     - 18.853, 42.99
+     - 18.990, 44.23
+   * - Fingers distributed, bodies tied in both
+     - 18.632, 42.28
+     - 18.658, 42.32
+   * - The same at ss_3v0_hot
+     - 15.996, 31.20
+     - 16.030, 31.20
+
+One, two and eight groups a device read 18.676, 18.622 and 18.637 dBm with
+the body line, so the grouping is not what held the two apart. The gap
+stayed when the gate nets or the drain and mid nets were shorted, and it
+went with the body line, whose bodies the merged netlist can only join group
+by group, shorting the line between them. With the bodies tied the two
+agree within 0.03 dB and 0.05 points at tt and within 0.04 dB and 0.01
+points at ss_3v0_hot (four groups a device).
+
+The tap columns of entry 48 widened the gap a little. On that drawing the
+same decks gave the following figures, with the CPU of the merged netlist's
+51 ns full bench at tt (``signoff sim signoff/tramp19.toml full --corner tt
+--samples 0``, user time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the output stage
+     - tt
+     - ss_3v0_hot
+     - CPU, 51 ns at tt
+   * - rc
+     - 18.516, 41.79
+     - 15.893, 30.89
+     -
+   * - merged, one group a device
+     - 18.654, 42.27
+     - 16.009, 31.07
+     - 17.5 s
+   * - merged, two groups a device
+     - 18.622, 42.11
+     - 15.980, 30.96
+     - 22.6 s
+   * - merged, four groups a device
+     - 18.630, 42.27
+     - 16.001, 31.15
+     - 32.8 s
+
+Two groups a device hold the merged netlist within 0.11 dB and 0.32 points
+of the rc netlist at both corners, against the 0.2 dB and 1 point that the
+models configuration needs, and four cost half as much CPU again for no
+closer figure.
+
+52. Separate 2f traps raised the third harmonic
 ===============================================
 
 A series LC of its own from each drain to vss (1.2 nH, its MIM tuned to
@@ -864,7 +864,7 @@ impedance at 3f low. The two traps now share their coil at a node tx, which
 is a virtual ground of the differential mode, so the differential mode sees
 only the MIMs. The third harmonic then came to -44.3 dBc at tt.
 
-61. Trap MIM past the kit's 5 V
+53. Trap MIM past the kit's 5 V
 ===============================
 
 With one MIM from each drain to tx, the MIM carried vddpa and the drain
@@ -876,7 +876,7 @@ that holds the middle at the DC of tx. The upper MIM carries the DC and a
 third of the swing. At +6 dBm it peaks at 4.65 V and the lower one at
 2.15 V (ff_3v6_cold, same kind of copy of the overdrive deck).
 
-62. Fourth harmonic over the row at the ss corners
+54. Fourth harmonic over the row at the ss corners
 ==================================================
 
 With the 2f trap alone the fourth harmonic read -29.2 dBc at ss_3v0_cold
@@ -893,7 +893,7 @@ tx and ty, which moved the 4f zero to 7.23 GHz at ff_3v6_hot
 (``signoff sim signoff/tramp19.toml cm_impedance``). xlt and xcy were
 retuned with them.
 
-63. Thin drain-gate peak at +6 dBm raised by the retuned drain coil
+55. Thin drain-gate peak at +6 dBm raised by the retuned drain coil
 ===================================================================
 
 With the drain coil at 1.3 nH, which gave the most output power at tt
@@ -906,7 +906,8 @@ detunes further at low MIM. The gain at ff_3v6_hot is 15.47 dB against
 16.51 dB without the trap (sparam bench), and it would be 15.92 dB at
 1.3 nH.
 =======
-80. rc rows on the schematic driver
+
+56. rc rows on the schematic driver
 ===================================
 
 The output stage's configuration lists that cell alone, so its decks took
@@ -919,7 +920,7 @@ place of the schematic and shares the list of the other blocks with
 blocks.inc. The decks of signoff/tramp19.toml keep blocks.inc, since that
 configuration puts its own extracted driver in. The driver's two netlists
 were compared at tt on Magic's rc netlist of the output stage with the
-short full-drive deck of entry 81 on KLU (the schematic-driver copy is a
+short full-drive deck of entry 57 on KLU (the schematic-driver copy is a
 scratch deck), and with the sparam deck, as given in the following table.
 
 =========================  ==========  ===========  ===============
@@ -938,7 +939,7 @@ bench now gives 16.3 dB of gain at worst (ss_3v0_hot) and a Rollett k of
 6.5 at worst (ff_3v6_cold), against 17.0 dB and 4.3 with the schematic
 driver in the CI run of 520e617.
 
-81. rc full-drive run most of the CI time
+57. rc full-drive run most of the CI time
 =========================================
 
 The full bench on Magic's rc netlist of the output stage took 28 to 31
@@ -1021,4 +1022,3 @@ ss_3v0_cold   17.642      38.3 %       0.961        0.905
 ff_3v6_cold   19.936      47.1 %       1.463        1.397
 ff_3v6_hot    17.045      33.0 %       1.540        1.477
 ============  ==========  ===========  ===========  ===========
-
