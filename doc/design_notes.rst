@@ -905,7 +905,6 @@ trap's MIMs now hold a larger share of the tank capacitance, so the tank
 detunes further at low MIM. The gain at ff_3v6_hot is 15.47 dB against
 16.51 dB without the trap (sparam bench), and it would be 15.92 dB at
 1.3 nH.
-=======
 
 56. rc rows on the schematic driver
 ===================================
