@@ -904,7 +904,8 @@ The drain coil is 1.2 nH, which gives 1.913 V and 18.59 dBm at tt. The
 trap's MIMs now hold a larger share of the tank capacitance, so the tank
 detunes further at low MIM. The gain at ff_3v6_hot is 15.47 dB against
 16.51 dB without the trap (sparam bench), and it would be 15.92 dB at
-1.3 nH.
+1.3 nH. Entry 58 raised the output stage's idle, after which the coil went
+back to 1.3 nH.
 
 56. rc rows on the schematic driver
 ===================================
@@ -1021,3 +1022,46 @@ ss_3v0_cold   17.642      38.3 %       0.961        0.905
 ff_3v6_cold   19.936      47.1 %       1.463        1.397
 ff_3v6_hot    17.045      33.0 %       1.540        1.477
 ============  ==========  ===========  ===========  ===========
+
+58. Thin drain-gate margin at +6 dBm lost to the distributed gates
+==================================================================
+
+With the gate fingers distributed (entry 49), the taps (entry 48) and the
+trap (entries 52 to 55) in the merged netlist, the overdrive bench read a
+thin drain-gate peak of 1.902 V at ff_3v6_hot_high, over the 1.90 V that
+was planned, and the gain at ff_3v6_hot was 15.37 dB (``signoff sim
+signoff/tramp19.toml full overdrive sparam --corner
+tt,ss_3v0_hot,ff_3v6_hot,ff_3v6_hot_high --samples 0``, extracted core).
+Less gate resistance lets more of the overdrive reach the thin gates. The
+driver's tank shunt or tail could bound the swing, but both would take
+gain that the ff_3v6_hot corner no longer had. The output stage's idle was
+raised instead, from 3.0 to 3.9 mA a half, by a sixth unit in the pfet
+copy into the replica (xmpd). The peak falls where the gate's lowest point
+rises, so the thin gates' DC level moves the drain-gate peak directly,
+while the idle's gm lifts the gain. With the drain coil back at 1.3 nH the
+same runs gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 3.0 mA, 1.2 nH
+     - 3.9 mA, 1.3 nH
+   * - Thin drain-gate peak at +6 dBm, ff_3v6_hot_high
+     - 1.902 V
+     - 1.894 V
+   * - Gain, ff_3v6_hot
+     - 15.37 dB
+     - 18.03 dB
+   * - Output power, ss_3v0_hot
+     - 15.84 dBm
+     - 16.00 dBm
+   * - Drain efficiency at worst
+     - 28.4 % (ff_3v6_hot)
+     - 29.6 % (ss_3v0_hot)
+
+With 3.9 mA and the 1.2 nH coil the peak read 1.880 V, and the power and
+efficiency at ff_3v6_hot 16.94 dBm and 29.5 %. The 1.3 nH coil gives
+32.1 % there for 14 mV of the peak. The quiescent current is 12.8 mA at tt
+with 3.9 mA a half (quiescent bench), against the specification's 30 mA.
+
