@@ -1023,6 +1023,13 @@ ff_3v6_cold   19.936      47.1 %       1.463        1.397
 ff_3v6_hot    17.045      33.0 %       1.540        1.477
 ============  ==========  ===========  ===========  ===========
 
+The figures above are from Magic's own rc netlist with its body line and
+lumped finger gates, before entries 49 and 50 and the trap. On the netlist
+that the rows now run on, ``make rc-window`` put every figure within its
+bound again (largest differences +0.012 dB, +0.063 points and +6.3 mV of
+thin drain-gate peak, all at ff_3v6_hot_high), and the two corners took
+312 CPU s on the 51 ns deck and 193 s on the short one.
+
 58. Thin drain-gate margin at +6 dBm lost to the distributed gates
 ==================================================================
 
