@@ -12,7 +12,7 @@
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
-.param pavs=-25
+.param pavs=-27
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
 
 * Amplifier
@@ -40,38 +40,38 @@ set wr_singlescale
 set wr_vecnames
 
 * Available power in dBm: one step far below compression, five 1.9 dB
-* apart across it, which covers an input 1 dB point from -3 to 4.6 dBm.
+* apart across it, which covers an input 1 dB point from -6.6 to 1.0 dBm.
 * With the output stage's gate paths in the merged netlist the input 1 dB
 * point ran from -2.1 (ss_3v0_cold) to above 3.8 dBm (ff_3v6_hot).
 let steps  = 6
 save v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = -25
+alterparam pavs = -27
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_1.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = -3
+alterparam pavs = -6.6
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_2.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = -1.1
+alterparam pavs = -4.7
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_3.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 0.8
+alterparam pavs = -2.8
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_4.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 2.7
+alterparam pavs = -0.9
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_5.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)
 
-alterparam pavs = 4.6
+alterparam pavs = 1.0
 reset
 tran 2p $&tstop 0 2p
 wrdata compression_6.dat v(out) v(sp) v(inp) v(sn) v(inn) v(vddpa) i(vpa)

@@ -14,7 +14,7 @@
 .option klu
 .include ../spice/tramp19.spice
 
-.param pavs=-25
+.param pavs=-27
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
 
 * Amplifier
@@ -46,32 +46,32 @@ set wr_vecnames
 let thold  = 600n
 save v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = -25
+alterparam pavs = -27
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_1.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = -3
+alterparam pavs = -6.6
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_2.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = -1.1
+alterparam pavs = -4.7
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_3.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 0.8
+alterparam pavs = -2.8
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_4.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 2.7
+alterparam pavs = -0.9
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_5.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
-alterparam pavs = 4.6
+alterparam pavs = 1.0
 reset
 tran 2p $&tstop 0 2p
 wrdata model_steps_6.dat v(out) v(sp) v(sn) i(vpa) i(vcore)

@@ -1072,3 +1072,19 @@ efficiency at ff_3v6_hot 16.94 dBm and 29.5 %. The 1.3 nH coil gives
 32.1 % there for 14 mV of the peak. The quiescent current is 12.8 mA at tt
 with 3.9 mA a half (quiescent bench), against the specification's 30 mA.
 
+
+59. Compression sweep above the 1 dB drop
+=========================================
+
+The first whole sign-off run with the raised idle of entry 58 failed at
+ss_3v0_cold and ff_3v6_cold: the compression bench's first step across
+compression, -3 dBm, already showed more than 1 dB of gain drop, so the
+drop lay between it and the low step, 22 dB away, and the model bench,
+which steps the same drives, failed with it (``signoff run
+signoff/tramp19.toml``, extracted core). The idle's 2.6 dB of gain moved the
+input 1 dB point down. The five steps across compression now run from -6.6
+to +1.0 dBm, 1.9 dB apart, and the low step from -25 to -27 dBm, so it stays
+20 dB under the highest input 1 dB point. ``signoff sim signoff/tramp19.toml
+compression`` at the six corners then put the input 1 dB point between
+-5.08 dBm (ss_3v0_cold) and +0.35 dBm (ff_3v6_hot), inside the steps at
+every corner.
