@@ -876,6 +876,11 @@ that holds the middle at the DC of tx. The upper MIM carries the DC and a
 third of the swing. At +6 dBm it peaks at 4.65 V and the lower one at
 2.15 V (ff_3v6_cold, same kind of copy of the overdrive deck).
 
+The same scratch check on the final circuit, with the idle of entry 58 and
+the 1.3 nH drain coil, read 4.62 V on the upper MIMs, 2.08 V on the lower
+ones and 1.35 V on xcy at ff_3v6_cold, and 4.30 V on the upper MIMs at
+ff_3v6_hot_high, over the overdrive bench's window.
+
 54. Fourth harmonic over the row at the ss corners
 ==================================================
 

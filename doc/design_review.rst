@@ -37,7 +37,7 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        bounded by the tail current.
      - full prints vgs_thin_peak_v, vdg_thin_peak_v and vgd_drv_peak_v,
        held by the rows thin_vgs_peak, thin_vdg_peak and driver_vgd_peak.
-     - Worst 1.61 V (ss_3v0_cold), 1.68 V and 2.96 V (ff_3v6_hot_high),
+     - Worst 1.60 V (ss_3v0_cold), 1.67 V and 2.93 V (ff_3v6_hot_high),
        all met. The same rows hold at +6 dBm (R16).
    * - R2
      - A 150 ohm drain load gives 14.5 dBm at the load, under the 15 dBm
@@ -46,20 +46,20 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
      - 100 ohm differential load through a lattice balun of Z0 = 71 ohm.
      - full prints drain_swing_p_v, drain_swing_n_v and idd_pa_ma, and the
        rows pout and drain_efficiency hold the power.
-     - 16.3 dBm and 32.0 % at ss_3v0_hot, met. 2.02 and 2.02 V per side
-       and 53.5 mA at tt.
+     - 16.0 dBm and 29.6 % at ss_3v0_hot, met. 2.00 and 1.99 V per side
+       and 55.5 mA at tt.
    * - R3
      - The balun is open to common mode at f0, so an imbalance swings both
        drains together and clips one side.
      - Serious
      - Centre-tapped coupled drain coil (k 0.85) keeps the common mode low;
-       cascode gate paths of 12.7 ohm as drawn, a 1.04 ohm resistor body and the
-       gate wiring.
+       cascode gate paths of 11.5 ohm as drawn, a 1.04 ohm resistor body and the
+       gate wiring with distributed fingers.
      - full prints drain_imbalance_pct and cm_swing_v, held under mismatch
        by the row drain_imbalance; the cm_kick bench prints cm_decay_ns, held
        by the row cm_decay.
-     - Imbalance 0.39 % worst of ten samples, decay 0.36 ns worst
-       (ff_3v6_cold), met.
+     - Imbalance 0.18 % worst of ten samples, decay 2.26 ns worst
+       (ss_3v0_cold) with the trap of R25, met.
    * - R4
      - With the follower alone the replica cascode falls into triode, and
        the main quiescent current comes out 1.4 to 2 times too high.
@@ -69,7 +69,7 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        with the source raised.
      - quiescent prints replica_mid_error_mv, held by the rows
        replica_tracking and replica_tracking_mismatch.
-     - 33.1 mV at ff_3v6_hot, 20.5 mV worst of ten samples, met.
+     - 33.1 mV at ff_3v6_hot, 14.7 mV worst of ten samples, met.
    * - R5
      - An aborted transient still writes whole lines, and a reader that
        checks only syntax measures a window that never settled.
@@ -87,9 +87,9 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
      - The planted circuit fault is aimed at the quiescent row at tt and the
        layout fault at LVS. The core is signed off on merged-finger netlists.
      - The CPU table in the README.
-     - The full bench at tt costs about 1.7 times the schematic's CPU on the
-       merged netlist (design note 21). The output stage's rc run costs
-       about 25 CPU minutes a corner and is the longest run of CI (R14).
+     - The full bench at tt costs 15.9 CPU s on the merged netlist with
+       KLU. The output stage's rc run, once the longest run of CI, is now
+       a short deck on KLU (R24).
 
 2. Serious findings of the first cut
 ====================================
@@ -124,11 +124,11 @@ in the same form.
      - The lattice balun passes the drains' common-mode 2f current to the
        load, -18.5 dBc at tt on the first cut.
      - Serious
-     - None yet. The cause is recorded in design note 13.
-     - full prints hd2_dbc, held by the stretch row hd2 (-30 dBc) under ten
-       mismatch samples.
-     - -18.95 dBc worst of ten samples, missed, stretch only, listed in
-       signoff/pending.
+     - The common-mode trap of R25. The cause is recorded in design note 13.
+     - full prints hd2_dbc and hd4_dbc, held by the project rows hd2 and hd4
+       under ten mismatch samples and hd2_corners and hd4_corners.
+     - -37.2 dBc worst of ten samples, -33.4 dBc worst corner
+       (ff_3v6_hot_high), met.
    * - R9
      - A difference row between model and transistors cannot catch a circuit
        slip, because both move together.
@@ -141,9 +141,9 @@ in the same form.
        (faults: 2 of 2 caught).
        ``signoff sim signoff/tramp19.toml model full --corner tt`` on a
        patched copy gave the figures in the next column.
-     - Caught. Patched at tt, on an earlier revision: model gain 14.2 dB,
-       14.9 dBm and 13.3 % at full drive. Unpatched: 18.8 dB at tt, 16.5 dB
-       worst (ff_3v6_hot).
+     - Caught. Patched at tt, on the network with the trap before the idle
+       of design note 58: model gain 12.2 dB. Unpatched: 20.3 dB at tt, and
+       the transistors' gain 18.0 dB worst (ff_3v6_hot).
    * - R10
      - The transistors expand 2.2 dB before compressing, so the model's
        compression row passes a model whose gain is 2 dB wrong.
@@ -154,10 +154,10 @@ in the same form.
        analysis at the bias point. The row bias_hold shows that no bias line
        walks under drive (design notes 23, 26 and 27).
      - The model bench (``tramp19.model_bench``) at every corner.
-     - Met at six corners. Worst 0.12 dB of op1db (ff_3v6_cold), 0.03 dB
-       of AM-AM (ff_3v6_hot_high), 0.04 degrees of AM-PM (tt), 0.07 dB of
-       small-signal gain (ff_3v6_hot_high) and 0.39 mV of bias shift
-       (ff_3v6_cold).
+     - Met at six corners. Worst 0.09 dB of op1db (ff_3v6_cold), 0.04 dB
+       of AM-AM (ff_3v6_hot_high), 0.04 degrees of AM-PM (ff_3v6_cold),
+       0.04 dB of small-signal gain (ss_3v0_cold) and 0.11 mV of bias shift
+       (ff_3v6_hot_high).
    * - R11
      - Magic's one device per finger made the full bench 24.5 times slower
        than the schematic.
@@ -167,7 +167,8 @@ in the same form.
      - signoff matches each merged netlist against the schematic and
        Magic's capacitance before it simulates it, and its pex and lvs
        checks do so in the two analog configurations.
-     - Matched. 1.7 times the schematic's CPU on the full bench at tt.
+     - Matched. The output stage's merged netlist is now reduced from the
+       rc extraction in two finger groups a device (R23).
    * - R12
      - The driver alone gives 4 dB of gain against its 15 dB row, so no
        bench of the block alone could meet it.
@@ -283,10 +284,10 @@ is not built yet.
        full prints the peak drain current held by drain_current_peak
        (120 mA). signoff/tramp19_output_stage.toml runs its rows on Magic's
        rc netlist.
-     - Worst ratio 0.878 (a drain track), met. Peak drain current 105.8 mA
-       (ff_3v6_cold), met. On the rc netlist 15.70 dBm and 29.7 % at worst
-       (ss_3v0_hot) and k 4.3 (ff_3v6_cold) in the CI run, met, 0.6 to
-       1.3 dB under the merged netlist.
+     - Worst ratio 0.878 (a drain track), met. Peak drain current 108.2 mA
+       (ff_3v6_cold), met. On the rc netlist 15.92 dBm and 29.6 % at worst
+       (ss_3v0_hot) and k 20.1 (ff_3v6_cold), met, within 0.09 dB of the
+       merged netlist (R23).
    * - R15
      - With vdd up and no iref the divider held vcg at 2.29 V, the mid nodes
        floated to 1.84 V and peaked at 1.98 V when vddpa stepped on, and vdd
@@ -298,7 +299,7 @@ is not built yet.
      - The off bench (rows off_current, off_bias_lines and five stress rows)
        and the sequencing bench (five stress rows over four supply orders),
        every corner. The startup row.
-     - 0.026 uA worst (ff_3v6_hot_high), thin VDS 0.38 V off and 1.31 V in
+     - 0.026 uA worst (ff_3v6_hot_high), thin VDS 0.36 V off and 1.30 V in
        sequencing at worst, every row met.
    * - R16
      - At +6 dBm available the thin drain-gate peak reached 2.19 V at
@@ -308,8 +309,8 @@ is not built yet.
        the tank shunts bound the swing (design notes 33 to 35 and 43).
      - The overdrive bench (the full deck at +6 dBm) with five stress rows,
        every corner.
-     - Thin VDG 1.91 V at ff_3v6_hot_high and thin VGS 1.77 V at
-       ss_3v0_cold, met.
+     - Thin VDG 1.894 V at ff_3v6_hot_high and thin VGS 1.76 V at
+       ss_3v0_cold, met (R21).
    * - R17
      - vcg took 120 ns to recover from the drive's 25 mV kick, and the full
        bench's window read the thin drain-gate peak 18 mV under its settled
@@ -317,11 +318,12 @@ is not built yet.
      - Serious
      - A loop drives vcg from the divider (design notes 30 and 31), and the
        replica loop's compensation was cut to one MIM (design note 37).
-     - The vcg_loop bench (row vcg_loop_phase_margin) and bias_loop, every
-       corner. A 600 ns copy of the full deck at ff_3v6_hot_high, outside CI
+     - The vcg_loop bench (the specification's row on its phase margin) and
+       bias_loop, every corner. A 600 ns copy of the full deck at ff_3v6_hot_high, outside CI
        (design note 44).
-     - Margins 55.6 and 77.5 degrees at worst. Every window figure within
-       4.2 mV of its settled value, met.
+     - Margins 55.6 and 79.3 degrees at worst, met. The 600 ns run gave
+       every window figure within 4.2 mV of its settled value on the core
+       before R21 and was not repeated.
    * - R18
      - Into a 3:1 load the cascode gate-drain peak reaches 6.03 V at
        ff_3v6_cold.
@@ -344,7 +346,120 @@ is not built yet.
      - None yet.
      - Open.
 
-5. Minor findings
+5. Serious findings of the operating states
+===========================================
+
+The core with its operating states, and the plan for harmonics and control
+logic, were reviewed a fourth time. The following table lists each serious
+finding in the same form. R26 to R28 belong to the control logic, which is
+not built yet. The rc figures come from ``signoff run
+signoff/tramp19_output_stage.toml`` of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 20 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R21
+     - Magic puts each finger's gate at the middle of its poly, R/4 against
+       the distributed R/12, and both netlists carried it at the typical
+       sheet at every corner. With less gate resistance the thin drain-gate
+       peak at +6 dBm passes 1.95 V at ff_3v6_hot_high.
+     - Serious
+     - layout/rc_network.py takes R/6 off each finger and writes the finger
+       poly to follow rp1 and the kit's temperature coefficients, in both
+       netlists (design note 49). The output stage's idle went from 3.0 to
+       3.9 mA a half, and the drain coil back to 1.3 nH (design note 58).
+     - tests/test_rc_network.py (R/12 on a small finger network, and the
+       merge's DC gate path), the overdrive, full, sparam and compression
+       rows at every corner.
+     - Thin gate path 9.17 to 5.67 ohm at the typical sheet. Thin VDG at
+       +6 dBm 1.894 V (ff_3v6_hot_high), gain 18.0 dB worst (ff_3v6_hot),
+       op1db 15.3 dBm worst (ss_3v0_hot), met.
+   * - R22
+     - The bodies reached vss through 10 to 450 ohm in Magic's rc netlist.
+     - Serious
+     - The network is Magic's own line through an undrawn substrate, but the
+       rows had no substrate contact, so tap columns went into every break
+       (design notes 47 and 48). Both netlists tie the bodies to vss (design
+       note 50).
+     - layout/body_path.py on Magic's rc netlist; DRC and LVS of the output
+       stage; the current_density row.
+     - On Magic's line 10.1 to 68.6 ohm, so the 10 ohm aim is unmet and
+       listed in signoff/pending. DRC clean, LVS matched, ratio 0.878.
+   * - R23
+     - The rc rows read 1.0 dB and 5.3 points under the models
+       configuration at tt.
+     - Serious
+     - The rc decks take the merged driver (design note 56). The merged
+       netlist is reduced from the rc network onto two finger groups a
+       device, with its capacitors moved onto the kept nodes (design
+       notes 51 and 52).
+     - The rows of both configurations at tt and ss_3v0_hot.
+     - 18.62 dBm and 40.3 % on the rc netlist against 18.71 dBm and 40.6 %
+       merged at tt, 15.92 dBm and 29.6 % against 16.00 dBm and 29.6 % at
+       ss_3v0_hot, within 0.2 dB and 1 point, met.
+   * - R24
+     - The rc full bench took 28 to 31 CPU minutes a corner, most of CI.
+     - Serious
+     - The rc decks set KLU and the full bench stops at 28 ns (design note
+       57). The bodies no longer sit on Magic's line (design note 50).
+     - ``make rc-window`` at ff_3v6_hot_high and ss_3v0_hot.
+     - Every figure within its bound (largest +0.012 dB, +0.063 points,
+       +6.3 mV). 96 CPU s a corner on the short deck, and the whole
+       configuration's run took 100 s of wall time.
+   * - R25
+     - The lattice balun passed the drains' common-mode 2f current, -17.8
+       to -21.8 dBc at the load.
+     - Serious
+     - A common-mode trap from both drains through MIM stacks to a shared
+       node, with zeros at 2f and 4f to vss, and the drain coil retuned
+       (design notes 52 to 55).
+     - Rows hd2_corners and hd4_corners at every corner, hd2 and hd4 under
+       ten samples, the hd3 stretch row, the cm_impedance bench.
+     - hd2 -33.4 dBc (ff_3v6_hot_high), hd4 -33.7 dBc (ss_3v0_cold), and
+       under mismatch -37.2 and -39.1 dBc. hd3 -45.4 dBc, met. Drain
+       efficiency fell by 2 to 8 points with the trap (design note 58).
+   * - R26
+     - A fold-back acting on a stale ovp flag stops two levels too low.
+     - Serious
+     - Not built. The control logic comes after stepped power.
+     - None yet.
+     - Open.
+   * - R27
+     - Trip rules collide on the clock of tx_en's rise, and the cap cannot
+       reach off.
+     - Serious
+     - Not built.
+     - None yet.
+     - Open.
+   * - R28
+     - vccd powering up with the logic in a random state transmits at full
+       power.
+     - Serious
+     - Not built.
+     - None yet.
+     - Open.
+   * - R29
+     - A 2f trap detuned by the MIM corners leaves too much residual, or
+       resonates with the drains.
+     - Serious
+     - The drains' own common-mode impedance at 2f is inductive at every
+       corner, so the zeros sit at low MIM, where the trap tunes highest,
+       and its residual stays inductive elsewhere. Each MIM is a stack with
+       its middle held at the DC of the shared node (design notes 52 and
+       53).
+     - The cm_impedance bench, and the hd2 and hd4 rows.
+     - zcm_2f 0.59 ohm at low MIM (ff_3v6_hot), met. The upper MIM of each
+       stack peaks at 4.62 V at +6 dBm (ff_3v6_cold, scratch copy of the
+       overdrive deck that saves the stack nodes), under the kit's 5 V.
+
+6. Minor findings
 =================
 
 The minor findings are folded into the benches. The start-up bench takes its
