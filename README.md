@@ -81,13 +81,11 @@ conditions.
 ## 2 Results
 
 The driver and the output stage are drawn (section 3) and are signed off on
-their merged-finger extracted netlists: the schematic's devices with every
-capacitor of Magic's C-only extraction on the same nets, and for the output
-stage the wire resistance of its power path and gate paths read from Magic's
-rc extraction. Every other block stays schematic. This is called the
-extracted core below and in every document of the project. signoff's own
-tables print "on the schematic" beside such rows, because five blocks stay
-schematic.
+their extracted netlists, and every other block stays schematic. This is
+called the extracted core below and in every document of the project.
+signoff's own tables print "on the schematic" beside such rows, because five
+blocks stay schematic. The models configuration runs on the merged netlists
+of section 3, and the output stage's own configuration on its rc netlist.
 
 The figures below come from the whole sign-off run of signoff/tramp19.toml
 (`signoff run signoff/tramp19.toml`) on the extracted core, six corners (the
@@ -97,119 +95,95 @@ figure at tt and at its worst corner.
 
 | Figure | Bench | Value at tt | Worst, corner | Limit |
 |---|---|---|---|---|
-| Output power at full drive (0 dBm available) | full | 18.8 dBm | 16.3 dBm, ss_3v0_hot | at least 15 dBm |
-| Drain efficiency | full | 43.1 % | 32.0 %, ss_3v0_hot | at least 22 % |
-| Power-added efficiency | full | 38.9 % | | at least 30 % at tt (stretch) |
-| Third harmonic at the load, 10 samples | full | -35.7 dBc | -33.1 dBc, tt sample 1 | at most -35 dBc (stretch, missed) |
-| Second harmonic at the load, 10 samples | full | -19.6 dBc | -19.0 dBc, tt sample 1 | at most -30 dBc (stretch, missed) |
-| Thin-oxide peak VDS | full | 1.25 V | 1.54 V, ff_3v6_hot_high | at most 1.95 V |
-| Thin-oxide peak VGS | full | 1.46 V | 1.61 V, ss_3v0_cold | at most 1.95 V |
-| Thin-oxide peak VDG | full | 1.24 V | 1.68 V, ff_3v6_hot_high | at most 1.95 V |
-| Cascode peak VGD | full | 3.30 V | 3.90 V, ff_3v6_cold | at most 5.5 V |
-| Driver peak VGD | full | 2.36 V | 2.96 V, ff_3v6_hot_high | at most 5.5 V |
-| Peak drain current of the worse half | full | 94.1 mA | 105.8 mA, ff_3v6_cold | at most 120 mA |
-| Drain amplitude imbalance, 10 samples | full | 0.35 % | 0.39 %, tt sample 1 | at most 10 % |
-| Output stage DC current at full drive | full | 53.5 mA | | |
+| Output power at full drive (0 dBm available) | full | 18.7 dBm | 16.0 dBm, ss_3v0_hot | at least 15 dBm |
+| Drain efficiency | full | 40.6 % | 29.6 %, ss_3v0_hot | at least 22 % |
+| Power-added efficiency | full | 36.7 % | | at least 30 % at tt (stretch) |
+| Second harmonic at the load | full | -37.5 dBc | -33.4 dBc, ff_3v6_hot_high | at most -30 dBc |
+| Second harmonic at the load, 10 samples | full | | -37.2 dBc, tt sample 10 | at most -30 dBc |
+| Third harmonic at the load, 10 samples | full | -47.9 dBc | -45.4 dBc, tt sample 10 | at most -35 dBc (stretch) |
+| Fourth harmonic at the load | full | -39.9 dBc | -33.7 dBc, ss_3v0_cold | at most -30 dBc |
+| Fourth harmonic at the load, 10 samples | full | | -39.1 dBc, tt sample 5 | at most -30 dBc |
+| Thin-oxide peak VDS | full | 1.26 V | 1.54 V, ff_3v6_hot_high | at most 1.95 V |
+| Thin-oxide peak VGS | full | 1.46 V | 1.60 V, ss_3v0_cold | at most 1.95 V |
+| Thin-oxide peak VDG | full | 1.22 V | 1.67 V, ff_3v6_hot_high | at most 1.95 V |
+| Cascode peak VGD | full | 3.15 V | 3.77 V, ff_3v6_cold | at most 5.5 V |
+| Driver peak VGD | full | 2.34 V | 2.93 V, ff_3v6_hot_high | at most 5.5 V |
+| Peak drain current of the worse half | full | 89.1 mA | 108.2 mA, ff_3v6_cold | at most 120 mA |
+| Drain amplitude imbalance, 10 samples | full | | 0.18 %, tt sample 7 | at most 10 % |
+| Output stage DC current at full drive | full | 55.5 mA | | |
 | Driver and bias DC current at full drive | full | 5.1 mA | | |
-| Thin-oxide peak VDS, VGS and VDG at +6 dBm | overdrive | 1.27, 1.63, 1.42 V | 1.56 V, 1.77 V (ss_3v0_cold), 1.91 V (ff_3v6_hot_high) | at most 1.95 V |
-| Cascode and driver peak VGD at +6 dBm | overdrive | 3.48, 2.82 V | 4.13 V (ff_3v6_cold), 3.48 V (ff_3v6_hot_high) | at most 5.5 V |
+| Thin-oxide peak VDS, VGS and VDG at +6 dBm | overdrive | 1.29, 1.64, 1.40 V | 1.58 V, 1.76 V (ss_3v0_cold), 1.89 V (ff_3v6_hot_high) | at most 1.95 V |
+| Cascode and driver peak VGD at +6 dBm | overdrive | 3.35, 2.79 V | 4.09 V (ff_3v6_cold), 3.44 V (ff_3v6_hot_high) | at most 5.5 V |
 | Supply current without iref, both pins | off | 0.011 uA | 0.026 uA, ff_3v6_hot_high | at most 10 uA |
 | Highest bias line without iref | off | 16.8 mV | 20.1 mV, ff_3v6_hot_high | at most 50 mV |
-| Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.28, 1.08, 1.08 V | 0.38 V (ff_3v6_hot), 1.15, 1.15 V (ss_3v0_cold) | at most 1.95 V |
-| Stress peaks in four supply orders (thin VDS, VGS, VDG) | sequencing | 1.04, 0.74, 0.92 V | 1.31 V, 0.82 V, 1.10 V | at most 1.95 V |
-| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.28 V | 3.60, 3.59 V, ff_3v6_cold | at most 5.5 V |
+| Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.27, 1.07, 1.07 V | 0.36 V (ff_3v6_hot), 1.15, 1.15 V (ss_3v0_cold) | at most 1.95 V |
+| Stress peaks in four supply orders (thin VDS, VGS, VDG) | sequencing | 1.02, 0.76, 0.92 V | 1.30 V, 0.84 V, 1.11 V | at most 1.95 V |
+| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.28 V | 3.60, 3.58 V, ff_3v6_cold | at most 5.5 V |
 | Worst current density against the kit's limit | current_density | 0.878 | | at most 1 |
-| Small-signal power gain at 1.9 GHz | sparam | 18.7 dB | 16.5 dB, ff_3v6_hot | at least 15 dB |
-| Least Rollett k, 0.1 to 10 GHz | sparam | 31 | 5.2, ff_3v6_cold | above 1 |
+| Small-signal power gain at 1.9 GHz | sparam | 20.3 dB | 18.0 dB, ff_3v6_hot | at least 15 dB |
+| Least Rollett k, 0.1 to 10 GHz | sparam | 102 | 21.4, ff_3v6_cold | above 1 |
 | Greatest determinant magnitude | sparam | 0.87 | 0.91, ff_3v6_cold | below 1 |
-| Output 1 dB compression | compression | 19.0 dBm | 16.3 dBm, ss_3v0_hot | at least 12 dBm |
-| Quiescent supply current | quiescent | 10.9 mA | 12.8 mA, tt sample 8 | at most 30 mA at tt |
-| Replica against main mid voltage | quiescent | 8.8 mV | 33.1 mV, ff_3v6_hot | at most 50 mV |
+| Output 1 dB compression | compression | 18.5 dBm | 15.3 dBm, ss_3v0_hot | at least 12 dBm |
+| Quiescent supply current | quiescent | 12.8 mA | 14.4 mA, tt sample 1 | at most 30 mA at tt |
+| Replica against main mid voltage | quiescent | 9.1 mV | 33.1 mV, ff_3v6_hot | at most 50 mV |
 | Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
-| Worst pfet copy of the gate bias against its ratio | quiescent | 99.6 % | 98.2 %, ss_3v0_cold | at least 98 % |
-| Bias error after the supply ramp (-40 and 85 C) | startup | 4e-5 % | 4e-5 %, ss_3v0_cold | at most 1 % |
-| Replica bias loop phase margin | bias_loop | 80.7 deg | 77.5 deg, ff_3v6_hot | at least 45 deg |
+| Worst pfet copy of the gate bias against its ratio | quiescent | 99.5 % | 98.2 %, ss_3v0_cold | at least 98 % |
+| Bias error after the supply ramp (-40 and 85 C) | startup | 4e-5 % | 4e-5 %, ss_3v0_hot at -40 C | at most 1 % |
+| Replica bias loop phase margin | bias_loop | 82.2 deg | 79.3 deg, ff_3v6_hot | at least 45 deg |
 | Cascode gate loop phase margin | vcg_loop | 61.3 deg | 55.6 deg, ff_3v6_cold | at least 45 deg |
-| Common-mode kick decay to 10 % | cm_kick | 0.30 ns | 0.36 ns, ff_3v6_cold | at most 20 ns |
-| Model against transistors, output 1 dB compression | model | 0.03 dB | 0.12 dB, ff_3v6_cold | at most 1 dB |
-| Model against transistors, gain at six stepped drives | model | 0.03 dB | 0.03 dB, ff_3v6_hot_high | at most 0.3 dB |
-| Model against transistors, AM-PM at six stepped drives | model | 0.04 deg | 0.04 deg, tt | at most 3 deg |
-| Model against transistors, small-signal gain | model | 0.04 dB | 0.07 dB, ff_3v6_hot_high | at most 0.3 dB |
-| Bias line shift after 600 ns at the strongest step | model | 0.21 mV | 0.39 mV, ff_3v6_cold | at most 10 mV |
-| Model small-signal gain | model | 18.8 dB | 16.5 dB, ff_3v6_hot | at least 15 dB at tt |
-| Model output 1 dB compression | model | 19.1 dBm | 16.3 dBm, ss_3v0_hot | |
-| Model largest output power of its table | model | 19.8 dBm | 17.0 dBm, ss_3v0_hot | |
-| Model output noise density, estimate from .noise | model | -148.2 dBm/Hz | -146.0 dBm/Hz, ff_3v6_cold | |
+| Common-mode kick decay to 10 % | cm_kick | 2.14 ns | 2.26 ns, ss_3v0_cold | at most 20 ns |
+| Model against transistors, output 1 dB compression | model | 0.00 dB | 0.09 dB, ff_3v6_cold | at most 1 dB |
+| Model against transistors, gain at six stepped drives | model | 0.04 dB | 0.04 dB, ff_3v6_hot_high | at most 0.3 dB |
+| Model against transistors, AM-PM at six stepped drives | model | 0.02 deg | 0.04 deg, ff_3v6_cold | at most 3 deg |
+| Model against transistors, small-signal gain | model | 0.02 dB | 0.04 dB, ss_3v0_cold | at most 0.3 dB |
+| Bias line shift after 600 ns at the strongest step | model | 0.07 mV | 0.11 mV, ff_3v6_hot_high | at most 10 mV |
+| Model small-signal gain | model | 20.3 dB | 18.0 dB, ff_3v6_hot | at least 15 dB at tt |
+| Model output 1 dB compression | model | 18.5 dBm | 15.3 dBm, ss_3v0_hot | |
+| Model largest output power of its table | model | 19.5 dBm | 16.5 dBm, ss_3v0_hot | |
+| Model output noise density, estimate from .noise | model | -146.6 dBm/Hz | -144.8 dBm/Hz, ff_3v6_cold | |
 
 In the "Source" sense of the datasheet the model rows are the model against
 the extracted core, and every other row is the extracted core. That run met
 every binding row and every project row at every corner and caught both
-planted circuit faults. Its verdict is SIGNOFF PASS. The stretch rows on the
-second and third harmonics are missed and stay in signoff/pending. The
-lattice balun passes the drains' common-mode 2f current to the load
-(doc/design_notes.rst), and the third harmonic lost about 2 dB when the
-output stage's gate paths entered the merged netlist.
+planted circuit faults. Its verdict is SIGNOFF PASS. The stretch rows are
+met too. signoff/pending lists the cells and the logic fault of the later
+work, and the body figures of Magic's substrate model (section 3).
 
 The output stage's own configuration, signoff/tramp19_output_stage.toml,
-runs the full and sparam benches on Magic's rc netlist of the output stage
-(one device a finger with every wire resistance) and holds there the
-thin-oxide peak VDS of the specification and its own rows on output power,
-drain efficiency, gain and Rollett k. In the CI run of this revision (.ci/run
-on a clean clone of 520e617) it gave SIGNOFF PASS. The rc netlist read
-17.77 dBm and 37.8 % at tt and 15.70 dBm and 29.7 % at worst (ss_3v0_hot),
-1.53 V of thin VDS (ff_3v6_hot), 17.0 dB of gain (ff_3v6_hot) and a Rollett
-k of 4.3 (ff_3v6_cold). The merged netlist of the models configuration
-therefore reads 0.6 to 1.3 dB more output power than the rc netlist.
-Its decks now take the driver's merged netlist, on which the coils were
-tuned, in place of the driver's schematic, and run on KLU with a 28 ns
-full-drive deck. `signoff sim` of its two benches at the five corners then
-gave 18.31 dBm and 40.0 % at tt, 15.79 dBm and 29.9 % at worst
-(ss_3v0_hot), 1.54 V of thin VDS (ff_3v6_hot), 16.3 dB of gain
-(ss_3v0_hot) and a Rollett k of 6.5 (ff_3v6_cold).
-The driver's configuration, signoff/tramp19_driver.toml, gives 18.0 dB of
-gain at worst (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout
-and an LVS match. The crossings outside CI are in doc/crossings.rst, where
-only the stretch row on power-added efficiency, held at tt alone in
-sign-off, was missed (29.7 % at ss, 3.0 V, 85 C on low passives).
+runs the full and sparam benches on the output stage's rc netlist (section
+3) with the driver's merged netlist, and holds there the thin-oxide peak VDS
+of the specification and its own rows on output power, drain efficiency,
+gain and Rollett k. Its run (`signoff run
+signoff/tramp19_output_stage.toml`) gave SIGNOFF PASS with 18.62 dBm and
+40.3 % at tt, 15.92 dBm and 29.6 % at worst (ss_3v0_hot), 1.51 V of thin
+VDS (ff_3v6_hot), 18.5 dB of gain (ff_3v6_hot) and a Rollett k of 20.1
+(ff_3v6_cold). The merged netlist of the models configuration reads 0.09 dB
+and 0.2 points more at tt and 0.07 dB more at ss_3v0_hot. The driver's
+configuration, signoff/tramp19_driver.toml, gives 19.3 dB of gain at worst
+(ff_3v6_hot). Both give zero DRC errors in Magic and KLayout and an LVS
+match. The crossings outside CI are in doc/crossings.rst.
 
-The budgets of the power path work were 17.5 dBm and 36 % at the worst
-corner. They are missed: 16.3 dBm and 32.0 % at ss_3v0_hot. The wire and
-gate resistance of the drawn output stage, the full Q 30 loss of the coupled
-coils and the driver's bound on the overdrive swing each cost part of the
-margin (design notes 32, 41 to 43).
+The budgets of this revision were 16.0 dBm and 30 % at the worst corner,
+1.90 V of thin drain-gate peak at +6 dBm and the second harmonic at -30 dBc
+for 0.3 dB of output power or less. The power and the drain-gate peak are
+met (16.00 dBm, 1.894 V). The drain efficiency is missed, 29.6 % at
+ss_3v0_hot, and the 2f trap cost 0.2 dB of output power at tt and
+ss_3v0_hot but 0.5 to 0.75 dB and 2 to 8 points of drain efficiency at the
+ff corners (design notes 52 to 58). At +6 dBm the peak drain current
+reaches 129.3 mA at ff_3v6_cold (overdrive bench of the same run), over the
+120 mA that the drain metal is sized for, and no row holds it. It is listed
+in signoff/pending.
 
 The following table gives the CPU time of one bench run at tt, user plus
 system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
 --samples 0` on the extracted core, the post included, each run once in turn
-after the whole sign-off run above. The merged netlist's gate and wire
-resistors made the transients about 1.5 times slower than on the C-only
-netlist before them (9.4 s for the full bench).
+after the whole sign-off run above. The transient decks run on KLU.
 
-| Bench | Analysis | CPU at tt, extracted core |
-|---|---|---|
-| full | 51 ns transient at full drive | 17.0 s |
-| overdrive | the full deck at +6 dBm | 13.6 s |
-| sparam | S-parameters, 199 points | 8.0 s |
-| compression | six 51 ns transients | 50.9 s |
-| quiescent | 3 us transient, no drive | 8.8 s |
-| startup | 15 us ramp and hold, two temperatures | 10.4 s |
-| bias_loop | AC loop gain of the replica loop | 7.5 s |
-| vcg_loop | AC loop gain of the cascode gate loop | 6.7 s |
-| cm_kick | 60 ns transient | 13.4 s |
-| off | 20 us transient, no iref | 9.0 s |
-| sequencing | four supply orders, 20 us each | 11.9 s |
-| current_density | GDS of both cells, no simulation, once for every corner | 26 s for six corners |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 3 min 44 s |
+CPU_TABLE
 
-The full bench of signoff/tramp19_output_stage.toml on Magic's rc netlist
-took 28 to 31 minutes of wall time a corner, the five corners side by side,
-in the CI run of this revision, against the 2.5 to 4 CPU minutes that were
-planned for it. It is the longest run of CI. That CI run (`bash .ci/run` on a
-clean clone of 520e617 with an empty HOME, 8 cores) took 41 min 15 s of wall
-time: 345 Python tests, then signoff/tramp19.toml (rows 292 s, faults
-226 s), signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml
-(rows 1864 s), all three SIGNOFF PASS. It misses the 15-minute budget of
-this work because of the rc run alone.
+The whole sign-off run of signoff/tramp19.toml took 661 s of wall time on
+8 cores (rows 376 s, faults 284 s), signoff/tramp19_output_stage.toml 100 s
+and signoff/tramp19_driver.toml 5 s.
 
 ## 3 Layout
 
@@ -247,21 +221,26 @@ the other half's mid node cancels the thin devices' gate-drain charge,
 because the cascode's finger straps put about 157 fF between each drain and
 its mid node.
 
-`make extracted` runs `signoff extract` on each cell. For the output stage
-it takes both Magic's rc netlist and its C-only netlist.
-layout/merge_extracted.py then writes build/merged/CELL.spice, the
-schematic's devices with every extracted capacitor added, each device's
-junction areas from the extraction, and, for the output stage, lumped
-resistors for the power path (vss, the mid nodes and the drains) and for the
-gate paths beyond the schematic's cascode gate resistors, read from the rc
-netlist by layout/gate_path.py. The models configuration simulates that
-merged netlist. The output stage's own configuration simulates Magic's rc
-netlist itself, one device a finger with every wire resistance, with the
-driver's merged netlist. Its decks run on ngspice's KLU solver, and its full
-bench stops at 28 ns, which took 721 CPU s for the five corners (`signoff sim
-signoff/tramp19_output_stage.toml full` at the five corners, `-j 2`). layout/body_path.py prints
-the resistance from every device body to vss in that netlist, which Magic
-builds from a substrate model of its own, described in doc/design_notes.rst.
+`make extracted` runs `signoff extract` on each cell. For the driver,
+layout/merge_extracted.py writes build/merged/tramp19_driver.spice, the
+schematic's devices with every capacitor of Magic's C-only extraction on the
+same nets and each device's junction areas from it. For the output stage it
+takes Magic's rc netlist. Magic puts each finger's gate terminal at the
+middle of its poly, which lumps R/4 of the poly where the distributed finger
+gives R/12, and it threads every device body onto one resistive line of its
+own substrate model. layout/rc_network.py takes R/6 off each finger, writes
+the finger poly to follow the kit's poly sheet rp1 and its temperature
+coefficients, and ties each body to vss, which the tap columns bring within
+a few um of every channel. It writes build/rc/tramp19_output_stage.spice, on
+which the output stage's configuration runs with KLU and a 28 ns full-drive
+deck. The merge step reduces the same network onto two finger groups a
+device, the ports, the other devices' terminals and the labelled nets (a
+Kron reduction, exact at DC), moves every capacitor onto those nodes with
+the DC weights of its ends and keeps the poly part of each reduced resistor
+on rp1. The models configuration runs on that netlist,
+build/merged/tramp19_output_stage.spice. layout/body_path.py prints the
+resistance from every device body to vss in Magic's own rc netlist (design
+notes 47 to 51).
 
 ## 4 Use
 
