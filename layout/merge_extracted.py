@@ -336,14 +336,6 @@ def finger_groups(devices, fingers, networks, groups):
     return instances, dummies
 
 
-def driving_points(resistors, anchor, nodes):
-    """Resistance from anchor to each node alone."""
-    figures = {}
-    for node in nodes:
-        figures[node] = rc_network.path_ohm(resistors, anchor, [node])
-    return figures
-
-
 def merge_rc(schematic, rc_path, out, cell, groups):
     """Schematic devices in finger groups on a reduction of the rc netlist."""
     ports, nets, body = read_schematic(schematic, cell)
@@ -386,7 +378,7 @@ def merge_rc(schematic, rc_path, out, cell, groups):
         if anchor is None:
             raise MergeError(f"gate net {net} has neither port nor device terminal to reach it from")
         nodes = {finger.gate: None for finger in network.fingers if rc_network.base(finger.gate) == net}
-        figures = driving_points(resistors, anchor, list(nodes))
+        figures = rc_network.driving_points(resistors, anchor, list(nodes))
         paths[net] = {finger: figures[finger.gate] for finger in network.fingers if finger.gate in figures}
     instances, dummies = finger_groups(devices, network.fingers, paths, groups)
 

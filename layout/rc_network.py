@@ -13,7 +13,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?f?$", re.IGNORECASE)
 POLY = "sky130_fd_pr__res_generic_po"
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5")
 
@@ -328,6 +328,42 @@ def _reaching(resistors, kept):
                 reached.add(other)
                 stack.append(other)
     return reached
+
+
+def driving_points(resistors, port, nodes):
+    """Resistance from port to each node alone, the other nodes left open."""
+    reached = _reaching(resistors, {port})
+    cut = sorted(node for node in nodes if node not in reached)
+    if cut:
+        raise NetworkError(f"no resistive path from {port} to {', '.join(cut[:5])}")
+    inner = sorted(reached - {port})
+    index = {node: position for position, node in enumerate(inner)}
+    rows, cols, values = [], [], []
+    for resistor in resistors:
+        if resistor.first not in reached or resistor.first == resistor.second:
+            continue
+        conductance = 1.0 / resistor.ohm
+        for first, second in ((resistor.first, resistor.second), (resistor.second, resistor.first)):
+            if first == port:
+                continue
+            rows += [index[first]]
+            cols += [index[first]]
+            values += [conductance]
+            if second != port:
+                rows += [index[first]]
+                cols += [index[second]]
+                values += [-conductance]
+    wanted = [node for node in nodes if node != port]
+    figures = {node: 0.0 for node in nodes if node == port}
+    if wanted:
+        solver = splu(coo_matrix((values, (rows, cols)), shape=(len(inner), len(inner))).tocsc())
+        injections = np.zeros((len(inner), len(wanted)))
+        for column, node in enumerate(wanted):
+            injections[index[node], column] = 1.0
+        voltages = solver.solve(injections)
+        for column, node in enumerate(wanted):
+            figures[node] = float(voltages[index[node], column])
+    return figures
 
 
 def path_ohm(resistors, port, targets):

@@ -133,9 +133,15 @@ def test_rc_decks_take_the_extracted_driver_on_klu(deck):
 
 
 @pytest.mark.parametrize("deck", MODELS_DECKS)
-def test_models_decks_keep_the_schematic_driver_on_sparse(deck):
+def test_models_decks_keep_the_schematic_driver(deck):
     lines = cards((BENCHES / deck).read_text())
     assert includes(lines)[0] == "blocks.inc"
+
+
+def test_noise_deck_keeps_the_default_solver():
+    # KLU breaks .noise
+    lines = cards((BENCHES / "model_small.sp").read_text())
+    assert any(card.lower().startswith("noise") or " noise " in card.lower() for card in lines)
     assert not any("klu" in card.lower() for card in lines)
 
 

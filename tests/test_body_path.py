@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import body_path  # noqa: E402
-from gate_path import PathError, read_network  # noqa: E402
+from rc_network import NetworkError, read  # noqa: E402
 
 RC = Path(__file__).parent / "cases" / "body_rc.spice"
 CASES = Path(__file__).parent / "cases"
@@ -24,8 +24,7 @@ def broken(tmp_path, old, new):
 
 
 def test_each_body_with_the_others_open():
-    resistors, _, _ = read_network(RC, 48.2)
-    ohms = body_path.body_ohms(resistors, body_path.read_bodies(RC), "vss")
+    ohms = body_path.body_ohms(read(RC), "vss")
     # 4 ohm against 8 + 24, 24 against 8 + 4, and 30 in series with the last
     assert ohms["X0"] == pytest.approx(4 * 32 / 36)
     assert ohms["X1"] == pytest.approx(8.0)
@@ -46,19 +45,18 @@ def test_figures(capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("Rw3 vss__2 vss__3 30", "", "no resistive path"),
     ("Rw1 vss__1 vss__2 8", "Rw1 vss__1 vss__2 8x", "no number"),
-    ("Rw1 vss__1 vss__2 8", "Rw1 vss__1 vss__2 -8", "of -8.0 ohm"),
-    ("X1 mid__2 in__2 vss__1 vss__2 ", "X1 mid__2 in__2 vss__2 ", "not 4"),
+    ("Rw1 vss__1 vss__2 8", "Rw1 vss__1 vss__2 -8", "resistor of -8.0 ohm"),
+    ("X1 mid__2 in__2 vss__1 vss__2 ", "X1 mid__2 in__2 vss__2 ", "MOS line cannot be parsed"),
 ])
 def test_refusals(tmp_path, old, new, message):
     path = broken(tmp_path, old, new)
-    with pytest.raises(PathError, match=message):
-        resistors, _, _ = read_network(path, 48.2)
-        body_path.body_ohms(resistors, body_path.read_bodies(path), "vss")
+    with pytest.raises(NetworkError, match=message):
+        body_path.body_ohms(read(path), "vss")
 
 
 def test_wrong_port_fails(capsys):
     assert body_path.main([str(RC), "--port", "gnd"]) == 1
-    assert "port gnd has no resistor" in capsys.readouterr().err
+    assert "no resistive path from gnd" in capsys.readouterr().err
 
 
 def test_netlist_without_devices_fails(tmp_path, capsys):
@@ -66,7 +64,7 @@ def test_netlist_without_devices_fails(tmp_path, capsys):
     path.write_text("\n".join(line for line in RC.read_text().splitlines()
                               if not line.startswith(("X", "+"))) + "\n")
     assert body_path.main([str(path)]) == 1
-    assert "no MOS device" in capsys.readouterr().err
+    assert "no MOS finger" in capsys.readouterr().err
 
 
 def test_c_only_netlist_fails(capsys):

@@ -302,7 +302,7 @@ listed in signoff/pending.
 | benches/ | ngspice decks of the sign-off benches, the bench conditions that every deck reads (conditions.inc), the block lists (blocks.inc, and blocks_rc.inc with the driver extracted), and the bodies of the full-drive decks (drive.inc) and the sparam decks (sparam.inc) |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
-| layout/ | Layout scripts of the drawn cells, the merged-netlist step, the gate-path reader of the rc netlist, the current-density check and the picture renderer |
+| layout/ | Layout scripts of the drawn cells, the rc netlist with distributed gate fingers (rc_network.py), the merged-netlist step, the gate-path and body-path readers of the rc netlist, the current-density check and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
 | rc_window/ | Configuration and comparison of the short rc window against the 51 ns deck, run outside CI |
