@@ -12,21 +12,15 @@ from pathlib import Path
 
 import rc_network
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-          "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.IGNORECASE)
-
-
 class MergeError(Exception):
     pass
 
 
 def value(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise MergeError(f"{where}: '{text}' is no number")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return rc_network.number(text, where)
+    except rc_network.NetworkError as error:
+        raise MergeError(str(error)) from None
 
 
 def logical_lines(path):
