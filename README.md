@@ -6,8 +6,9 @@ for the transmit path of a cordless-handset radio. It delivers at least
 its output stage is a thin-oxide nfet_01v8 under an nfet_g5v0d10v5 cascode,
 with no tail source, biased just above threshold so that the supply current
 follows the drive. A differential driver on a mirrored tail bounds the
-thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
-100 ohm between the drains.
+thin-oxide gate swing, a lattice balun turns the 50 ohm load into
+100 ohm between the drains, and a common-mode trap keeps the drains' second
+and fourth harmonics off the load.
 
 ## 1 Block diagram
 
@@ -20,8 +21,10 @@ thin-oxide gate swing, and a lattice balun turns the 50 ohm load into
  inp --||--+-- [pair 280/0.5] -- drv_dp --||--+-- [M1 400/0.15]-midp-[M2]-- pa_dp --||--+
            65                                                                   [lattice balun]-- out 50 ohm
  inn --||--+-- [pair 280/0.5] -- drv_dn --||--+-- [M1 400/0.15]-midn-[M2]-- pa_dn --||--+
-           |         |                       |                 |
-          vgd   [tail 700/0.5] vtb            vgo               vcg --[cascode bias: 23.6 pF MIM bank]
+           |         |                       |                 |                  |
+          vgd   [tail 700/0.5] vtb            vgo               vcg               [2f and 4f common-mode trap to vss]
+                                                                |
+                                                    [cascode bias: 23.6 pF MIM bank]
 
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop,  --> vgd vtb vgo
                  vcg loop on a 0.636 divider of vdd switched by iref]          --> vcg
@@ -55,7 +58,7 @@ table.
 | Pin | Type | Description |
 |---|---|---|
 | vdd | Supply | Core supply, 3.0 to 3.6 V. Feeds the driver tanks and the gate bias, which holds the cascode gates at 0.636 of vdd while iref flows. |
-| vddpa | Supply | Output-stage supply, held at the vdd voltage in every testbench. Feeds both drains through the centre tap of the coupled drain coil. |
+| vddpa | Supply | Output-stage supply, held at the vdd voltage in every testbench. Feeds both drains through the centre tap of the coupled drain coil, 1.3 nH a half. |
 | vss | Ground | Ground, and the only net that taps the substrate. |
 | inp | RF input | Positive RF input, AC-coupled, 65 ohm to the driver gate bias, so 130 ohm differential with inn, for a 100 ohm differential source. |
 | inn | RF input | Negative RF input, AC-coupled, 65 ohm to the driver gate bias. |
@@ -177,9 +180,25 @@ in signoff/pending.
 The following table gives the CPU time of one bench run at tt, user plus
 system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
 --samples 0` on the extracted core, the post included, each run once in turn
-after the whole sign-off run above. The transient decks run on KLU.
+after the whole sign-off run above, while the crossings and the records ran
+on two other cores. The transient decks run on KLU.
 
-CPU_TABLE
+| Bench | Analysis | CPU at tt, extracted core |
+|---|---|---|
+| full | 51 ns transient at full drive | 17.7 s |
+| overdrive | the full deck at +6 dBm | 16.7 s |
+| sparam | S-parameters, 199 points | 8.8 s |
+| compression | six 51 ns transients | 1 min 3 s |
+| quiescent | 3 us transient, no drive | 7.0 s |
+| startup | 15 us ramp and hold, two temperatures | 7.8 s |
+| bias_loop | AC loop gain of the replica loop | 6.2 s |
+| vcg_loop | AC loop gain of the cascode gate loop | 6.7 s |
+| cm_kick | 60 ns transient | 10.8 s |
+| cm_impedance | AC common-mode impedance of the drains and the trap, no rows | 6.3 s |
+| off | 20 us transient, no iref | 8.1 s |
+| sequencing | four supply orders, 20 us each | 12.3 s |
+| current_density | GDS of both cells, no simulation | 5.2 s |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 4 min 40 s |
 
 The whole sign-off run of signoff/tramp19.toml took 661 s of wall time on
 8 cores (rows 376 s, faults 284 s), signoff/tramp19_output_stage.toml 100 s
@@ -233,7 +252,8 @@ the finger poly to follow the kit's poly sheet rp1 and its temperature
 coefficients, and ties each body to vss, which the tap columns bring within
 a few um of every channel. It writes build/rc/tramp19_output_stage.spice, on
 which the output stage's configuration runs with KLU and a 28 ns full-drive
-deck. The merge step reduces the same network onto two finger groups a
+deck, about 96 CPU s a corner (`make rc-window`, which also holds that deck
+to the 51 ns one). The merge step reduces the same network onto two finger groups a
 device, the ports, the other devices' terminals and the labelled nets (a
 Kron reduction, exact at DC), moves every capacitor onto those nodes with
 the DC weights of its ends and keeps the poly part of each reduced resistor
@@ -258,7 +278,7 @@ signoff/, then prints signoff/pending, and fails when any of them fails.
 It builds the layouts and the merged netlists first. `make crossings` runs
 every bench once at the crossings that the locked corners leave out and
 writes doc/crossings.rst. `make rc-window` runs the output stage's short
-full-drive deck and the 51 ns deck on Magic's rc netlist at ff_3v6_hot_high
+full-drive deck and the 51 ns deck on the output stage's rc netlist at ff_3v6_hot_high
 and ss_3v0_hot, and fails where they differ by more than the bounds of
 rc_window/compare.py.
 
