@@ -202,7 +202,11 @@ on two other cores. The transient decks run on KLU.
 
 The whole sign-off run of signoff/tramp19.toml took 661 s of wall time on
 8 cores (rows 376 s, faults 284 s), signoff/tramp19_output_stage.toml 100 s
-and signoff/tramp19_driver.toml 5 s.
+and signoff/tramp19_driver.toml 5 s. The CI run (`bash .ci/run` on a clean
+clone of 9eb848f with an empty HOME, 8 cores) took 12 min 20 s of wall time:
+401 Python tests, then signoff/tramp19.toml (rows 328 s, faults 252 s),
+signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml (rows
+90 s), all three SIGNOFF PASS.
 
 ## 3 Layout
 
