@@ -168,9 +168,9 @@ match. The crossings outside CI are in doc/crossings.rst.
 
 The budgets of this revision were 16.0 dBm and 30 % at the worst corner,
 1.90 V of thin drain-gate peak at +6 dBm and the second harmonic at -30 dBc
-for 0.3 dB of output power or less. The power and the drain-gate peak are
-met (16.00 dBm, 1.894 V). The drain efficiency is missed, 29.6 % at
-ss_3v0_hot, and the 2f trap cost 0.2 dB of output power at tt and
+for 0.3 dB of output power or less. The drain-gate peak is met (1.894 V).
+The output power is 15.996 dBm at ss_3v0_hot, 0.004 dB under its budget, and
+the drain efficiency 29.6 % there, under its own, and the 2f trap cost 0.2 dB of output power at tt and
 ss_3v0_hot but 0.5 to 0.75 dB and 2 to 8 points of drain efficiency at the
 ff corners (design notes 52 to 58). At +6 dBm the peak drain current
 reaches 129.3 mA at ff_3v6_cold (overdrive bench of the same run), over the
@@ -199,6 +199,7 @@ on two other cores. The transient decks run on KLU.
 | sequencing | four supply orders, 20 us each | 12.3 s |
 | current_density | GDS of both cells, no simulation | 5.2 s |
 | model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 4 min 40 s |
+| full of signoff/tramp19_output_stage.toml | 28 ns transient on the rc netlist, KLU (`make rc-window`) | 1 min 36 s |
 
 The whole sign-off run of signoff/tramp19.toml took 661 s of wall time on
 8 cores (rows 376 s, faults 284 s), signoff/tramp19_output_stage.toml 100 s
