@@ -1067,7 +1067,7 @@ same runs gave the following figures.
      - 18.03 dB
    * - Output power, ss_3v0_hot
      - 15.84 dBm
-     - 16.00 dBm
+     - 15.996 dBm
    * - Drain efficiency at worst
      - 28.4 % (ff_3v6_hot)
      - 29.6 % (ss_3v0_hot)
