@@ -12,6 +12,7 @@ from pathlib import Path
 
 import rc_network
 
+
 class MergeError(Exception):
     pass
 
@@ -432,13 +433,9 @@ def merge_rc(schematic, rc_path, out, cell, groups):
     areas = {name: [0.0, 0.0, 0.0, 0.0] for _, name, _ in instances}
     for device, name, chunk in instances:
         for finger in chunk:
-            drain_side = "ad" if rc_network.base(finger.drain) == device.drain else "as"
-            source_side = "as" if drain_side == "ad" else "ad"
-            perimeter = {"ad": "pd", "as": "ps"}
-            areas[name][0] += finger.values[drain_side]
-            areas[name][2] += finger.values[perimeter[drain_side]]
-            areas[name][1] += finger.values[source_side]
-            areas[name][3] += finger.values[perimeter[source_side]]
+            sides = ("ad", "as", "pd", "ps") if _drain_first(finger, device) else ("as", "ad", "ps", "pd")
+            for index, key in enumerate(sides):
+                areas[name][index] += finger.values[key]
     for dummy in dummies:
         net = rc_network.base(dummy.drain)
         sharing = [(name, index, sum(finger.values["w"] for finger in chunk))
@@ -480,9 +477,14 @@ def merge_rc(schematic, rc_path, out, cell, groups):
     return sum(farad for *_, farad in capacitors), len(capacitors)
 
 
+def _drain_first(finger, device):
+    """Whether Magic lists the finger's drain where the schematic device has it."""
+    return rc_network.base(finger.drain) == device.drain
+
+
 def _roles(finger, device):
     """(node, role) of a finger's terminals, drain and source as the schematic device has them."""
-    if rc_network.base(finger.drain) == device.drain:
+    if _drain_first(finger, device):
         drain, source = finger.drain, finger.source
     else:
         drain, source = finger.source, finger.drain
