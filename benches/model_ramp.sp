@@ -9,6 +9,7 @@
 .include cells.spice
 .include reference.inc
 .include conditions.inc
+.include segments.inc
 
 * KLU runs the merged core about a third faster than the default solver,
 * with equal figures
@@ -20,7 +21,7 @@
 .csparam thold={thold} tramp={tramp}
 
 * Amplifier
-xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
 
 * Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}

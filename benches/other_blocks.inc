@@ -7,5 +7,6 @@
 .include ../spice/tramp19_interstage.spice
 .include ../spice/tramp19_output_stage.spice
 .include ../spice/tramp19_gate_bias.spice
+.include ../spice/tramp19_segment_bias.spice
 .include ../spice/tramp19_cascode_bias.spice
 .include ../spice/tramp19_output_network.spice

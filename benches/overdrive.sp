@@ -5,6 +5,7 @@
 .include blocks.inc
 .include reference.inc
 .include conditions.inc
+.include segments.inc
 
 * KLU runs the merged core about a third faster than the default solver,
 * with equal figures

@@ -5,6 +5,7 @@
 .include blocks.inc
 .include reference.inc
 .include conditions.inc
+.include segments.inc
 .include ../spice/tramp19.spice
 
 .param vdd=3.3
@@ -15,7 +16,7 @@
 .param iset=50u
 
 * Amplifier
-xdut  vdd  vddpa  0  inp  inn  iref  out  tramp19
+xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
 
 * Supplies, reference ramped with vdd through a pfet mirror
 vcore  vdd    0     pwl(0 0 {tcore} 0 {tcore+tcore_ramp} {vdd})

@@ -5,5 +5,6 @@
 .include blocks.inc
 .include reference.inc
 .include conditions.inc
+.include segments.inc
 .include sparam.inc
 .end

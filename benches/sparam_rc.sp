@@ -5,6 +5,7 @@
 .include blocks_rc.inc
 .include reference.inc
 .include conditions.inc
+.include segments.inc
 
 * Magic's rc netlist of the output stage runs several times faster on KLU
 * than on ngspice's default Sparse solver, with equal figures

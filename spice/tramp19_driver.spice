@@ -1,14 +1,15 @@
 * ============================================================================
-* tramp19_driver.spice    Driver pair on a mirrored tail source
+* tramp19_driver.spice    Neutralised driver pair on a segmented tail
 * ============================================================================
 * The tail bounds the swing of the tanks, so the thin output gates stay
-* within their oxide limit however hard the input is driven.
+* within their oxide limit however hard the input is driven, and the output
+* power steps with the tail current that is switched on.
 
-.subckt tramp19_driver gp gn vtb dp dn vss
+.subckt tramp19_driver gp gn t0 t1 t2 t3 t4 t5 t6 t7 dp dn vss
 
 * Device geometry
-.param wfp=5  nfp=56  lp=0.5
-.param wft=5  nft=140 lt=0.5
+.param wfp=5    nfp=56  lp=0.5
+.param wft=5.83 lt=0.5
 .param sd=0.5
 
 * Pair 280/0.5: 1.75 mA each, gm/ID 10.5 with the source 1.4 V up
@@ -18,10 +19,38 @@ xmp  dp    gp    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf=
 xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
 + ad={nfp/2*wfp*sd} as={(nfp/2+1)*wfp*sd} pd={nfp*(wfp+sd)} ps={(nfp+2)*(wfp+sd)}
 
-* Tail 700/0.5: 70 x iref, 3.5 mA at gm/ID 10. The low overdrive keeps vtb,
-* and with it the pair's gate level, low enough for a pfet reference mirror
-* at 3.0 V. The replica diode of the gate bias holds the tail at VDS = vtb.
-xmt  tail  vtb   vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={wft*nft} l={lt} nf={nft}
-+ ad={nft/2*wft*sd} as={(nft/2+1)*wft*sd} pd={nft*(wft+sd)} ps={(nft+2)*(wft+sd)}
+* Neutralising pair, cross-coupled
+* Half the pair's width with both diffusions on the far drain, so its two
+* overlaps equal the pair's gate-drain overlap and see the same gate to
+* diffusion voltage. Its gate stays at least a threshold under its
+* diffusions at full drive, so it never conducts. With the tail off it
+* cancels the input's feedthrough to the tanks, which would otherwise sit
+* level with the lowest power level.
+xmxp dn    gp    dn    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} nf={nfp/2}
++ ad={nfp/4*wfp*sd} as={(nfp/4+1)*wfp*sd} pd={nfp/2*(wfp+sd)} ps={(nfp/2+2)*(wfp+sd)}
+xmxn dp    gn    dp    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} nf={nfp/2}
++ ad={nfp/4*wfp*sd} as={(nfp/4+1)*wfp*sd} pd={nfp/2*(wfp+sd)} ps={(nfp/2+2)*(wfp+sd)}
+
+* Tail segments
+* 30 half-unit cells of four 5.83 um fingers (23.32 um, 117 uA), 699.6 um
+* and 3.5 mA in all at the tail replica's current density. Each segment has
+* its own gate line, switched as a thermometer code, and level k has
+* segments 0 to k on.
+xmt0 tail  t0    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={12*wft} l={lt} nf=12
++ ad={6*wft*sd} as={7*wft*sd} pd={12*(wft+sd)} ps={14*(wft+sd)}                  $ 3 cells, 1.5 units
+xmt1 tail  t1    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={4*wft} l={lt} nf=4
++ ad={2*wft*sd} as={3*wft*sd} pd={4*(wft+sd)} ps={6*(wft+sd)}                    $ 1 cell, 2 units on
+xmt2 tail  t2    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
++ ad={4*wft*sd} as={5*wft*sd} pd={8*(wft+sd)} ps={10*(wft+sd)}                   $ 2 cells, 3 units on
+xmt3 tail  t3    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
++ ad={4*wft*sd} as={5*wft*sd} pd={8*(wft+sd)} ps={10*(wft+sd)}                   $ 2 cells, 4 units on
+xmt4 tail  t4    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
++ ad={8*wft*sd} as={9*wft*sd} pd={16*(wft+sd)} ps={18*(wft+sd)}                  $ 4 cells, 6 units on
+xmt5 tail  t5    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
++ ad={8*wft*sd} as={9*wft*sd} pd={16*(wft+sd)} ps={18*(wft+sd)}                  $ 4 cells, 8 units on
+xmt6 tail  t6    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={24*wft} l={lt} nf=24
++ ad={12*wft*sd} as={13*wft*sd} pd={24*(wft+sd)} ps={26*(wft+sd)}                $ 6 cells, 11 units on
+xmt7 tail  t7    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={32*wft} l={lt} nf=32
++ ad={16*wft*sd} as={17*wft*sd} pd={32*(wft+sd)} ps={34*(wft+sd)}                $ 8 cells, 15 units on
 
 .ends tramp19_driver

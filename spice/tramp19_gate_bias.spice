@@ -2,7 +2,7 @@
 * tramp19_gate_bias.spice    Replica gate bias for driver and output stage
 * ============================================================================
 
-.subckt tramp19_gate_bias vdd iref vcg vgd vtb vgo vss
+.subckt tramp19_gate_bias vdd iref vcg vgd vtb vgo pg vss
 
 * ============================================================================
 * Driver replica

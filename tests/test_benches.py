@@ -82,7 +82,7 @@ def top_level():
                  if card.lower().startswith(".subckt tramp19 "))
     end = next(index for index, card in enumerate(lines) if card.lower().startswith(".ends"))
     ports = lines[start].split()[2:]
-    assert ports == ["vdd", "vddpa", "vss", "inp", "inn", "iref", "out"]
+    assert ports == ["vdd", "vddpa", "vss", "inp", "inn", "iref", "out", "vccd"] + [f"seg{bit}" for bit in range(8)]
     return instances(lines[start + 1:end], "vss")
 
 
@@ -152,4 +152,4 @@ def test_block_lists_differ_only_in_the_driver():
     assert extracted == ["../build/merged/tramp19_driver.spice", "other_blocks.inc"]
     others = includes(cards((BENCHES / "other_blocks.inc").read_text()))
     assert not any("driver" in path for path in others)
-    assert len(others) == 8
+    assert len(others) == 9

@@ -1,0 +1,99 @@
+* ============================================================================
+* tramp19_segment_bias.spice    Segment bias line and level-shifted switches
+* ============================================================================
+
+* ============================================================================
+* Segment channel
+* ============================================================================
+* A latch on vdd takes the bit from vccd and drives a pass nfet from vts and
+* a shunt nfet to vss for one segment line. Neither state draws static
+* current. The switches scale with the segment's half-units (cells).
+
+.subckt tramp19_segment_channel vdd vccd vts nov bit line vss cells=1
+
+* Bit inverter on vccd
+xpi   bitb  bit   vccd  vccd  sky130_fd_pr__pfet_01v8        w=1     l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+xni   bitb  bit   vss   vss   sky130_fd_pr__nfet_01v8        w=0.5   l=0.15  nf=1   ad=0.145  as=0.145  pd=1.58    ps=1.58
+
+* Level shifter
+* The pull-downs see only vccd on their gates, 1.62 V at the slow corners,
+* so they are sized well over the long pfets that they must overturn.
+xpon  on    off   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.5   l=1     nf=1   ad=0.25   as=0.25   pd=2       ps=2
+xpoff off   on    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.5   l=1     nf=1   ad=0.25   as=0.25   pd=2       ps=2
+xnon  on    bitb  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5   nf=1   ad=2      as=2      pd=9       ps=9
+xnoff off   bit   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5   nf=1   ad=2      as=2      pd=9       ps=9
+
+* Off without vccd
+* With vccd down both pull-downs are off and the latch would wake at
+* random, so nov holds the on side low.
+xnov  on    nov   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5   nf=1   ad=0.5    as=0.5    pd=3       ps=3
+
+* Switches, 2 um a cell
+xpass line  on    vts   vss   sky130_fd_pr__nfet_g5v0d10v5  w={2*cells} l=0.5 nf={cells}
++ ad={cells*0.5} as={cells*0.5} pd={2*cells+2} ps={2*cells+2}
+xshnt line  off   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w={2*cells} l=0.5 nf={cells}
++ ad={cells*0.5} as={cells*0.5} pd={2*cells+2} ps={2*cells+2}
+
+* Wiring
+cw_on    on    vss  3f    $ wire estimate
+cw_off   off   vss  3f    $ wire estimate
+cw_bitb  bitb  vss  2f    $ wire estimate
+cw_line  line  vss  20f   $ wire estimate
+
+.ends tramp19_segment_channel
+
+* ============================================================================
+* Segment bias
+* ============================================================================
+
+.subckt tramp19_segment_bias vdd vccd pg seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
++ t0 t1 t2 t3 t4 t5 t6 t7 vss
+
+* vts, about 200 ohm
+* Twenty units of the gate bias's pfet mirror (513 uA) into a diode of 18
+* tail fingers, the tail's current density. The segments draw their gate
+* charge from vts and not from vtb, which feeds the gate-bias copies.
+xmpv  vts   pg    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=1200  l=6     nf=80  ad=300    as=307.5  pd=1240    ps=1271
+xmnv  vts   vts   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=104.94 l=0.5  nf=18  ad=26.24  as=29.15  pd=114.9   ps=127.6
+
+* vts decoupling, 14 x 1.8 pF
+xcv1   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv2   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv3   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv4   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv5   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv6   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv7   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv8   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv9   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv10  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv11  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv12  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv13  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv14  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+* Pull-down without iref, about 1 uA
+xrpts  vts  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
+
+* vccd detector
+* nov is high while vccd is down. The pull-up gives about 2 uA with vccd up.
+* The MIM to vdd lifts nov with a fast supply edge, before the pull-up could.
+xpnv  nov   vss   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20    nf=1   ad=0.21   as=0.21   pd=1.84    ps=1.84
+xnnv  nov   vccd  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5   nf=1   ad=1      as=1      pd=5       ps=5
+xcnv  vdd   nov   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+
+* Channels, cells as in the driver's tail
+xch0  vdd  vccd  vts  nov  seg0  t0  vss  tramp19_segment_channel  cells=3
+xch1  vdd  vccd  vts  nov  seg1  t1  vss  tramp19_segment_channel  cells=1
+xch2  vdd  vccd  vts  nov  seg2  t2  vss  tramp19_segment_channel  cells=2
+xch3  vdd  vccd  vts  nov  seg3  t3  vss  tramp19_segment_channel  cells=2
+xch4  vdd  vccd  vts  nov  seg4  t4  vss  tramp19_segment_channel  cells=4
+xch5  vdd  vccd  vts  nov  seg5  t5  vss  tramp19_segment_channel  cells=4
+xch6  vdd  vccd  vts  nov  seg6  t6  vss  tramp19_segment_channel  cells=6
+xch7  vdd  vccd  vts  nov  seg7  t7  vss  tramp19_segment_channel  cells=8
+
+* Wiring
+cw_vts   vts   vss  50f   $ wire estimate
+cw_nov   nov   vss  20f   $ wire estimate
+
+.ends tramp19_segment_bias
