@@ -13,7 +13,7 @@
 
 * Amplifier from its blocks
 xin   inp     inn     drv_gp  drv_gn  vgd     0                    tramp19_input
-xdrv  drv_gp  drv_gn  t0 t1 t2 t3 t4 t5 t6 t7  drv_dp  drv_dn  0     tramp19_driver
+xdrv  drv_gp  drv_gn  t0 t1 t2 t3 t4 t5 t6 t7 drv_dp  drv_dn  0    tramp19_driver
 xist  vdd     drv_dp  drv_dn  pa_gp   pa_gn   vgo     0            tramp19_interstage
 xpa   pa_gp   pa_gn   vcg     pa_dp   pa_dn   0                    tramp19_output_stage
 xnet  vddpa   pa_dp   pa_dn   out     0                            tramp19_output_network
