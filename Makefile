@@ -101,6 +101,8 @@ RECORDS_CONFIG := records/tramp19_records.toml
 records: venv extracted touchstone
 	-corners=$$($(PYTHON) -m tramp19.touchstone --corners) && \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corners -j 5 --out $(RECORDS)/model
+	-corners=$$($(PYTHON) -m tramp19.touchstone --corners) && \
+		$(SIGNOFF) sim $(CONFIG) steps --corner $$corners -j 5 --out $(RECORDS)/steps
 	-$(SIGNOFF) sim $(RECORDS_CONFIG) checkpoints --corner tt --out $(RECORDS)/checkpoints
 	-$(SIGNOFF) sim $(RECORDS_CONFIG) two_tone --corner tt --out $(RECORDS)/two_tone
 	$(PYTHON) -m tramp19.records --command "make records"

@@ -285,7 +285,14 @@ def records():
         sweep.append(("tt", "extracted", "ok", (pin, pin + 20.0, 20.0, -2.0, 40.0)))
         efficiency.append(("tt", "extracted", "ok", (2.0 - pin, pin, pin + 20.0, 40.0, 35.0)))
         tones.append(("tt", "extracted", "ok", (pin - 6.0, pin + 14.0, -30.0)))
-    texts.update(power_sweep=sweep, efficiency=efficiency, two_tone=tones, sparam=network)
+    levels = []
+    for index, corner in enumerate(corners):
+        for level in list(range(8)) + [-1]:
+            pout = -40.0 if level < 0 else 4.0 + 2.0 * level + index
+            levels.append((corner, "extracted", "ok", (level, pout, 5.0 * (level + 1),
+                                                       4.0 * (level + 1))))
+    texts.update(power_sweep=sweep, efficiency=efficiency, two_tone=tones, sparam=network,
+                 levels=levels)
     return {name: record_text(name, inputs.RECORD_COLUMNS[name], rows)
             for name, rows in texts.items()}
 
@@ -449,7 +456,7 @@ def test_every_figure_names_source_and_run(project):
     captions = {file: " ".join(line.strip() for line in caption.splitlines())
                 for file, caption in blocks}
     written = {path.name for path in (project / "doc").glob("datasheet_*.png")}
-    assert len(written) == 5
+    assert len(written) == 6
     assert set(captions) == written | {f"{cell}.png" for cell in CELLS}
     for file, caption in captions.items():
         assert re.search(r"\bmodel\b|extracted core|layout/render\.py", caption), file
@@ -462,6 +469,26 @@ def test_every_figure_names_source_and_run(project):
 # ----------------------------------------------------------------------------
 # Refused inputs
 # ----------------------------------------------------------------------------
+def test_level_table_min_typ_max(project, no_curves):
+    assert datasheet.main(["--values", "build/values.csv"]) == 0
+    text = (project / "doc" / "datasheet.rst").read_text()
+    table = text[text.index("6. Power levels"):text.index("7. Typical performance curves")]
+    cells = [line.split("-", 1)[1].strip() for line in table.splitlines()
+             if line.strip().startswith(("* -", "-"))]
+    top = cells.index("7")
+    assert cells[top:top + 8] == ["7", "seg0 to seg7", "15", "18.00", "18.00", "20.00",
+                                  "40.0", "32.0"]
+    off = cells.index("off")
+    assert cells[off:off + 6] == ["off", "none", "0", "-40.00", "-40.00", "-40.00"]
+
+
+def test_level_missing_at_a_corner_refused(project, capsys):
+    path = project / "doc" / "records" / "levels.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith("tt,extracted,ok,3.")))
+    refused(capsys, ["--values", "build/values.csv"], "level 3", "tt")
+
+
 def test_missing_values_file_refused(project, capsys):
     refused(capsys, ["--values", "build/none.csv"], "build/none.csv: file not found")
     refused(capsys, [], "signoff_values.csv: file not found")
@@ -573,7 +600,7 @@ def test_provenance_stamped_once(project, no_curves):
     assert datasheet.main(["--values", "build/values.csv"]) == 0
     document = inputs.OUT.read_text()
     assert document.count("0123456789ab") == 2
-    assert "8. Provenance" in document
+    assert "9. Provenance" in document
     assert inputs.VALUES_COPY.read_text().splitlines()[1] == "# " + STAMP
 
 

@@ -50,6 +50,7 @@ RECORD_COLUMNS = {
     "efficiency":  ("back_off_db", "pin_dbm", "pout_dbm", "drain_eff_pct", "pae_pct"),
     "two_tone":    ("pin_tone_dbm", "pout_tone_dbm", "im3_dbc"),
     "sparam":      ("frequency_ghz", "sdd21_db", "sdd11_db", "rollett_k"),
+    "levels":      ("level", "pout_dbm", "drain_eff_pct", "pae_pct"),
 }
 
 # source and the corners it must cover, None for every corner of the specification
@@ -59,6 +60,7 @@ RECORD_NEEDS = {
     "efficiency":  (("model", None), ("extracted", TYPICAL)),
     "two_tone":    (("model", None), ("extracted", TYPICAL)),
     "sparam":      (("extracted", None),),
+    "levels":      (("extracted", None),),
 }
 
 NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine",

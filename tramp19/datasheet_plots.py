@@ -171,6 +171,32 @@ def plot_sparam(records, corners, path):
     _save(figure, path)
 
 
+def plot_levels(records, corners, path):
+    levels = records["levels"]
+    colors = _colors(corners)
+
+    figure, axes = _new_figure(2)
+    for corner in corners:
+        data = levels.select(corner, "extracted")
+        on = data["level"] >= 0
+        axes[0].plot(data["level"][on], data["pout_dbm"][on], "o-", color=colors[corner],
+                     markerfacecolor="none", label=corner)
+    typical = levels.select(TYPICAL, "extracted")
+    on = typical["level"] >= 0
+    axes[1].plot(typical["level"][on], typical["drain_eff_pct"][on], "o-", color="tab:blue",
+                 markerfacecolor="none", label="drain efficiency")
+    axes[1].plot(typical["level"][on], typical["pae_pct"][on], "s--", color="tab:red",
+                 markerfacecolor="none", label="power-added efficiency")
+    for axis in axes:
+        axis.set_xlabel("Power level")
+        axis.set_xticks(range(8))
+    axes[0].set_ylabel("Output power (dBm)")
+    axes[1].set_ylabel(f"Efficiency at {TYPICAL} (%)")
+    axes[0].legend(loc="lower right")
+    axes[1].legend(loc="upper left")
+    _save(figure, path)
+
+
 # ----------------------------------------------------------------------------
 # Captions
 # ----------------------------------------------------------------------------
@@ -204,4 +230,9 @@ def plan_plots(command, count):
               f"{EXTRACTED} (Touchstone files of make touchstone), in "
               f"doc/records/sparam.csv ({command})."),
          plot_sparam),
+        (Plot("datasheet_levels.png",
+              f"Output power at full drive against power level at the {count} corners, and "
+              f"drain and power-added efficiency at {TYPICAL}, from the steps testbench on "
+              f"the {EXTRACTED}, in doc/records/levels.csv ({command})."),
+         plot_levels),
     ]

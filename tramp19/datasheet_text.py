@@ -219,6 +219,39 @@ def missed_summary(lines):
             f"{' and '.join(parts)}, marked missed in the tables. Stretch rows gate nothing.")
 
 
+# tail units on at each power level, level 0 first
+LEVEL_UNITS = (1.5, 2, 3, 4, 6, 8, 11, 15)
+OFF_LEVEL = -1
+
+
+def level_lines(record, corners):
+    """Rows of the power-level table: level, segments, units, power and efficiency."""
+    lines = []
+    for level in [*reversed(range(len(LEVEL_UNITS))), OFF_LEVEL]:
+        by_corner = {}
+        for corner in corners:
+            data = record.select(corner, "extracted")
+            found = [index for index, value in enumerate(data["level"]) if value == level]
+            if len(found) != 1:
+                raise DatasheetError(f"doc/records/levels.csv: {len(found)} rows of level "
+                                     f"{level} at {corner}, not one")
+            by_corner[corner] = {column: float(data[column][found[0]])
+                                 for column in ("pout_dbm", "drain_eff_pct", "pae_pct")}
+        power = [by_corner[corner]["pout_dbm"] for corner in corners]
+        typical = by_corner[TYPICAL]
+        if level == OFF_LEVEL:
+            name, segments, units = "off", "none", "0"
+            efficiency = ("", "")
+        else:
+            name = str(level)
+            segments = "seg0" if level == 0 else f"seg0 to seg{level}"
+            units = f"{LEVEL_UNITS[level]:g}"
+            efficiency = (f"{typical['drain_eff_pct']:.1f}", f"{typical['pae_pct']:.1f}")
+        lines.append((name, segments, units, f"{min(power):.2f}", f"{typical['pout_dbm']:.2f}",
+                      f"{max(power):.2f}", *efficiency))
+    return lines
+
+
 def maximum_lines(product, config, values):
     """Each absolute maximum rating with the rows that hold it and their least margin."""
     rows = {row.name: row for row in config.rows}
@@ -346,8 +379,24 @@ def compose(config, values, records, product, plots, provenance):
                             "Limit", "Source", "Run"),
                            [line.cells for line in mismatch], (30, 10, 7, 10, 7, 6, 13, 8, 9))
 
+    # power levels
+    levels = level_lines(records["levels"], spec)
+    text += heading("6. Power levels")
+    text += paragraph(
+        "Each power level switches on the tail segments of the lower levels and one more, "
+        "so every step turns exactly one segment on or off. The driver pair switches the "
+        "whole tail current at full drive, so the output power follows the tail units that "
+        "are on. The following table gives the output power at full drive at each level, "
+        f"with Min and Max over the {count} corners of section 4 and Typ at {TYPICAL}, and "
+        f"the efficiencies at {TYPICAL}, from the steps testbench on the {EXTRACTED} "
+        f"in doc/records/levels.csv ({command}). The steps between adjacent levels and the "
+        "off state are held by the rows of section 5.")
+    text += list_table(("Level", "Segments high", "Tail units", "Pout min (dBm)",
+                        "Pout typ (dBm)", "Pout max (dBm)", "Drain eff. typ (%)",
+                        "PAE typ (%)"), levels, (8, 18, 10, 12, 12, 12, 14, 14))
+
     # curves
-    text += heading("6. Typical performance curves")
+    text += heading("7. Typical performance curves")
     checks = len(records["power_sweep"].select(TYPICAL, "extracted")["pin_dbm"])
     text += paragraph(
         f"The curves come from the records in doc/records, written by {command}. The "
@@ -362,7 +411,7 @@ def compose(config, values, records, product, plots, provenance):
             f"layout/{entry['cell']}.py draws, by layout/render.py (make pictures).")
 
     # not covered
-    text += heading("7. Not covered")
+    text += heading("8. Not covered")
     notes = [
         "The output noise density is an estimate from .noise at the bias point, because "
         "ngspice has no periodic noise analysis.",
@@ -381,7 +430,7 @@ def compose(config, values, records, product, plots, provenance):
         text += paragraph(note)
 
     # provenance
-    text += heading("8. Provenance")
+    text += heading("9. Provenance")
     text += paragraph("The following table gives the commit and the tool versions that each "
                       "input of this datasheet was made with.")
     text += list_table(("Input", "Command", "Commit", "ngspice", "signoff"),

@@ -20,6 +20,7 @@ GENERATOR = "make records (python -m tramp19.records)"
 MODEL_RUNS = Path("build/records/model/spec/model")
 CHECK_RUNS = Path("build/records/checkpoints/spec/checkpoints/tt")
 TONE_RUNS  = Path("build/records/two_tone/spec/two_tone/tt")
+LEVEL_RUNS = Path("build/records/steps/spec/steps")
 TOUCHSTONE = Path("build/touchstone")
 OUT        = Path("doc/records")
 
@@ -27,6 +28,8 @@ SWEEP_STEP_DB = 0.5
 TONE_STEP_DB  = 1.0
 CHECK_CORNER  = "tt"
 CHECK_STEPS   = 3
+LEVELS        = 8
+OFF_LEVEL     = -1
 
 _FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
 
@@ -184,6 +187,30 @@ def check_records(reference, checkpoints, two_tone, sweep, efficiency, tones):
                       im3_dbc=float(two_tone["im3_dbc"][step]))
 
 
+def level_records(corners, runs, record):
+    """Output power and efficiency at each power level and off, from the steps bench."""
+    names = [str(level) for level in range(LEVELS)] + ["off"]
+    for corner in corners:
+        path = Path(runs) / corner / "post.log"
+        try:
+            figures = read_figures(path)
+            columns = {}
+            for quantity in ("pout_dbm", "drain_eff_pct", "pae_pct"):
+                keys = [f"{quantity}_{name}" for name in names]
+                missing = [key for key in keys if key not in figures]
+                if missing:
+                    raise RecordError(f"{path}: missing figure(s) {', '.join(missing)}")
+                columns[quantity] = [figures[key] for key in keys]
+        except RecordError as error:
+            record.fail(corner, "extracted", error)
+            continue
+        for index, level in enumerate(list(range(LEVELS)) + [OFF_LEVEL]):
+            record.add(corner=corner, source="extracted", level=float(level),
+                       pout_dbm=columns["pout_dbm"][index],
+                       drain_eff_pct=columns["drain_eff_pct"][index],
+                       pae_pct=columns["pae_pct"][index])
+
+
 def sparam_records(corners, touchstone, record):
     import skrf
 
@@ -246,6 +273,9 @@ def main(argv=None):
     network = Record("sparam", ("frequency_ghz", "sdd21_db", "sdd11_db", "rollett_k"),
                      "small-signal mixed-mode gain and input match, Rollett k, "
                      "from make touchstone")
+    levels = Record("levels", ("level", "pout_dbm", "drain_eff_pct", "pae_pct"),
+                    "output power, drain and power-added efficiency at full drive at each "
+                    "power level, off as level -1, from the steps bench")
 
     models = {corner: load(model.read_table, MODEL_RUNS / corner / "model_table.csv")
               for corner in corners}
@@ -261,6 +291,7 @@ def main(argv=None):
     check_records(models.get(CHECK_CORNER, RecordError(f"no corner {CHECK_CORNER}")),
                   checkpoints, two_tone, sweep, efficiency, tones)
     sparam_records(corners, TOUCHSTONE, network)
+    level_records(corners, LEVEL_RUNS, levels)
 
     try:
         stamp_line = stamp.stamp()
@@ -274,7 +305,7 @@ def main(argv=None):
                                         f"command: {arguments.command}\n{stamp_line}\n")
     print(f"wrote {out / 'provenance.txt'}")
     failures = []
-    for record in (figures, sweep, efficiency, tones, network):
+    for record in (figures, sweep, efficiency, tones, network, levels):
         (out / f"{record.name}.csv").write_text(record.text(arguments.command))
         print(f"wrote {out / record.name}.csv, {len(record.rows)} rows")
         failures += record.failures
