@@ -92,6 +92,17 @@ def test_junctions_shared_by_width(tmp_path):
     assert junction_line(text, "xm2b") == "+ ad=0.75 as=0.75 pd=3 ps=3"
 
 
+def test_inline_comment_on_a_device(tmp_path):
+    # Without the comment cut, the words after '$' hide xm2's model and its junction finds no device
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace("+ ad=1 as=1 pd=4 ps=4", "+ ad=9 as=9 pd=9 ps=9  $ four fingers"))
+    out = tmp_path / "pair.spice"
+    merge_extracted.merge(schematic, EXTRACTED, out, "pair")
+    text = out.read_text()
+    assert junction_line(text, "xm2") == "+ ad=1 as=1 pd=4 ps=4"
+    assert "$" not in text
+
+
 # ----------------------------------------------------------------------------
 # Merged from the rc netlist
 # ----------------------------------------------------------------------------
