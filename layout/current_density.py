@@ -52,8 +52,9 @@ class DensityError(Exception):
 class Half:
     """Fingers that conduct together, with the current of the whole group.
 
-    gates maps a gate net to its (drain net, source net). Every finger of one
-    gate net carries an equal share of the group's current.
+    gates maps a gate net, or a tuple of gate nets whose fingers conduct side
+    by side, to its (drain net, source net). Every finger of one entry
+    carries an equal share of the group's current.
     """
     gates: dict
     average_ma: float
@@ -62,8 +63,10 @@ class Half:
 
 @dataclass
 class Spec:
+    """idle maps a gate net to the net of fingers that lie wholly on it and carry no current."""
     halves: dict
     ports: list
+    idle: dict = field(default_factory=dict)
 
 
 # Output stage: half-sine drain current of 120 mA peak in each half, so
@@ -77,14 +80,18 @@ OUTPUT_STAGE = Spec(
     ports=["vss", "dp", "dn"])
 
 # Driver: each half switches the whole tail current, sized at 5 mA against
-# the 3.5 mA of 70 x iref. The tail fingers carry it in both halves.
+# the 3.5 mA of the 30 half-unit cells with every segment on. The tail
+# fingers carry it in both halves. The neutralising fingers lie wholly on the
+# far drain.
 TAIL_MA = 5.0
+SEGMENTS = tuple(f"t{index}" for index in range(8))
 DRIVER = Spec(
     halves={
-        "p": Half({"gp": ("dp", "tail"), "vtb": ("tail", "vss")}, TAIL_MA / 2, TAIL_MA / math.sqrt(2)),
-        "n": Half({"gn": ("dn", "tail"), "vtb": ("tail", "vss")}, TAIL_MA / 2, TAIL_MA / math.sqrt(2)),
+        "p": Half({"gp": ("dp", "tail"), SEGMENTS: ("tail", "vss")}, TAIL_MA / 2, TAIL_MA / math.sqrt(2)),
+        "n": Half({"gn": ("dn", "tail"), SEGMENTS: ("tail", "vss")}, TAIL_MA / 2, TAIL_MA / math.sqrt(2)),
     },
-    ports=["vss", "dp", "dn"])
+    ports=["vss", "dp", "dn"],
+    idle={"gp": "dn", "gn": "dp"})
 
 SPECS = {"tramp19_output_stage": OUTPUT_STAGE, "tramp19_driver": DRIVER}
 
@@ -538,19 +545,26 @@ def check(path, spec, limits, listing=None):
     layout = Layout(shapes, labels)
     all_fingers = fingers(layout)
 
-    # Share of each half's current that every finger carries
-    share = {}
+    # Fingers of every entry, each carrying an equal share of its half's current
+    members = {}
     for name, half in spec.halves.items():
         for gate, (drain, source) in half.gates.items():
-            members = [finger for finger in all_fingers if finger.gate == gate]
-            if not members:
-                raise DensityError(f"no finger with its gate on {gate}")
-            for finger in members:
+            nets = gate if isinstance(gate, tuple) else (gate,)
+            found = []
+            for finger in all_fingers:
+                if finger.gate not in nets:
+                    continue
                 left, right = finger.nets
+                if finger.gate in spec.idle and left == right == {spec.idle[finger.gate]}:
+                    continue
                 if len(left) != 1 or len(right) != 1 or {next(iter(left)), next(iter(right))} != {drain, source}:
-                    raise DensityError(f"a finger of {gate} lies between {sorted(left, key=str)} and "
+                    raise DensityError(f"a finger of {finger.gate} lies between {sorted(left, key=str)} and "
                                        f"{sorted(right, key=str)}, not {drain} and {source}")
-            share[(name, gate)] = 1.0 / len(members)
+                found.append(finger)
+            for net in nets:
+                if not any(finger.gate == net for finger in found):
+                    raise DensityError(f"no finger with its gate on {net}")
+            members[(name, gate)] = found
 
     halves = list(spec.halves)
     nets = sorted({net for half in spec.halves.values() for pair in half.gates.values() for net in pair})
@@ -560,15 +574,14 @@ def check(path, spec, limits, listing=None):
         injections = defaultdict(lambda: np.zeros(len(halves)))
         for column, name in enumerate(halves):
             for gate, (drain, source) in spec.halves[name].gates.items():
-                for finger in all_fingers:
-                    if finger.gate != gate:
-                        continue
+                fingers_of_gate = members[(name, gate)]
+                for finger in fingers_of_gate:
                     for strips, strip_nets in zip(finger.strips, finger.nets):
                         if net not in strip_nets:
                             continue
                         sign = -1.0 if net == drain else 1.0
                         for contact in strips:
-                            injections[contact][column] += sign * share[(name, gate)] / len(strips)
+                            injections[contact][column] += sign / len(fingers_of_gate) / len(strips)
         nodes = {}
         for contact in injections:
             li, where = contact

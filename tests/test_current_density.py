@@ -64,6 +64,39 @@ def write_finger(path, drain_width, source_width, name="probe"):
     return path
 
 
+def write_row(path, strips, gates, bus_width=0.2):
+    """Fingers side by side, each strip on a met1 bus of its net: d above at bus_width, s below at 2 um."""
+    cell = gdstk.Cell("row")
+    pitch = 2.15
+    box(cell, "diff", 0.0, 0.0, pitch * (len(strips) - 1) + 2.0, 2.0)
+    for index, net in enumerate(gates):
+        x = 2.0 + pitch * index
+        box(cell, "poly", x, -0.2, x + 0.15, 2.2)
+        box(cell, "poly", x - 0.5, 2.2, x + 0.65, 2.9)
+        cuts(cell, "licon", x - 0.01, 2.45, x + 0.16, 2.62)
+        box(cell, "li", x - 0.1, 2.35, x + 0.25, 2.75)
+        cell.add(gdstk.Label(net, (x + 0.07, 2.55), layer=LABEL["li"][0], texttype=LABEL["li"][1]))
+    right = pitch * len(strips) + 10.0
+    box(cell, "met1", 0.2, 4.0, right, 4.0 + bus_width)
+    box(cell, "met1", -10.0, -3.5, pitch * len(strips), -1.5)
+    for index, net in enumerate(strips):
+        x0, x1 = 0.2 + pitch * index, 1.8 + pitch * index
+        cuts(cell, "licon", x0 + 0.1, 0.2, x1 - 0.1, 1.8)
+        box(cell, "li", x0, 0.1, x1, 1.9)
+        cuts(cell, "mcon", x0 + 0.1, 0.2, x1 - 0.1, 1.8)
+        box(cell, "met1", x0, 0.1, x1, 1.9)
+        if net == "d":
+            box(cell, "met1", x0, 1.9, x0 + 0.3, 4.0)
+        else:
+            box(cell, "met1", x0, -1.5, x0 + 0.3, 0.1)
+    cell.add(gdstk.Label("d", (right - 0.2, 4.0 + bus_width / 2), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
+    cell.add(gdstk.Label("s", (-9.8, -2.5), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(path)
+    return path
+
+
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
@@ -82,6 +115,28 @@ def test_worst_of_either_path(tmp_path, limits, drain, source, net):
     worst = current_density.check(write_finger(tmp_path / "finger.gds", drain, source), SPEC, limits)
     assert worst.net == net
     assert worst.ratio == pytest.approx(AVERAGE_MA / (MET1_MA_PER_UM * 0.25), rel=1e-3)
+
+
+def test_gate_nets_of_one_entry_share_its_current(tmp_path, limits):
+    path = write_row(tmp_path / "row.gds", ["s", "d", "s"], ["g", "h"])
+    shared = current_density.Spec(halves={"a": current_density.Half({("g", "h"): ("d", "s")}, AVERAGE_MA,
+                                                                    AVERAGE_MA)}, ports=["d", "s"])
+    apart = current_density.Spec(halves={"a": current_density.Half({"g": ("d", "s"), "h": ("d", "s")}, AVERAGE_MA,
+                                                                   AVERAGE_MA)}, ports=["d", "s"])
+    worst = current_density.check(path, shared, limits)
+    assert (worst.net, worst.layer) == ("d", "met1")
+    assert worst.ratio == pytest.approx(AVERAGE_MA / (MET1_MA_PER_UM * 0.2), rel=1e-3)
+    assert current_density.check(path, apart, limits).ratio == pytest.approx(2 * worst.ratio, rel=1e-3)
+
+
+def test_idle_finger_carries_nothing(tmp_path, limits):
+    # The second finger lies wholly on d, so the first carries the whole current
+    path = write_row(tmp_path / "row.gds", ["s", "d", "d"], ["g", "g"])
+    spec = current_density.Spec(halves=SPEC.halves, ports=["d", "s"], idle={"g": "d"})
+    worst = current_density.check(path, spec, limits)
+    assert worst.ratio == pytest.approx(AVERAGE_MA / (MET1_MA_PER_UM * 0.2), rel=1e-3)
+    with pytest.raises(current_density.DensityError, match="not d and s"):
+        current_density.check(path, SPEC, limits)
 
 
 def test_lef_limits_read(limits):
@@ -121,6 +176,14 @@ def test_missing_port_label_fails(tmp_path, limits):
     spec = current_density.Spec(halves=SPEC.halves, ports=["d", "s", "vss"])
     spec.halves = {"a": current_density.Half({"g": ("d", "vss")}, AVERAGE_MA, AVERAGE_MA)}
     with pytest.raises(current_density.DensityError, match="not d and vss"):
+        current_density.check(path, spec, limits)
+
+
+def test_gate_net_without_fingers_fails(tmp_path, limits):
+    path = write_row(tmp_path / "row.gds", ["s", "d", "s"], ["g", "g"])
+    spec = current_density.Spec(halves={"a": current_density.Half({("g", "h"): ("d", "s")}, AVERAGE_MA, AVERAGE_MA)},
+                                ports=["d", "s"])
+    with pytest.raises(current_density.DensityError, match="no finger with its gate on h"):
         current_density.check(path, spec, limits)
 
 
