@@ -1,25 +1,36 @@
 #!/usr/bin/env python3
 # ============================================================================
-# tramp19_driver.py    Layout of the driver pair and tail
+# tramp19_driver.py    Layout of the driver pair and segmented tail
 # ============================================================================
 import sys
+from collections import Counter
 
 import gdstk
 
-from devices import (Island, cuts, island_length, label, mos_row, rect, snap, tap_ring, tie_dummy_gate, tip_implant,
-                     write_gds)
+from devices import Island, cuts, island_length, label, mos_row, rect, snap, tap_ring, tie_dummy_gate, tip_implant, \
+    write_gds
 
 CELL = "tramp19_driver"
 
 # ----------------------------------------------------------------------------
 # Devices (spice/tramp19_driver.spice)
 # ----------------------------------------------------------------------------
-# Pair fingers come in units of two around one drain, 14 units per half in
-# each of two rows. The tail is two rows of 70 fingers.
-W, L, SD = 5.0, 0.5, 0.5
+# Each pair unit is three fingers, a pair finger either side of a
+# neutralising finger that sits between two strips of the same drain: 28
+# units a row in ABBA order. The neutralising finger of a p unit has its
+# gate on gn and both diffusions on dp, so xmxn and xmxp lie inside the pair
+# and see the pair's own strips and gate stubs.
+W_PAIR, W_TAIL, L, SD = 5.0, 5.83, 0.5, 0.5
 PAIR_UNITS = 28
-TAIL_FINGERS = 70
 RING = 0.6
+
+# A tail cell's four fingers are drawn as two units of two, one in each half,
+# so every segment has exactly as many fingers in the half as in its copy and
+# its centroid lies on the pair's. In the row, units stand in mirror pairs
+# about the row's centre, and the centre pair holds the odd units of t0 and
+# t1.
+SEGMENT_UNITS = (3, 1, 2, 2, 4, 4, 6, 8)
+TAIL_ORDER = [int(text) for text in "0 7 6 5 3 4 7 6 2 5 7 4 6 7 0 1 7 6 4 7 5 2 6 7 4 3 5 6 7 0".split()]
 
 # The cell is drawn as its upper half and a copy turned by 180 degrees, so
 # every shape of the p half has its twin in the n half. The copy swaps
@@ -31,26 +42,27 @@ RING = 0.6
 GATE_LINE   = (0.25, 1.05)     # gp; gn is its twin below the axis
 PAIR_Y      = 2.0
 DRAIN_LINE  = {"dp": (2.1, 3.1), "dn": (3.5, 4.5)}
-TAIL_SHEET  = (4.9, 10.2)
+TAIL_SHEET  = (4.9, 10.6)
 TAP_BAR     = (7.5, 8.1)
 TAIL_Y      = 8.6
-VSS_LINE    = (10.6, 13.5)
-VTB_LINE    = (14.6, 15.4)
-RING_Y      = 15.9
+VSS_LINE    = (11.0, 14.33)
+T_LINE      = 15.4             # lowest segment line, t0
+T_WIDTH     = 0.4
+T_PITCH     = 1.0
+RING_Y      = 23.2
 
 # ----------------------------------------------------------------------------
 # Horizontal plan (um)
 # ----------------------------------------------------------------------------
-DRAIN_COLUMN = (-38.6, -37.4)  # dp on the left; dn is its twin on the right
-VTB_COLUMN   = (-40.6, -39.4)
-TAIL_COLUMN  = (-35.8, -33.8)  # and its twin on the right
-RING_X       = 41.5
-VSS_COLUMN   = (-43.1, -41.5)  # over the ring, and its twin on the right
+PAIR_SHIFT   = 0.5
+TAIL_COLUMN  = (-45.5, -43.5)  # and its twin on the right
+DRAIN_COLUMN = (-47.1, -45.9)  # dp on the left; dn is its twin on the right
+RING_X       = 48.5            # not 48.4: ring corners then get mcon too close
+VSS_COLUMN   = (-50.1, -48.5)  # over the ring, and its twin on the right
+T_COLUMN     = -50.5           # inner edge of the t0 column, outside the ring
 
 STUB = 0.29
-STUB_OFFSET = 0.4
-VTB_STUB_PITCH = 4.0
-
+STUB_PITCH = 4.0
 
 
 # ----------------------------------------------------------------------------
@@ -58,6 +70,16 @@ VTB_STUB_PITCH = 4.0
 # ----------------------------------------------------------------------------
 def mcon(cell, x, y):
     rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def segment_line(segment):
+    low = T_LINE + segment * T_PITCH
+    return low, low + T_WIDTH
+
+
+def segment_column(segment):
+    inner = T_COLUMN - segment * T_PITCH
+    return inner - T_WIDTH, inner
 
 
 # ----------------------------------------------------------------------------
@@ -70,9 +92,9 @@ def pair_island():
     """
     sd, gates = ["tail", "tail"], ["tail"]
     for index in range(PAIR_UNITS):
-        half = "p" if index % 4 in (0, 3) else "n"
-        gates += ["g" + half, "g" + half]
-        sd += ["d" + half, "tail"]
+        own, other = ("p", "n") if index % 4 in (0, 3) else ("n", "p")
+        gates += ["g" + own, "g" + other, "g" + own]
+        sd += ["d" + own, "d" + own, "tail"]
     gates.append("tail")
     sd.append("tail")
     return [Island(sd, gates)]
@@ -80,9 +102,9 @@ def pair_island():
 
 def tail_island():
     sd, gates = ["vss", "vss"], ["vss"]
-    for index in range(TAIL_FINGERS):
-        gates.append("vtb")
-        sd.append("tail" if index % 2 == 0 else "vss")
+    for segment in TAIL_ORDER:
+        gates += [f"t{segment}"] * 2
+        sd += ["tail", "vss"]
     gates.append("vss")
     sd.append("vss")
     return [Island(sd, gates)]
@@ -97,16 +119,21 @@ def straps_to_lines(cell, row, lines):
 
 
 def dummy_gates(cell, row, end, net):
-    """Bars of the end dummies to the ring (vss) or to the row's end strips."""
+    """Bars of the end dummies to the row's end strips."""
     for _, gate, box in row.gates:
-        if gate != net:
-            continue
-        left = box[0] < 0
-        if net == "vss":
-            x_ring = -RING_X - RING / 2 if left else RING_X + RING / 2
-            rect(cell, "li", min(box[0], x_ring), box[1], max(box[2], x_ring), box[3])
-            continue
-        tie_dummy_gate(cell, row, end, box, left)
+        if gate == net:
+            tie_dummy_gate(cell, row, end, box, box[0] < 0)
+
+
+def gate_stub(cell, x, y, line, upward):
+    """mcon on a gate bar and a met1 stub into its met2 line."""
+    mcon(cell, x, y)
+    if upward:
+        stub = (x - STUB / 2, y - 0.145, x + STUB / 2, line[1])
+    else:
+        stub = (x - STUB / 2, line[0], x + STUB / 2, y + 0.145)
+    rect(cell, "met1", *stub)
+    cuts(cell, "via1", (stub[0], line[0], stub[2], line[1]))
 
 
 # ----------------------------------------------------------------------------
@@ -115,9 +142,11 @@ def dummy_gates(cell, row, end, net):
 def upper_half():
     cell = gdstk.Cell("half")
 
-    # Pair row, gates towards the axis
-    pair_x = -island_length(pair_island()[0], L, SD) / 2
-    pair = mos_row(cell, pair_x, PAIR_Y, pair_island(), W, L, SD, 0.0, gate_ends=("bottom",))
+    # Pair row, gates towards the axis. Its gate nets are mirror images
+    # about the row's centre, so the row is set half a finger pitch off
+    # centre, which puts the stubs that cross the axis between the copy's.
+    pair_x = -island_length(pair_island()[0], L, SD) / 2 + PAIR_SHIFT
+    pair = mos_row(cell, pair_x, PAIR_Y, pair_island(), W_PAIR, L, SD, 0.0, gate_ends=("bottom",))
     tip_implant(cell, pair.box)
     dummy_gates(cell, pair, "bottom", "tail")
 
@@ -125,15 +154,9 @@ def upper_half():
     gn_line = (-GATE_LINE[1], -GATE_LINE[0])
     rect(cell, "met2", pair.box[0], GATE_LINE[0], pair.box[2], GATE_LINE[1])
     for _, net, box in pair.gates:
-        if net == "tail":
-            continue
-        x = snap((box[0] + box[2]) / 2 + STUB_OFFSET)
-        y = (box[1] + box[3]) / 2
-        mcon(cell, x, y)
-        line = GATE_LINE if net == "gp" else gn_line
-        stub = (x - STUB / 2, line[0], x + STUB / 2, y + 0.145)
-        rect(cell, "met1", *stub)
-        cuts(cell, "via1", (stub[0], line[0], stub[2], line[1]))
+        if net != "tail":
+            line = GATE_LINE if net == "gp" else gn_line
+            gate_stub(cell, snap((box[0] + box[2]) / 2), (box[1] + box[3]) / 2, line, upward=False)
 
     # Drain lines over the row, dp out to the left, dn out to the right
     for net, (low, high) in DRAIN_LINE.items():
@@ -148,13 +171,13 @@ def upper_half():
 
     # Tail row, gates away from the pair
     tail_x = -island_length(tail_island()[0], L, SD) / 2
-    tail = mos_row(cell, tail_x, TAIL_Y, tail_island(), W, L, SD, 0.0, gate_ends=("top",))
+    tail = mos_row(cell, tail_x, TAIL_Y, tail_island(), W_TAIL, L, SD, 0.0, gate_ends=("top",))
     tip_implant(cell, tail.box)
     dummy_gates(cell, tail, "top", "vss")
 
     # A met2 sheet joins the pair sources and the tail drains of each half,
-    # and a met3 column beside the pair joins the two sheets
-    rect(cell, "met2", tail.box[0], TAIL_SHEET[0], tail.box[2], TAIL_SHEET[1])
+    # and a met3 column at each end joins the two sheets
+    rect(cell, "met2", TAIL_COLUMN[0], TAIL_SHEET[0], -TAIL_COLUMN[0], TAIL_SHEET[1])
     rect(cell, "met3", TAIL_COLUMN[0], -TAIL_SHEET[1], TAIL_COLUMN[1], TAIL_SHEET[1])
     for low, high in (TAIL_SHEET, (-TAIL_SHEET[1], -TAIL_SHEET[0])):
         cuts(cell, "via2", (TAIL_COLUMN[0], low, TAIL_COLUMN[1], high))
@@ -171,23 +194,24 @@ def upper_half():
     for low, high in (VSS_LINE, (-VSS_LINE[1], -VSS_LINE[0])):
         cuts(cell, "via2", (VSS_COLUMN[0], low, VSS_COLUMN[1], high))
 
-    # vtb: stubs up to its line, a column at the left joins both lines
-    rect(cell, "met2", VTB_COLUMN[0], VTB_LINE[0], -VTB_COLUMN[0], VTB_LINE[1])
+    # Segment lines above the row. Each runs out past the ring on both sides
+    # to a met3 column that joins it to its twin, so the segment bias can
+    # reach every line from the cell's edge.
+    for segment in range(len(SEGMENT_UNITS)):
+        line = segment_line(segment)
+        column = segment_column(segment)
+        rect(cell, "met2", column[0], line[0], -column[0], line[1])
+        rect(cell, "met3", column[0], -line[1], column[1], line[1])
+        for low, high in (line, (-line[1], -line[0])):
+            cuts(cell, "via2", (column[0], low, column[1], high))
     for _, net, box in tail.gates:
-        if net != "vtb":
+        if not net.startswith("t"):
             continue
-        count = int((box[2] - box[0] - 1.0) / VTB_STUB_PITCH) + 1
-        first = (box[0] + box[2]) / 2 - (count - 1) * VTB_STUB_PITCH / 2
-        y = (box[1] + box[3]) / 2
+        count = int((box[2] - box[0] - 1.0) / STUB_PITCH) + 1
+        first = (box[0] + box[2]) / 2 - (count - 1) * STUB_PITCH / 2
         for index in range(count):
-            x = snap(first + index * VTB_STUB_PITCH)
-            mcon(cell, x, y)
-            stub = (x - STUB / 2, y - 0.145, x + STUB / 2, VTB_LINE[1])
-            rect(cell, "met1", *stub)
-            cuts(cell, "via1", (stub[0], VTB_LINE[0], stub[2], VTB_LINE[1]))
-    rect(cell, "met3", VTB_COLUMN[0], -VTB_LINE[1], VTB_COLUMN[1], VTB_LINE[1])
-    for low, high in (VTB_LINE, (-VTB_LINE[1], -VTB_LINE[0])):
-        cuts(cell, "via2", (VTB_COLUMN[0], low, VTB_COLUMN[1], high))
+            x = snap(first + index * STUB_PITCH)
+            gate_stub(cell, x, (box[1] + box[3]) / 2, segment_line(int(net[1:])), upward=True)
     return cell
 
 
@@ -195,6 +219,8 @@ def upper_half():
 # Cell
 # ----------------------------------------------------------------------------
 def build():
+    if Counter(TAIL_ORDER) != Counter({segment: units for segment, units in enumerate(SEGMENT_UNITS)}):
+        raise ValueError("the tail order does not hold each segment's units")
     cell = gdstk.Cell(CELL)
     for polygon in upper_half().polygons:
         cell.add(polygon.copy())
@@ -210,7 +236,8 @@ def build():
     label(cell, "met2", "gn", 0.0, -sum(GATE_LINE) / 2)
     label(cell, "met3", "dp", sum(DRAIN_COLUMN) / 2, 0.0)
     label(cell, "met3", "dn", -sum(DRAIN_COLUMN) / 2, 0.0)
-    label(cell, "met3", "vtb", sum(VTB_COLUMN) / 2, 0.0)
+    for segment in range(len(SEGMENT_UNITS)):
+        label(cell, "met3", f"t{segment}", sum(segment_column(segment)) / 2, 3.0 * segment - 10.5)
     label(cell, "met2", "tail", 0.0, sum(TAIL_SHEET) / 2)
     label(cell, "met3", "vss", sum(VSS_COLUMN) / 2, 0.0)
     label(cell, "met3", "vss", -sum(VSS_COLUMN) / 2, 0.0)
