@@ -1093,3 +1093,68 @@ to +1.0 dBm, 1.9 dB apart, and the low step from -25 to -27 dBm, so it stays
 compression`` at the six corners then put the input 1 dB point between
 -5.08 dBm (ss_3v0_cold) and +0.35 dBm (ff_3v6_hot), inside the steps at
 every corner.
+
+70. Ring contacts too close at the driver's corners
+===================================================
+
+The first drawing of the segmented driver, with the ring's inner edge at
+48.4 um from the axis, failed KLayout's ct.2 (mcon spacing) 40 times where
+the ring's sides meet its top, bottom and tap bars. Each side and bar is
+filled with its own centred contact array, and at that width the top's
+first mcon came within 0.11 um of the side's inner column. At 48.5 um the
+gap is 0.23 um, and Magic and KLayout give zero errors (``signoff run
+signoff/tramp19_driver.toml --only drc,lvs``).
+
+71. Driver input lines coupled
+==============================
+
+The neutralising fingers sit inside the pair's units, so the pair row has
+single-finger gate bars of alternating nets. A first cut gave each half its
+own gp and gn line beside the row, so that no stub crossed the axis, and the
+C-only extraction (``signoff extract``, merged by ``make extracted``) read
+44.0 fF from gp to gn, against 9.9 fF in the earlier drawing's, because three
+pairs of long gp and gn lines ran side by side. The drawing now keeps one
+line a half, as before, with the far stubs crossing the axis, and sets the
+pair row half a finger pitch off the axis so that those stubs lie 1 um from
+the copy's. gp to gn is 30.5 fF, most of it between neighbouring gate bars
+of the two nets.
+
+72. Segment devices read as subcircuit calls
+============================================
+
+``make extracted`` stopped in the driver's merge with "extracted
+sky130_fd_pr__nfet_g5v0d10v5 junction on net vss has no schematic device".
+The tail segments' junction lines end in an inline comment (``$ 3 cells``),
+whose words the merge step took for pins, so each segment looked like a
+call of a subcircuit named after the comment's last word. The merge step
+now cuts inline comments before it reads a line.
+
+73. Driver junctions lost in the schematic
+==========================================
+
+The schematic driver writes its junction areas as expressions of a
+parameter named sd, which is also a parameter of the kit's
+nfet_g5v0d10v5 subcircuit (the LOD spacing, 0 by default). ngspice takes the
+kit's value inside the instance, so every area in the schematic driver is 0
+and every perimeter lacks its sd term (an ngspice operating point of a probe
+instance showed ad=0 against 5e-12 written as a number). The merged netlist
+writes the extracted areas as numbers and is not affected. With the same
+extracted capacitors, the schematic driver gave 17.77 dBm and the merged
+netlist 16.49 dBm at tt (full bench, scratch configurations). The parameter
+must be renamed in the schematic, so that schematic runs of the driver carry
+its junctions.
+
+74. Driver tanks detuned by the drawn, neutralised driver
+=========================================================
+
+With the redrawn driver merged, ``signoff sim signoff/tramp19.toml full
+--corner tt`` gave 16.49 dBm and 31.5 % (power-added efficiency 27.3 %), and
+at ss_3v0_hot 14.00 dBm and 23.8 %, under the 15 dBm row, against 18.71 dBm
+at tt on the earlier extracted driver. Each drain now carries the
+neutralising pair's two overlaps and its 70 um2 of junction on top of the
+pair's, and 110 fF of wiring against 78 fF, so the tank resonates below
+1.9 GHz. In scratch copies of the interstage with the coil halves at 4.0,
+3.8 and 3.6 nH in place of 4.58 nH the tt figures were 18.31, 18.65 and
+18.72 dBm, and at 3.6 nH ss_3v0_hot gave 16.06 dBm and 29.8 % (full bench,
+extracted core). The coil must be retuned in the interstage, and the gain,
+overdrive and harmonic rows rerun with it.

@@ -213,7 +213,7 @@ signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml (rows
 
 The drawn core is two leaf cells, each drawn by a gdstk script under layout/
 into build/gds/ (`make gds`) from the primitives in layout/devices.py. Every
-device is multi-finger, in common-centroid halves (ABBA by two-finger units)
+device is multi-finger, in common-centroid halves (ABBA by units of two or three fingers)
 with a dummy at each row end, inside p-tap rings tied to vss, the only net
 that taps the substrate. The pictures doc/tramp19_driver.png and
 doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
@@ -222,9 +222,19 @@ doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 <!-- begin layout, written by make datasheet from doc/product.toml -->
 | Cell | Size | Content |
 |---|---|---|
-| tramp19_driver | 2876 um2 | Pair rows ABBA and BAAB, tail rows above and below, drawn as a half and its copy turned 180 degrees |
+| tramp19_driver | 5554 um2 | Pair rows of three-finger ABBA units with the neutralising fingers inside, segmented tail rows above and below with their eight gate lines, drawn as a half and its copy turned 180 degrees |
 | tramp19_output_stage | 13053 um2 | Thin row between two groups of two cascode rows, p-tap columns in the row breaks, met3 source bands under a met5 vss plate, cascode gate resistors, neutralization MIMs |
 <!-- end layout -->
+
+In the driver each pair unit is three fingers, a pair finger either side of
+a neutralising finger whose diffusions both lie on the same drain, so the
+neutralising pair shares the pair's strips and gate stubs. Each tail cell's
+four fingers are drawn as two units of two, one in each half, so every
+segment has as many fingers in the half as in its copy and its centroid lies
+on the pair's. The segment lines t0 to t7 run above each tail row and out
+past the ring on both sides to met3 columns. LVS drops only dummies whose
+terminals all lie on one net, so it compares the neutralising pair like the
+other devices.
 
 In the output stage the thin and thick-oxide devices lie on separate
 diffusion. The thin sources rise through met1 and met2 straps into met3
