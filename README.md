@@ -213,9 +213,9 @@ signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml (rows
 
 The drawn core is two leaf cells, each drawn by a gdstk script under layout/
 into build/gds/ (`make gds`) from the primitives in layout/devices.py. Every
-device is multi-finger, in common-centroid halves (ABBA by units of two or three fingers)
-with a dummy at each row end, inside p-tap rings tied to vss, the only net
-that taps the substrate. The pictures doc/tramp19_driver.png and
+device is multi-finger, in common-centroid halves (ABBA by units of two or
+three fingers) with a dummy at each row end, inside p-tap rings tied to vss,
+the only net that taps the substrate. The pictures doc/tramp19_driver.png and
 doc/tramp19_output_stage.png are rendered from the GDS by layout/render.py
 (`make pictures`).
 
