@@ -1141,8 +1141,8 @@ instance showed ad=0 against 5e-12 written as a number). The merged netlist
 writes the extracted areas as numbers and is not affected. With the same
 extracted capacitors, the schematic driver gave 17.77 dBm and the merged
 netlist 16.49 dBm at tt (full bench, scratch configurations). The parameter
-must be renamed in the schematic, so that schematic runs of the driver carry
-its junctions.
+is now named sdw in the schematic, so schematic runs of the driver carry its
+junctions.
 
 74. Driver tanks detuned by the drawn, neutralised driver
 =========================================================
@@ -1156,5 +1156,19 @@ pair's, and 110 fF of wiring against 78 fF, so the tank resonates below
 1.9 GHz. In scratch copies of the interstage with the coil halves at 4.0,
 3.8 and 3.6 nH in place of 4.58 nH the tt figures were 18.31, 18.65 and
 18.72 dBm, and at 3.6 nH ss_3v0_hot gave 16.06 dBm and 29.8 % (full bench,
-extracted core). The coil must be retuned in the interstage, and the gain,
-overdrive and harmonic rows rerun with it.
+extracted core). The coil halves are now 3.6 nH, which puts the peak of
+Sdd21 at 1.90 GHz at tt against 1.70 GHz with 4.58 nH (sparam bench,
+extracted core).
+
+
+75. Thin drain-gate peak at +6 dBm on the retuned driver
+========================================================
+
+With the tanks retuned to 3.6 nH and the shunts at 620 ohm, the overdrive
+bench read a thin drain-gate peak of 1.955 V at ff_3v6_hot_high against
+1.95 V (``signoff sim signoff/tramp19.toml overdrive --corner
+ff_3v6_hot_high --samples 0``, extracted core). The tanks now peak at the
+carrier, so the same tail current gives a larger gate swing than on the
+detuned tank. The shunts were cut to 575 ohm (l=2.4 um), which gives 1.919 V
+there, and the output power at ss_3v0_hot falls from 16.06 to 15.95 dBm
+(full bench, extracted core).

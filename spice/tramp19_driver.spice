@@ -10,14 +10,14 @@
 * Device geometry
 .param wfp=5    nfp=56  lp=0.5
 .param wft=5.83 lt=0.5
-.param sd=0.5
+.param sdw=0.5
 
 * Pair 280/0.5: 1.75 mA each, gm/ID 10.5 with the source 1.4 V up
 * (gm/ID table, vsb 1.2 V), switches fully at 0.3 V differential
 xmp  dp    gp    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
-+ ad={nfp/2*wfp*sd} as={(nfp/2+1)*wfp*sd} pd={nfp*(wfp+sd)} ps={(nfp+2)*(wfp+sd)}
++ ad={nfp/2*wfp*sdw} as={(nfp/2+1)*wfp*sdw} pd={nfp*(wfp+sdw)} ps={(nfp+2)*(wfp+sdw)}
 xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf={nfp}
-+ ad={nfp/2*wfp*sd} as={(nfp/2+1)*wfp*sd} pd={nfp*(wfp+sd)} ps={(nfp+2)*(wfp+sd)}
++ ad={nfp/2*wfp*sdw} as={(nfp/2+1)*wfp*sdw} pd={nfp*(wfp+sdw)} ps={(nfp+2)*(wfp+sdw)}
 
 * Neutralising pair, cross-coupled
 * Half the pair's width with both diffusions on the far drain, so its two
@@ -27,9 +27,9 @@ xmn  dn    gn    tail  vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp} l={lp} nf=
 * cancels the input's feedthrough to the tanks, which would otherwise sit
 * level with the lowest power level.
 xmxp dn    gp    dn    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} nf={nfp/2}
-+ ad={nfp/4*wfp*sd} as={(nfp/4+1)*wfp*sd} pd={nfp/2*(wfp+sd)} ps={(nfp/2+2)*(wfp+sd)}
++ ad={nfp/4*wfp*sdw} as={(nfp/4+1)*wfp*sdw} pd={nfp/2*(wfp+sdw)} ps={(nfp/2+2)*(wfp+sdw)}
 xmxn dp    gn    dp    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} nf={nfp/2}
-+ ad={nfp/4*wfp*sd} as={(nfp/4+1)*wfp*sd} pd={nfp/2*(wfp+sd)} ps={(nfp/2+2)*(wfp+sd)}
++ ad={nfp/4*wfp*sdw} as={(nfp/4+1)*wfp*sdw} pd={nfp/2*(wfp+sdw)} ps={(nfp/2+2)*(wfp+sdw)}
 
 * Tail segments
 * 30 half-unit cells of four 5.83 um fingers (23.32 um, 117 uA), 699.6 um
@@ -37,20 +37,20 @@ xmxn dp    gn    dp    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} n
 * its own gate line, switched as a thermometer code, and level k has
 * segments 0 to k on.
 xmt0 tail  t0    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={12*wft} l={lt} nf=12
-+ ad={6*wft*sd} as={7*wft*sd} pd={12*(wft+sd)} ps={14*(wft+sd)}                  $ 3 cells, 1.5 units
++ ad={6*wft*sdw} as={7*wft*sdw} pd={12*(wft+sdw)} ps={14*(wft+sdw)}                  $ 3 cells, 1.5 units
 xmt1 tail  t1    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={4*wft} l={lt} nf=4
-+ ad={2*wft*sd} as={3*wft*sd} pd={4*(wft+sd)} ps={6*(wft+sd)}                    $ 1 cell, 2 units on
++ ad={2*wft*sdw} as={3*wft*sdw} pd={4*(wft+sdw)} ps={6*(wft+sdw)}                    $ 1 cell, 2 units on
 xmt2 tail  t2    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
-+ ad={4*wft*sd} as={5*wft*sd} pd={8*(wft+sd)} ps={10*(wft+sd)}                   $ 2 cells, 3 units on
++ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}                   $ 2 cells, 3 units on
 xmt3 tail  t3    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
-+ ad={4*wft*sd} as={5*wft*sd} pd={8*(wft+sd)} ps={10*(wft+sd)}                   $ 2 cells, 4 units on
++ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}                   $ 2 cells, 4 units on
 xmt4 tail  t4    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
-+ ad={8*wft*sd} as={9*wft*sd} pd={16*(wft+sd)} ps={18*(wft+sd)}                  $ 4 cells, 6 units on
++ ad={8*wft*sdw} as={9*wft*sdw} pd={16*(wft+sdw)} ps={18*(wft+sdw)}                  $ 4 cells, 6 units on
 xmt5 tail  t5    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
-+ ad={8*wft*sd} as={9*wft*sd} pd={16*(wft+sd)} ps={18*(wft+sd)}                  $ 4 cells, 8 units on
++ ad={8*wft*sdw} as={9*wft*sdw} pd={16*(wft+sdw)} ps={18*(wft+sdw)}                  $ 4 cells, 8 units on
 xmt6 tail  t6    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={24*wft} l={lt} nf=24
-+ ad={12*wft*sd} as={13*wft*sd} pd={24*(wft+sd)} ps={26*(wft+sd)}                $ 6 cells, 11 units on
++ ad={12*wft*sdw} as={13*wft*sdw} pd={24*(wft+sdw)} ps={26*(wft+sdw)}                $ 6 cells, 11 units on
 xmt7 tail  t7    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={32*wft} l={lt} nf=32
-+ ad={16*wft*sd} as={17*wft*sd} pd={32*(wft+sd)} ps={34*(wft+sd)}                $ 8 cells, 15 units on
++ ad={16*wft*sdw} as={17*wft*sdw} pd={32*(wft+sdw)} ps={34*(wft+sdw)}                $ 8 cells, 15 units on
 
 .ends tramp19_driver
