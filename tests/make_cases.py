@@ -65,6 +65,18 @@ TONE_K3       = -0.66
 TONE_PERIODS  = 25
 TONE_SKEW_DBC = ((-40.0, -30.0), (-28.0, -36.0))
 
+# Power levels 0 to 7 and off, with unequal steps, so a level read from the
+# wrong file moves the smallest or the largest step
+STEP_POUT_DBM   = (1.0, 4.5, 7.0, 10.0, 12.0, 15.0, 17.0, 19.5)
+STEP_OFF_DBM    = -16.0
+STEP_IPA_A      = (0.008, 0.011, 0.015, 0.019, 0.026, 0.034, 0.045, 0.056)
+STEP_OFF_IPA_A  = 0.0075
+STEP_ICORE_A    = 0.003
+STEP_PEAK_BASE  = {"vgs_thin_peak_v": 0.8, "vds_thin_peak_v": 1.1, "vdg_thin_peak_v": 0.4,
+                   "vgd_cas_peak_v": 1.4, "vgd_drv_peak_v": 1.5}
+STEP_PEAK_SLOPE = 0.05
+STEP_RAMP       = 0.05
+
 
 def rapp_pout_dbm(pin_dbm):
     ratio = 10.0 ** ((np.asarray(pin_dbm) + RAPP_GAIN_DB - RAPP_PSAT) / 10.0)
@@ -494,6 +506,91 @@ def two_tone_cases():
     return cases
 
 
+# ----------------------------------------------------------------------------
+# Steps cases
+# ----------------------------------------------------------------------------
+def step_levels():
+    """Level name, output power and supply current of each level, off last."""
+    levels = [(str(level), pout, current)
+              for level, (pout, current) in enumerate(zip(STEP_POUT_DBM, STEP_IPA_A))]
+    return levels + [("off", STEP_OFF_DBM, STEP_OFF_IPA_A)]
+
+
+def step_peak(peak, index):
+    # level 7 holds the worst peak, and off sits under level 0
+    return round(STEP_PEAK_BASE[peak] + STEP_PEAK_SLOPE * ((index + 1) % 9), 6)
+
+
+def step_columns(pout_dbm, ipa, drift=0.0):
+    time = uniform_time(2.5, 32)
+    omega = 2 * np.pi * F0
+    envelope = ramp(time, 0.3 * PERIOD)
+    growth = 1.0 + drift * time / time[-1]
+    source = envelope * FULL_SOURCE_V * np.sin(omega * time)
+    ripple = envelope * np.cos(2 * omega * time)
+    return {
+        "time":     time,
+        "v(out)":   envelope * growth * peak_for_dbm(pout_dbm, RLOAD) * np.sin(omega * time + 0.6),
+        "v(vddpa)": FULL_VPA + FULL_RIPPLE_V * ripple,
+        "i(vpa)":   -(ipa + FULL_RIPPLE_A * ripple),
+        "v(vdd)":   np.full_like(time, FULL_VPA),
+        "i(vcore)": np.full_like(time, -STEP_ICORE_A),
+        "v(sp)":    source,
+        "v(inp)":   FULL_INPUT_DIV * source,
+        "v(sn)":    -source,
+        "v(inn)":   -FULL_INPUT_DIV * source,
+    }
+
+
+def steps_meta():
+    meta = full_meta() | {"pavs": 0.0}
+    for index, (name, _, _) in enumerate(step_levels()):
+        meta |= {f"{peak}_{name}": step_peak(peak, index) for peak in STEP_PEAK_BASE}
+    return meta
+
+
+def steps_expected():
+    side = FULL_INPUT_DIV * (1.0 - FULL_INPUT_DIV) * FULL_SOURCE_V ** 2 / (2.0 * RSRC)
+    pin = 2.0 * side
+    pcore = FULL_VPA * STEP_ICORE_A
+    expected = {}
+    for index, (name, pout_dbm, ipa) in enumerate(step_levels()):
+        pout = 1e-3 * 10.0 ** (pout_dbm / 10.0)
+        ppa = FULL_VPA * ipa + FULL_RIPPLE_V * FULL_RIPPLE_A / 2.0
+        expected |= {
+            f"pout_dbm_{name}":      pout_dbm,
+            f"drain_eff_pct_{name}": 100.0 * pout / ppa,
+            f"pae_pct_{name}":       100.0 * (pout - pin) / (ppa + pcore),
+            f"idd_pa_ma_{name}":     1e3 * ipa,
+            f"idd_core_ma_{name}":   1e3 * STEP_ICORE_A,
+        }
+        expected |= {f"{peak}_{name}": step_peak(peak, index) for peak in STEP_PEAK_BASE}
+    steps = np.diff(STEP_POUT_DBM)
+    expected |= {
+        "step_min_db":       float(min(steps)),
+        "step_max_db":       float(max(steps)),
+        "pout_low_dbm":      STEP_POUT_DBM[0],
+        "pout_off_dbm":      STEP_OFF_DBM,
+        "off_under_low_db":  STEP_POUT_DBM[0] - STEP_OFF_DBM,
+        "off_under_full_db": STEP_POUT_DBM[-1] - STEP_OFF_DBM,
+    }
+    expected |= {peak: step_peak(peak, len(STEP_POUT_DBM) - 1) for peak in STEP_PEAK_BASE}
+    return expected
+
+
+def steps_cases():
+    cases = {}
+    for name, pout_dbm, ipa in step_levels():
+        columns = step_columns(pout_dbm, ipa)
+        cases[f"steps_ok_{name}.dat"] = wrdata_text(list(columns), columns.values())
+    cases["steps_ok.meta"] = meta_text(steps_meta())
+
+    # level 3 still rising through the window
+    columns = step_columns(STEP_POUT_DBM[3], STEP_IPA_A[3], drift=STEP_RAMP)
+    cases["steps_rising_3.dat"] = wrdata_text(list(columns), columns.values())
+    return cases
+
+
 def all_cases():
     cases = {}
     for group in (reader_cases, measure_cases, full_cases, compression_cases,
@@ -514,7 +611,7 @@ def record_cases():
 def write_cases(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, text in (all_cases() | record_cases()).items():
+    for name, text in (all_cases() | record_cases() | steps_cases()).items():
         (folder / name).write_text(text)
 
 

@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from make_cases import (CASES, CHECK_PIN_DBM, FULL_HD2_DBC, FULL_HD3_DBC, FULL_HD4_DBC,
-                      KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, SWEEP_DBM,
+                      KICK_PEAK_V, KICK_TAU_S, RECORD_PREFIXES, STEP_POUT_DBM, SWEEP_DBM,
                       TONE_K3, TONE_PIN_DBM, TONE_SKEW_DBC, checkpoints_expected,
                       full_expected, meta_text, rapp_ip1db_dbm, record_cases, sparam_mixed,
+                      step_levels, steps_cases, steps_expected,
                       two_tone_columns, two_tone_expected, two_tone_meta, two_tone_text)
 from tramp19 import post
 from tramp19.waveform import WaveformError
@@ -37,6 +38,8 @@ def stepped_case(stem, bench, steps):
 CHECKPOINTS_CASE = stepped_case("checkpoints_ok", "checkpoints", len(CHECK_PIN_DBM))
 TWO_TONE_CASE = stepped_case("two_tone_ok", "two_tone", len(TONE_PIN_DBM))
 TWO_TONE_SKEW = stepped_case("two_tone_skew", "two_tone", len(TONE_SKEW_DBC))
+STEPS_CASE = {f"steps_ok_{name}.dat": f"steps_{name}.dat" for name, _, _ in step_levels()}
+STEPS_CASE["steps_ok.meta"] = "steps.meta"
 
 
 def run_post(bench, folder=None, arguments=()):
@@ -239,6 +242,94 @@ def test_record_cases_match_generator():
         assert (CASES / name).read_text() == text, name
     written = {path.name for path in CASES.iterdir() if path.name.startswith(RECORD_PREFIXES)}
     assert written == set(expected)
+
+
+# ----------------------------------------------------------------------------
+# steps
+# ----------------------------------------------------------------------------
+def steps_tolerance(name):
+    # dB, dBm and efficiency points to 1e-3, currents in mA, peaks as echoed
+    if "_peak_v" in name:
+        return 1e-9
+    if name.startswith("idd_"):
+        return 1e-6
+    return 1e-3
+
+
+def test_steps_cases_match_generator():
+    expected = steps_cases()
+    for name, text in expected.items():
+        assert (CASES / name).read_text() == text, name
+    written = {path.name for path in CASES.iterdir() if path.name.startswith("steps_")}
+    assert written == set(expected)
+
+
+def test_steps_end_to_end(stage):
+    completed = run_post("steps", stage(STEPS_CASE))
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stderr == ""
+    result = figures(completed.stdout)
+    expected = steps_expected()
+    assert list(result) == list(expected)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, abs=steps_tolerance(name)), name
+
+
+def test_steps_known_levels(stage):
+    result = dict(post.run("steps", stage(STEPS_CASE)))
+    assert [result[f"pout_dbm_{level}"] for level in range(8)] == pytest.approx(
+        list(STEP_POUT_DBM), abs=1e-3)
+    assert result["step_min_db"] == pytest.approx(2.0, abs=1e-3)
+    assert result["step_max_db"] == pytest.approx(3.5, abs=1e-3)
+    assert result["off_under_low_db"] == pytest.approx(17.0, abs=1e-3)
+    assert result["vgs_thin_peak_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_steps_swapped_levels_read_as_a_fall(stage):
+    # levels 3 and 4 trade files: level 3 now reads 12 dBm and level 4 10 dBm
+    pairs = dict(STEPS_CASE)
+    pairs["steps_ok_3.dat"], pairs["steps_ok_4.dat"] = "steps_4.dat", "steps_3.dat"
+    result = dict(post.run("steps", stage(pairs)))
+    assert result["step_min_db"] == pytest.approx(-2.0, abs=1e-3)
+    assert result["step_max_db"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_steps_missing_level_refused(stage):
+    folder = stage(STEPS_CASE)
+    (folder / "steps_5.dat").unlink()
+    refused(run_post("steps", folder), "level 5")
+
+
+def test_steps_missing_off_state_refused(stage):
+    folder = stage(STEPS_CASE)
+    (folder / "steps_off.dat").unlink()
+    refused(run_post("steps", folder), "level off")
+
+
+def test_steps_missing_stress_peak_refused(stage):
+    folder = stage(STEPS_CASE)
+    meta = folder / "steps.meta"
+    meta.write_text("".join(line for line in meta.read_text().splitlines(keepends=True)
+                            if not line.startswith("vdg_thin_peak_v_6 ")))
+    refused(run_post("steps", folder), "vdg_thin_peak_v_6")
+
+
+def test_steps_garbled_line_refused(stage):
+    folder = stage(STEPS_CASE)
+    garble(folder / "steps_2.dat", 40, 3)
+    refused(run_post("steps", folder), "is not a number")
+
+
+def test_steps_unsettled_level_refused(stage):
+    folder = stage(STEPS_CASE | {"steps_rising_3.dat": "steps_3.dat"})
+    refused(run_post("steps", folder), "level 3: not settled")
+
+
+def test_steps_run_cut_short_refused(stage):
+    folder = stage(STEPS_CASE)
+    lines = (folder / "steps_7.dat").read_text().splitlines(keepends=True)
+    (folder / "steps_7.dat").write_text("".join(lines[:-10]))
+    refused(run_post("steps", folder), "level 7")
 
 
 # ----------------------------------------------------------------------------

@@ -371,6 +371,79 @@ def post_two_tone(folder):
 
 
 # ----------------------------------------------------------------------------
+# steps
+# ----------------------------------------------------------------------------
+STEPS_COLUMNS = ("v(out)", "v(vddpa)", "i(vpa)", "v(vdd)", "i(vcore)",
+                 "v(sp)", "v(inp)", "v(sn)", "v(inn)")
+STEP_LEVELS   = tuple(str(level) for level in range(8))
+STRESS_PEAKS  = ("vgs_thin_peak_v", "vds_thin_peak_v", "vdg_thin_peak_v",
+                 "vgd_cas_peak_v", "vgd_drv_peak_v")
+
+
+def _step_level(path, meta, level):
+    wave = read_waveform(path, STEPS_COLUMNS, stop=meta["tstop"])
+    time = wave["time"]
+    window = measure.last_cycles(time, meta["f0"], meta["cycles"], meta["tstart"])
+    rload = meta["rload"]
+    rsource = meta["rsource"]
+
+    # supplies
+    pa = measure.supply(time, wave["v(vddpa)"], wave["i(vpa)"], window, "vpa")
+    core = measure.supply(time, wave["v(vdd)"], wave["i(vcore)"], window, "vcore")
+    measure.settling(time, wave["v(out)"], wave["i(vpa)"], window, rload)
+
+    # output and input power
+    pout = measure.sine_power(measure.amplitude(time, wave["v(out)"], window), rload)
+    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
+           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
+    if pin <= 0:
+        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+
+    figures = [
+        (f"pout_dbm_{level}",      measure.dbm(pout)),
+        (f"drain_eff_pct_{level}", 100.0 * pout / pa.power),
+        (f"pae_pct_{level}",       100.0 * (pout - pin) / (pa.power + core.power)),
+        (f"idd_pa_ma_{level}",     1e3 * pa.current),
+        (f"idd_core_ma_{level}",   1e3 * core.current),
+    ]
+    figures += [(f"{peak}_{level}", meta[f"{peak}_{level}"]) for peak in STRESS_PEAKS]
+    return figures
+
+
+def post_steps(folder):
+    levels = STEP_LEVELS + ("off",)
+    peaks = tuple(f"{peak}_{level}" for level in levels for peak in STRESS_PEAKS)
+    meta = _transient_meta(folder / "steps.meta", peaks)
+
+    figures = []
+    for level in levels:
+        try:
+            figures += _step_level(folder / f"steps_{level}.dat", meta, level)
+        except WaveformError as error:
+            raise WaveformError(f"level {level}: {error}") from None
+    found = dict(figures)
+
+    # steps between adjacent levels, and the off state under the lowest level
+    pout = [found[f"pout_dbm_{level}"] for level in STEP_LEVELS]
+    steps = [upper - lower for lower, upper in zip(pout, pout[1:])]
+    lowest = pout[0]
+    off = found["pout_dbm_off"]
+    figures += [
+        ("step_min_db",       min(steps)),
+        ("step_max_db",       max(steps)),
+        ("pout_low_dbm",      lowest),
+        ("pout_off_dbm",      off),
+        ("off_under_low_db",  lowest - off),
+        ("off_under_full_db", pout[-1] - off),
+    ]
+
+    # stress peaks, worst over the levels and off
+    figures += [(peak, max(meta[f"{peak}_{level}"] for level in levels))
+                for peak in STRESS_PEAKS]
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 BENCHES = {
@@ -380,6 +453,7 @@ BENCHES = {
     "cm_kick":     post_cm_kick,
     "checkpoints": post_checkpoints,
     "two_tone":    post_two_tone,
+    "steps":       post_steps,
 }
 
 
