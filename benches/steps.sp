@@ -15,8 +15,13 @@
 .param vdd=3.3
 .param pavs={pfull}
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
-.param run_tstart={tstart} run_tstop={tstop}
+* Levels on the short window, off on the long one. The off state's output
+* falls for hundreds of ns while the pair charges its floating common source,
+* and the levels read the same on both windows.
+.param run_tstart={tstart_short} run_tstop={tstop_short}
+.param off_tstart={tstart} off_tstop={tstop}
 .csparam pavs={pavs} run_tstart={run_tstart} run_tstop={run_tstop}
+.csparam off_tstart={off_tstart} off_tstop={off_tstop}
 
 * Amplifier
 xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
@@ -42,11 +47,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Window from the conditions
-let wstart = run_tstop - cycles/f0
+* Windows from the conditions
+let level_wstart = run_tstop - cycles/f0
+let off_wstart = off_tstop - cycles/f0
 
 echo "tstop = $&run_tstop" > steps.meta
 echo "tstart = $&run_tstart" >> steps.meta
+echo "off_tstop = $&off_tstop" >> steps.meta
+echo "off_tstart = $&off_tstart" >> steps.meta
 echo "f0 = $&f0" >> steps.meta
 echo "cycles = $&cycles" >> steps.meta
 echo "rload = $&rload" >> steps.meta
@@ -62,12 +70,16 @@ save v(out) v(vddpa) i(vpa) v(vdd) i(vcore) v(sp) v(inp) v(sn) v(inn)
 foreach level -1 0 1 2 3 4 5 6 7
   if $level < 0
     set name = off
+    set wstart = $&off_wstart
+    set wstop = $&off_tstop
   else
     set name = $level
+    set wstart = $&level_wstart
+    set wstop = $&run_tstop
   end
   alterparam seglevel = $level
   reset
-  tran 2p $&run_tstop 0 2p
+  tran 2p $wstop 0 2p
 
   * Stress peaks over the window
   let vdg_p = v(xdut.xpa.midp) - v(xdut.pa_gp)
@@ -76,16 +88,16 @@ foreach level -1 0 1 2 3 4 5 6 7
   let vgdc_n = v(xdut.pa_dn) - v(xdut.xpa.cgn)
   let vgdd_p = v(xdut.drv_dp) - v(xdut.drv_gp)
   let vgdd_n = v(xdut.drv_dn) - v(xdut.drv_gn)
-  meas tran vgs_p max v(xdut.pa_gp) from=$&wstart to=$&run_tstop
-  meas tran vgs_n max v(xdut.pa_gn) from=$&wstart to=$&run_tstop
-  meas tran vds_p max v(xdut.xpa.midp) from=$&wstart to=$&run_tstop
-  meas tran vds_n max v(xdut.xpa.midn) from=$&wstart to=$&run_tstop
-  meas tran vdg_pk_p max vdg_p from=$&wstart to=$&run_tstop
-  meas tran vdg_pk_n max vdg_n from=$&wstart to=$&run_tstop
-  meas tran vgdc_pk_p max vgdc_p from=$&wstart to=$&run_tstop
-  meas tran vgdc_pk_n max vgdc_n from=$&wstart to=$&run_tstop
-  meas tran vgdd_pk_p max vgdd_p from=$&wstart to=$&run_tstop
-  meas tran vgdd_pk_n max vgdd_n from=$&wstart to=$&run_tstop
+  meas tran vgs_p max v(xdut.pa_gp) from=$wstart to=$wstop
+  meas tran vgs_n max v(xdut.pa_gn) from=$wstart to=$wstop
+  meas tran vds_p max v(xdut.xpa.midp) from=$wstart to=$wstop
+  meas tran vds_n max v(xdut.xpa.midn) from=$wstart to=$wstop
+  meas tran vdg_pk_p max vdg_p from=$wstart to=$wstop
+  meas tran vdg_pk_n max vdg_n from=$wstart to=$wstop
+  meas tran vgdc_pk_p max vgdc_p from=$wstart to=$wstop
+  meas tran vgdc_pk_n max vgdc_n from=$wstart to=$wstop
+  meas tran vgdd_pk_p max vgdd_p from=$wstart to=$wstop
+  meas tran vgdd_pk_n max vgdd_n from=$wstart to=$wstop
   let vgs_thin = max(vgs_p, vgs_n)
   let vds_thin = max(vds_p, vds_n)
   let vdg_thin = max(vdg_pk_p, vdg_pk_n)

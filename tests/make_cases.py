@@ -76,6 +76,7 @@ STEP_PEAK_BASE  = {"vgs_thin_peak_v": 0.8, "vds_thin_peak_v": 1.1, "vdg_thin_pea
                    "vgd_cas_peak_v": 1.4, "vgd_drv_peak_v": 1.5}
 STEP_PEAK_SLOPE = 0.05
 STEP_RAMP       = 0.05
+STEP_OFF_DRIFT  = -0.1
 
 
 def rapp_pout_dbm(pin_dbm):
@@ -521,8 +522,8 @@ def step_peak(peak, index):
     return round(STEP_PEAK_BASE[peak] + STEP_PEAK_SLOPE * ((index + 1) % 9), 6)
 
 
-def step_columns(pout_dbm, ipa, drift=0.0):
-    time = uniform_time(2.5, 32)
+def step_columns(pout_dbm, ipa, drift=0.0, cycles=2.5):
+    time = uniform_time(cycles, 32)
     omega = 2 * np.pi * F0
     envelope = ramp(time, 0.3 * PERIOD)
     growth = 1.0 + drift * time / time[-1]
@@ -542,8 +543,21 @@ def step_columns(pout_dbm, ipa, drift=0.0):
     }
 
 
+def step_off_columns():
+    """Off state on a longer run, its output falling by STEP_OFF_DRIFT from
+    the first half of the window to the second. The window's mean amplitude
+    gives STEP_OFF_DBM."""
+    columns = step_columns(STEP_OFF_DBM, STEP_OFF_IPA_A, cycles=3.5)
+    time = columns["time"]
+    ratio = 10.0 ** (STEP_OFF_DRIFT / 20.0)
+    first = 2.0 / (1.0 + ratio)
+    scale = np.where(time < 2.5 * PERIOD, first, first * ratio)
+    columns["v(out)"] = scale * np.sin(2 * np.pi * F0 * time) * peak_for_dbm(STEP_OFF_DBM, RLOAD)
+    return columns
+
+
 def steps_meta():
-    meta = full_meta() | {"pavs": 0.0}
+    meta = full_meta() | {"off_tstop": 3.5 * PERIOD, "off_tstart": 1.4 * PERIOD, "pavs": 0.0}
     for index, (name, _, _) in enumerate(step_levels()):
         meta |= {f"{peak}_{name}": step_peak(peak, index) for peak in STEP_PEAK_BASE}
     return meta
@@ -565,6 +579,11 @@ def steps_expected():
             f"idd_core_ma_{name}":   1e3 * STEP_ICORE_A,
         }
         expected |= {f"{peak}_{name}": step_peak(peak, index) for peak in STEP_PEAK_BASE}
+    expected |= {
+        "off_drift_db":       STEP_OFF_DRIFT,
+        "off_settle_db":      -STEP_OFF_DRIFT,
+        "off_settle_idd_pct": 0.0,
+    }
     steps = np.diff(STEP_POUT_DBM)
     expected |= {
         "step_min_db":       float(min(steps)),
@@ -581,7 +600,7 @@ def steps_expected():
 def steps_cases():
     cases = {}
     for name, pout_dbm, ipa in step_levels():
-        columns = step_columns(pout_dbm, ipa)
+        columns = step_off_columns() if name == "off" else step_columns(pout_dbm, ipa)
         cases[f"steps_ok_{name}.dat"] = wrdata_text(list(columns), columns.values())
     cases["steps_ok.meta"] = meta_text(steps_meta())
 

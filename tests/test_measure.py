@@ -171,6 +171,22 @@ def test_drifting_current_refused():
         settle("wave_drifting.dat")
 
 
+def drift(case):
+    wave = load(case, "v(out)", "i(vpa)")
+    window = measure.last_cycles(wave["time"], F0, 4, 1.5 * PERIOD)
+    return measure.window_drift(wave["time"], wave["v(out)"], wave["i(vpa)"], window, 50.0)
+
+
+def test_window_drift_keeps_its_sign():
+    # amplitude 1 + 0.05 t / 6T and current 1 + 0.02 t / 6T, halves centred on 3T and 5T
+    rising = drift("wave_ramping.dat")
+    growth = (1 + 0.05 * 5 / 6) / (1 + 0.05 * 3 / 6)
+    assert rising.pout_db == pytest.approx(20 * math.log10(growth), abs=0.01)
+    assert rising.current_pct == pytest.approx(0.0, abs=1e-6)
+    current = drift("wave_drifting.dat")
+    assert current.current_pct == pytest.approx(100 * (0.02 / 3) / (1 + 0.02 * 4 / 6), abs=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Drain balance, both orders
 # ----------------------------------------------------------------------------

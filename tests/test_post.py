@@ -285,6 +285,14 @@ def test_steps_known_levels(stage):
     assert result["vgs_thin_peak_v"] == pytest.approx(1.2, abs=1e-9)
 
 
+def test_steps_falling_off_state_printed(stage):
+    # the off case falls by 0.1 dB from the first half of its window to the second
+    result = dict(post.run("steps", stage(STEPS_CASE)))
+    assert result["off_drift_db"] == pytest.approx(-0.1, abs=1e-3)
+    assert result["off_settle_db"] == pytest.approx(0.1, abs=1e-3)
+    assert result["pout_off_dbm"] == pytest.approx(-16.0, abs=1e-3)
+
+
 def test_steps_swapped_levels_read_as_a_fall(stage):
     # levels 3 and 4 trade files: level 3 now reads 12 dBm and level 4 10 dBm
     pairs = dict(STEPS_CASE)

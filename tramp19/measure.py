@@ -168,21 +168,34 @@ class Settling:
     current_pct: float
 
 
-def settling(time, out, branch_current, window, rload):
-    """Disagreement of the two window halves in fundamental output power
-    and in mean delivered supply current, refused beyond its limit."""
+@dataclass(frozen=True)
+class Drift:
+    pout_db: float
+    current_pct: float
+
+
+def window_drift(time, out, branch_current, window, rload):
+    """Second window half against the first, in fundamental output power (dB)
+    and in mean delivered supply current (% of their mean), with sign."""
     first, second = window.halves()
 
     powers = [sine_power(amplitude(time, out, half), rload) for half in (first, second)]
     if min(powers) <= 0:
         raise WaveformError("no output at f0 in one half of the window")
-    pout_db = abs(db_ratio(powers[1], powers[0]))
 
     currents = [mean(time, -np.asarray(branch_current), half) for half in (first, second)]
     average = 0.5 * (currents[0] + currents[1])
     if average <= 0:
         raise WaveformError(f"mean delivered current {average:.6g} A is not positive")
-    current_pct = 100.0 * abs(currents[1] - currents[0]) / average
+    return Drift(db_ratio(powers[1], powers[0]), 100.0 * (currents[1] - currents[0]) / average)
+
+
+def settling(time, out, branch_current, window, rload):
+    """Disagreement of the two window halves in fundamental output power
+    and in mean delivered supply current, refused beyond its limit."""
+    drift = window_drift(time, out, branch_current, window, rload)
+    pout_db = abs(drift.pout_db)
+    current_pct = abs(drift.current_pct)
 
     if pout_db > SETTLE_POUT_DB:
         raise WaveformError(f"not settled: output power of the window halves differs by "

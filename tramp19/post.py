@@ -380,17 +380,20 @@ STRESS_PEAKS  = ("vgs_thin_peak_v", "vds_thin_peak_v", "vdg_thin_peak_v",
                  "vgd_cas_peak_v", "vgd_drv_peak_v")
 
 
-def _step_level(path, meta, level):
-    wave = read_waveform(path, STEPS_COLUMNS, stop=meta["tstop"])
+def _step_level(path, meta, level, tstart, tstop):
+    wave = read_waveform(path, STEPS_COLUMNS, stop=tstop)
     time = wave["time"]
-    window = measure.last_cycles(time, meta["f0"], meta["cycles"], meta["tstart"])
+    window = measure.last_cycles(time, meta["f0"], meta["cycles"], tstart)
     rload = meta["rload"]
     rsource = meta["rsource"]
 
     # supplies
     pa = measure.supply(time, wave["v(vddpa)"], wave["i(vpa)"], window, "vpa")
     core = measure.supply(time, wave["v(vdd)"], wave["i(vcore)"], window, "vcore")
-    measure.settling(time, wave["v(out)"], wave["i(vpa)"], window, rload)
+    if level == "off":
+        drift = measure.window_drift(time, wave["v(out)"], wave["i(vpa)"], window, rload)
+    else:
+        measure.settling(time, wave["v(out)"], wave["i(vpa)"], window, rload)
 
     # output and input power
     pout = measure.sine_power(measure.amplitude(time, wave["v(out)"], window), rload)
@@ -407,18 +410,35 @@ def _step_level(path, meta, level):
         (f"idd_core_ma_{level}",   1e3 * core.current),
     ]
     figures += [(f"{peak}_{level}", meta[f"{peak}_{level}"]) for peak in STRESS_PEAKS]
+
+    # The off state's output falls for hundreds of ns while the pair charges
+    # its floating common source, so its drift is printed for a row of its
+    # own instead of refusing the run.
+    if level == "off":
+        figures += [
+            ("off_drift_db",       drift.pout_db),
+            ("off_settle_db",      abs(drift.pout_db)),
+            ("off_settle_idd_pct", abs(drift.current_pct)),
+        ]
     return figures
 
 
 def post_steps(folder):
     levels = STEP_LEVELS + ("off",)
     peaks = tuple(f"{peak}_{level}" for level in levels for peak in STRESS_PEAKS)
-    meta = _transient_meta(folder / "steps.meta", peaks)
+    meta = _transient_meta(folder / "steps.meta", ("off_tstart", "off_tstop") + peaks)
+    _positive(meta, "off_tstop")
+    if meta["off_tstart"] < 0:
+        raise WaveformError(f"meta key off_tstart must not be negative, got {meta['off_tstart']:g}")
 
     figures = []
     for level in levels:
+        if level == "off":
+            tstart, tstop = meta["off_tstart"], meta["off_tstop"]
+        else:
+            tstart, tstop = meta["tstart"], meta["tstop"]
         try:
-            figures += _step_level(folder / f"steps_{level}.dat", meta, level)
+            figures += _step_level(folder / f"steps_{level}.dat", meta, level, tstart, tstop)
         except WaveformError as error:
             raise WaveformError(f"level {level}: {error}") from None
     found = dict(figures)
