@@ -1093,3 +1093,191 @@ to +1.0 dBm, 1.9 dB apart, and the low step from -25 to -27 dBm, so it stays
 compression`` at the six corners then put the input 1 dB point between
 -5.08 dBm (ss_3v0_cold) and +0.35 dBm (ff_3v6_hot), inside the steps at
 every corner.
+
+90. Off state still falling at the end of the window
+====================================================
+
+With every segment off the driver pair's common source floats. At full
+drive the pair rectifies into it, and only the leakage of the switched-off
+tail discharges it, so the source climbs for hundreds of ns and the pair's
+conduction, and with it the output, keeps falling. The first steps run
+refused the off state at ff_3v6_hot_high, where the two halves of the 45 to
+51 ns window differed by 0.073 dB in output power (``signoff sim`` of the
+steps bench on signoff/tramp19.toml without the driver's layout keys, so
+with the schematic driver and the merged output stage). A scratch copy of
+the deck ran the off state alone to 400 ns at the same corner and read the
+following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window end
+     - 10 ns
+     - 51 ns
+     - 100 ns
+     - 200 ns
+     - 400 ns
+   * - Output power, dBm
+     - -19.00
+     - -20.39
+     - -21.52
+     - -23.01
+     - -24.64
+   * - Pair common source, V
+     - 1.538
+     - 1.560
+     - 1.577
+     - 1.599
+     - 1.621
+
+Every bias line stayed within 0.3 mV over the same run. The reading at
+51 ns therefore bounds the off state's output from above. The steps bench
+keeps the off state on the 51 ns window and prints the drift of its window
+halves (off_drift_db, off_settle_db and off_settle_idd_pct) instead of
+refusing the run, and the rows steps_off_settled and
+steps_off_settled_current hold them to the 0.05 dB and 0.5 % of every
+settled window. Those rows fail at ff_3v6_hot (0.057 dB) and
+ff_3v6_hot_high (0.073 dB). The fix belongs in the driver or its bias: the
+pair is to be held off when no segment is on, for example by pulling its
+gate bias vgd to vss, so that its source no longer charges.
+
+91. Short window for the power levels
+=====================================
+
+The steps bench runs nine transients a corner. On the 51 ns deck it took
+190 CPU s at tt (user time of ``signoff sim`` with the schematic driver and
+the merged output stage, KLU). The levels settle from the drive's turn-on
+sooner at low power than at full power. At tt the output power came within
+0.05 dB of its final value 8.5 ns after the start at level 0 and 13.8 ns
+at level 7, and the supply current within 0.5 % at 8.0 and 15.9 ns. At
+ff_3v6_hot_high the figures were 9.1 and 16.9 ns for the output power and
+9.1 and 19.1 ns for the current. A scratch copy of the deck with every run
+on the 22 to 28 ns window was compared with the 51 ns deck at tt and
+ff_3v6_hot_high. The worst differences over the eight levels are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_3v6_hot_high
+   * - Output power, levels 0 to 7
+     - 0.003 dB
+     - 0.011 dB
+   * - Drain and power-added efficiency, levels 0 to 7
+     - 0.010 points
+     - 0.032 points
+   * - Stress peaks, levels 0 to 7
+     - 0.5 mV
+     - 1.4 mV
+   * - Output power, off state
+     - 0.040 dB
+     - 0.715 dB
+
+The levels therefore run on the 22 to 28 ns window and the off state on the
+51 ns window (entry 90). The bench then took 114 CPU s at tt, against 190 s
+on the 51 ns window alone and 104 s on the short window alone, so six
+corners and ten mismatch samples cost about 31 CPU minutes.
+
+92. Off state without the neutralising pair
+===========================================
+
+A scratch copy of the driver without xmxp and xmxn was run on the 51 ns
+steps deck at tt and ff_3v6_hot_high (schematic driver, merged output
+stage). Without the pair the input's coupling through the driver pair's
+gate-drain capacitance held the off state about 5 dB under the lowest
+level, and it also lifted the lowest level and shrank the bottom step to
+under 1 dB. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, with
+     - tt, without
+     - ff_3v6_hot_high, with
+     - ff_3v6_hot_high, without
+   * - Full power, dBm
+     - 18.77
+     - 18.39
+     - 18.89
+     - 18.59
+   * - Level 0, dBm
+     - 1.04
+     - 3.69
+     - 1.40
+     - 4.46
+   * - Off state, dBm
+     - -26.82
+     - -2.09
+     - -20.39
+     - -0.56
+   * - Off under full power, dB
+     - 45.6
+     - 20.5
+     - 39.3
+     - 19.1
+   * - Off under level 0, dB
+     - 27.9
+     - 5.8
+     - 21.8
+     - 5.0
+   * - Step from level 0 to 1, dB
+     - 2.00
+     - 0.97
+     - 2.08
+     - 0.99
+
+The off state with the pair at ff_3v6_hot_high is the reading at 51 ns,
+which is still falling (entry 90).
+
+93. Top steps compressed at the ss corners
+==========================================
+
+The first steps run on all six corners met every row but the smallest step
+at the ss corners, where the step from level 6 to level 7 read 1.11 dB
+against 1.5 dB at both ss_3v0_hot and ss_3v0_cold (``signoff sim`` of the
+steps bench with the schematic driver and the merged output stage). At
+3.0 V the output stage is already near its saturated power at level 6, so
+the four half-units that level 7 adds raise the output by little. The same
+step read 1.83 dB at tt, and the smallest step under the ten mismatch
+samples at tt was 1.55 dB, on the same step. The largest step was 3.45 dB
+at tt and the lowest level 2.77 dBm at worst (ff_3v6_cold), both well
+inside their rows.
+
+The fix moves current from the middle levels to the top segment, so the
+top levels lie further apart in tail current where the output stage
+compresses. A scratch copy of the driver and the segment bias with the
+segments resized from 3, 1, 2, 2, 4, 4, 6, 8 half-unit cells to 3, 1, 2,
+2, 2, 4, 5, 11 (1.5, 2, 3, 4, 5, 7, 9.5 and 15 units on) gave the smallest
+and largest steps in the following table, with every other figure at
+level 0 and level 7 unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest step, now
+     - Smallest step, resized
+     - Largest step, resized
+   * - tt
+     - 1.83 dB
+     - 1.89 dB
+     - 3.15 dB
+   * - ss_3v0_hot
+     - 1.11 dB
+     - 1.78 dB
+     - 3.09 dB
+   * - ss_3v0_cold
+     - 1.11 dB
+     - 1.83 dB
+     - 3.07 dB
+   * - ff_3v6_cold
+     - 2.04 dB
+     - 1.78 dB
+     - 3.23 dB
+
+The largest segment then holds 11 cells instead of 8, which raises the
+gate charge that it draws from vts at a level step by 11/8. The resize is
+not made here, because the driver's schematic is shared with its layout.
