@@ -15,6 +15,7 @@
 .param vdd=3.3
 .param pavs={pfull}
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
+
 * Levels on the short window, off on the long one. The off state's output
 * falls for hundreds of ns while the pair charges its floating common source,
 * and the levels read the same on both windows.
