@@ -27,10 +27,11 @@ RING = 0.6
 # A tail cell's four fingers are drawn as two units of two, one in each half,
 # so every segment has exactly as many fingers in the half as in its copy and
 # its centroid lies on the pair's. In the row, units stand in mirror pairs
-# about the row's centre, and the centre pair holds the odd units of t0 and
-# t1.
-SEGMENT_UNITS = (3, 1, 2, 2, 4, 4, 6, 8)
-TAIL_ORDER = [int(text) for text in "0 7 6 5 3 4 7 6 2 5 7 4 6 7 0 1 7 6 4 7 5 2 6 7 4 3 5 6 7 0".split()]
+# about the row's centre. The centre pair holds the odd units of t0 and t1,
+# and the end pair those of t6 and t7, whose centroids the copy turned by
+# 180 degrees brings back to the pair's.
+SEGMENT_UNITS = (3, 1, 2, 2, 2, 4, 5, 11)
+TAIL_ORDER = [int(text) for text in "6 7 5 7 0 6 7 2 4 7 3 5 7 6 0 1 6 7 5 3 7 4 2 7 6 0 7 5 7 7".split()]
 
 # The cell is drawn as its upper half and a copy turned by 180 degrees, so
 # every shape of the p half has its twin in the n half. The copy swaps

@@ -35,22 +35,25 @@ xmxn dp    gn    dp    vss  sky130_fd_pr__nfet_g5v0d10v5  w={wfp*nfp/2} l={lp} n
 * 30 half-unit cells of four 5.83 um fingers (23.32 um, 117 uA), 699.6 um
 * and 3.5 mA in all at the tail replica's current density. Each segment has
 * its own gate line, switched as a thermometer code, and level k has
-* segments 0 to k on.
+* segments 0 to k on. The top segments are larger than an even 2.7 dB
+* spacing asks, because the output stage compresses at 3.0 V on the ss
+* corners: with 6 and 8 cells there the step from level 6 to 7 read 1.09 dB
+* (steps bench at ss_3v0_hot, extracted core).
 xmt0 tail  t0    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={12*wft} l={lt} nf=12
-+ ad={6*wft*sdw} as={7*wft*sdw} pd={12*(wft+sdw)} ps={14*(wft+sdw)}                  $ 3 cells, 1.5 units
++ ad={6*wft*sdw} as={7*wft*sdw} pd={12*(wft+sdw)} ps={14*(wft+sdw)}              $ 3 cells, 1.5 units on
 xmt1 tail  t1    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={4*wft} l={lt} nf=4
-+ ad={2*wft*sdw} as={3*wft*sdw} pd={4*(wft+sdw)} ps={6*(wft+sdw)}                    $ 1 cell, 2 units on
++ ad={2*wft*sdw} as={3*wft*sdw} pd={4*(wft+sdw)} ps={6*(wft+sdw)}                $ 1 cell, 2 units on
 xmt2 tail  t2    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
-+ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}                   $ 2 cells, 3 units on
++ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}               $ 2 cells, 3 units on
 xmt3 tail  t3    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
-+ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}                   $ 2 cells, 4 units on
-xmt4 tail  t4    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
-+ ad={8*wft*sdw} as={9*wft*sdw} pd={16*(wft+sdw)} ps={18*(wft+sdw)}                  $ 4 cells, 6 units on
++ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}               $ 2 cells, 4 units on
+xmt4 tail  t4    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={8*wft} l={lt} nf=8
++ ad={4*wft*sdw} as={5*wft*sdw} pd={8*(wft+sdw)} ps={10*(wft+sdw)}               $ 2 cells, 5 units on
 xmt5 tail  t5    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={16*wft} l={lt} nf=16
-+ ad={8*wft*sdw} as={9*wft*sdw} pd={16*(wft+sdw)} ps={18*(wft+sdw)}                  $ 4 cells, 8 units on
-xmt6 tail  t6    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={24*wft} l={lt} nf=24
-+ ad={12*wft*sdw} as={13*wft*sdw} pd={24*(wft+sdw)} ps={26*(wft+sdw)}                $ 6 cells, 11 units on
-xmt7 tail  t7    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={32*wft} l={lt} nf=32
-+ ad={16*wft*sdw} as={17*wft*sdw} pd={32*(wft+sdw)} ps={34*(wft+sdw)}                $ 8 cells, 15 units on
++ ad={8*wft*sdw} as={9*wft*sdw} pd={16*(wft+sdw)} ps={18*(wft+sdw)}              $ 4 cells, 7 units on
+xmt6 tail  t6    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={20*wft} l={lt} nf=20
++ ad={10*wft*sdw} as={11*wft*sdw} pd={20*(wft+sdw)} ps={22*(wft+sdw)}            $ 5 cells, 9.5 units on
+xmt7 tail  t7    vss   vss  sky130_fd_pr__nfet_g5v0d10v5  w={44*wft} l={lt} nf=44
++ ad={22*wft*sdw} as={23*wft*sdw} pd={44*(wft+sdw)} ps={46*(wft+sdw)}            $ 11 cells, 15 units on
 
 .ends tramp19_driver

@@ -87,10 +87,10 @@ xch0  vdd  vccd  vts  nov  seg0  t0  vss  tramp19_segment_channel  cells=3
 xch1  vdd  vccd  vts  nov  seg1  t1  vss  tramp19_segment_channel  cells=1
 xch2  vdd  vccd  vts  nov  seg2  t2  vss  tramp19_segment_channel  cells=2
 xch3  vdd  vccd  vts  nov  seg3  t3  vss  tramp19_segment_channel  cells=2
-xch4  vdd  vccd  vts  nov  seg4  t4  vss  tramp19_segment_channel  cells=4
+xch4  vdd  vccd  vts  nov  seg4  t4  vss  tramp19_segment_channel  cells=2
 xch5  vdd  vccd  vts  nov  seg5  t5  vss  tramp19_segment_channel  cells=4
-xch6  vdd  vccd  vts  nov  seg6  t6  vss  tramp19_segment_channel  cells=6
-xch7  vdd  vccd  vts  nov  seg7  t7  vss  tramp19_segment_channel  cells=8
+xch6  vdd  vccd  vts  nov  seg6  t6  vss  tramp19_segment_channel  cells=5
+xch7  vdd  vccd  vts  nov  seg7  t7  vss  tramp19_segment_channel  cells=11
 
 * Wiring
 cw_vts   vts   vss  50f   $ wire estimate
