@@ -129,11 +129,19 @@ test: pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side. The models configuration ends on its
+# faults, one single-threaded bench each, and the drawn cells' runs fill the
+# cores that leaves idle. Each run's output is printed whole when it ends.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
+
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: venv extracted
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-run-%:
+	@echo "== signoff run signoff/$*.toml"
+	@$(SIGNOFF) run signoff/$*.toml
 
 pending:
 	@echo "== signoff/pending"
