@@ -8,6 +8,9 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from . import envelope
 from . import measure
 from . import sparam
 from .waveform import WaveformError, read_meta, read_waveform
@@ -371,6 +374,70 @@ def post_two_tone(folder):
 
 
 # ----------------------------------------------------------------------------
+# level_step
+# ----------------------------------------------------------------------------
+LEVEL_STEP_KEYS  = ("f0", "tup", "tdown", "tend", "cycles")
+LEVEL_STEP_RUNS  = ("high", "low")
+LEVEL_STEP_LINES = tuple(f"v(xdut.t{bit})" for bit in range(8))
+LEVEL_STEP_VTB   = "v(xdut.vtb)"
+
+
+def _level_step_meta(path):
+    meta = read_meta(path, LEVEL_STEP_KEYS)
+    _positive(meta, "f0", "tup")
+    _whole(meta, "cycles", 2)
+    if not meta["tup"] < meta["tdown"] < meta["tend"]:
+        raise WaveformError(f"edges at {meta['tup']:.6g} and {meta['tdown']:.6g} s and the "
+                            f"end at {meta['tend']:.6g} s are out of order")
+    return meta
+
+
+def _level_step_run(path, meta):
+    columns = ("v(out)", LEVEL_STEP_VTB) + LEVEL_STEP_LINES
+    wave = read_waveform(path, columns, stop=meta["tend"])
+    time = wave["time"]
+    f0 = meta["f0"]
+    cycles = int(meta["cycles"])
+    up, down, end = meta["tup"], meta["tdown"], meta["tend"]
+
+    # envelope across the edge up and back down
+    steps = (envelope.level_step(time, wave["v(out)"], f0, up, down, True, cycles),
+             envelope.level_step(time, wave["v(out)"], f0, down, end, False, cycles))
+
+    # vtb, cycle by cycle, against the cycles before the first edge
+    reference = envelope.cycle_means(time, wave[LEVEL_STEP_VTB], f0, up - cycles / f0, up)
+    after = envelope.cycle_means(time, wave[LEVEL_STEP_VTB], f0, up, end)
+    vtb_move = float(np.max(np.abs(after - np.mean(reference))))
+
+    # segment lines over each settled level window
+    ripple = max(envelope.deviation(time, wave[line], edge - cycles / f0, edge)
+                 for line in LEVEL_STEP_LINES for edge in (up, down, end))
+    return steps, vtb_move, ripple
+
+
+def post_level_step(folder):
+    meta = _level_step_meta(folder / "level_step.meta")
+    steps = []
+    vtb_moves = []
+    ripples = []
+    for run in LEVEL_STEP_RUNS:
+        try:
+            run_steps, vtb_move, ripple = _level_step_run(folder / f"level_step_{run}.dat", meta)
+        except WaveformError as error:
+            raise WaveformError(f"run {run}: {error}") from None
+        steps += run_steps
+        vtb_moves.append(vtb_move)
+        ripples.append(ripple)
+
+    return [
+        ("step_excursion_db", max(step.excursion_db for step in steps)),
+        ("step_settle_ns",    1e9 * max(step.settle_time for step in steps)),
+        ("vtb_move_mv",       1e3 * max(vtb_moves)),
+        ("line_ripple_mv",    1e3 * max(ripples)),
+    ]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 BENCHES = {
@@ -380,6 +447,7 @@ BENCHES = {
     "cm_kick":     post_cm_kick,
     "checkpoints": post_checkpoints,
     "two_tone":    post_two_tone,
+    "level_step":  post_level_step,
 }
 
 
