@@ -9,18 +9,30 @@
 .param seglevel=7
 .param rbit=500
 
+* Level step
+* stepup more bits rise at tup and fall again at tdown, with edges of tbit.
+.param stepup=0
+.param tup=1 tdown=2 tbit=0.5n
+
 * Logic supply
-vlogic  vccd  0  {vccd}
+* Up from before the run to logic_off by default. A deck that sequences vccd
+* moves logic_on and logic_off, and the edges take logic_edge.
+.param logic_on=-1 logic_off=1 logic_edge=100n
+blogic  vccd  0  v = {vccd}*min(max((time - {logic_on})/{logic_edge}, 0), 1)
++                         *min(max(({logic_off} - time)/{logic_edge}, 0), 1)
 
 * Segment bits
-vbit0  sb0  0  {seglevel >= 0 ? vccd : 0}
-vbit1  sb1  0  {seglevel >= 1 ? vccd : 0}
-vbit2  sb2  0  {seglevel >= 2 ? vccd : 0}
-vbit3  sb3  0  {seglevel >= 3 ? vccd : 0}
-vbit4  sb4  0  {seglevel >= 4 ? vccd : 0}
-vbit5  sb5  0  {seglevel >= 5 ? vccd : 0}
-vbit6  sb6  0  {seglevel >= 6 ? vccd : 0}
-vbit7  sb7  0  {seglevel >= 7 ? vccd : 0}
+* High is the vccd node's own voltage, so no bit outlives the logic supply.
+.func bitlevel(bit) {bit <= seglevel ? 1 : 0}
+.func bitstep(bit) {bit > seglevel && bit <= seglevel + stepup ? 1 : 0}
+bbit0  sb0  0  v = v(vccd)*({bitlevel(0)} + {bitstep(0)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit1  sb1  0  v = v(vccd)*({bitlevel(1)} + {bitstep(1)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit2  sb2  0  v = v(vccd)*({bitlevel(2)} + {bitstep(2)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit3  sb3  0  v = v(vccd)*({bitlevel(3)} + {bitstep(3)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit4  sb4  0  v = v(vccd)*({bitlevel(4)} + {bitstep(4)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit5  sb5  0  v = v(vccd)*({bitlevel(5)} + {bitstep(5)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit6  sb6  0  v = v(vccd)*({bitlevel(6)} + {bitstep(6)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
+bbit7  sb7  0  v = v(vccd)*({bitlevel(7)} + {bitstep(7)}*(min(max((time - {tup})/{tbit}, 0), 1) - min(max((time - {tdown})/{tbit}, 0), 1)))
 rbit0  sb0  seg0  {rbit}
 rbit1  sb1  seg1  {rbit}
 rbit2  sb2  seg2  {rbit}
