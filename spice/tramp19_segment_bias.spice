@@ -12,8 +12,10 @@
 .subckt tramp19_segment_channel vdd vccd vts nov bit line vss cells=1
 
 * Bit inverter on vccd
-xpi   bitb  bit   vccd  vccd  sky130_fd_pr__pfet_01v8        w=1     l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-xni   bitb  bit   vss   vss   sky130_fd_pr__nfet_01v8        w=0.5   l=0.15  nf=1   ad=0.145  as=0.145  pd=1.58    ps=1.58
+* 0.5 um long, because at 0.15 um the eight idle pfets leaked 0.42 uA from
+* vccd at ff_3v6_hot.
+xpi   bitb  bit   vccd  vccd  sky130_fd_pr__pfet_01v8        w=1     l=0.5   nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+xni   bitb  bit   vss   vss   sky130_fd_pr__nfet_01v8        w=0.5   l=0.5   nf=1   ad=0.145  as=0.145  pd=1.58    ps=1.58
 
 * Level shifter
 * The pull-downs see only vccd on their gates, 1.62 V at the slow corners,
@@ -28,11 +30,17 @@ xnoff off   bit   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5   nf=1
 * random, so nov holds the on side low.
 xnov  on    nov   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5   nf=1   ad=0.5    as=0.5    pd=3       ps=3
 
-* Switches, 2 um a cell
-xpass line  on    vts   vss   sky130_fd_pr__nfet_g5v0d10v5  w={2*cells} l=0.5 nf={cells}
-+ ad={cells*0.5} as={cells*0.5} pd={2*cells+2} ps={2*cells+2}
-xshnt line  off   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w={2*cells} l=0.5 nf={cells}
-+ ad={cells*0.5} as={cells*0.5} pd={2*cells+2} ps={2*cells+2}
+* Switches, 4 um a cell
+* The tail drains' 2f common mode reaches the line through the tail's
+* gate-drain capacitance, and the switch holds it to vts or vss. Added line
+* capacitance would do the same, but a turning-on segment would then draw
+* its charge from vts as well. The level shifter's long pfets turn the pass
+* switch on slowly and the shunt off fast, and the reverse, so the two never
+* conduct together.
+xpass line  on    vts   vss   sky130_fd_pr__nfet_g5v0d10v5  w={4*cells} l=0.5 nf={cells}
++ ad={cells*1.0} as={cells*1.0} pd={4*cells+2} ps={4*cells+2}
+xshnt line  off   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w={4*cells} l=0.5 nf={cells}
++ ad={cells*1.0} as={cells*1.0} pd={4*cells+2} ps={4*cells+2}
 
 * Wiring
 cw_on    on    vss  3f    $ wire estimate
@@ -49,12 +57,14 @@ cw_line  line  vss  20f   $ wire estimate
 .subckt tramp19_segment_bias vdd vccd pg seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
 + t0 t1 t2 t3 t4 t5 t6 t7 vss
 
-* vts, about 200 ohm
-* Twenty units of the gate bias's pfet mirror (513 uA) into a diode of 18
-* tail fingers, the tail's current density. The segments draw their gate
-* charge from vts and not from vtb, which feeds the gate-bias copies.
-xmpv  vts   pg    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=1200  l=6     nf=80  ad=300    as=307.5  pd=1240    ps=1271
-xmnv  vts   vts   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=104.94 l=0.5  nf=18  ad=26.24  as=29.15  pd=114.9   ps=127.6
+* vts
+* 5.5 units of the gate bias's pfet mirror (141 uA) into a diode of five
+* 5.77 um fingers, the tail's current density. The segments draw their gate
+* charge from vts and not from vtb, which feeds the gate-bias copies. The
+* 25 pF sets the dip when a segment turns on, and the diode only the
+* recovery, which is why 141 uA serves where 513 uA was first planned.
+xmpv  vts   pg    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=330   l=6     nf=22  ad=82.5   as=90     pd=341     ps=372
+xmnv  vts   vts   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=28.85 l=0.5   nf=5   ad=8.66   as=8.66   pd=37.6    ps=37.6
 
 * vts decoupling, 14 x 1.8 pF
 xcv1   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -78,9 +88,11 @@ xrpts  vts  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 * vccd detector
 * nov is high while vccd is down. The pull-up gives about 2 uA with vccd up.
 * The MIM to vdd lifts nov with a fast supply edge, before the pull-up could.
+* It is kept small, because the pull-up must also charge it when vccd is
+* lost, and 10 by 10 um held every segment on for 150 ns after vccd fell.
 xpnv  nov   vss   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20    nf=1   ad=0.21   as=0.21   pd=1.84    ps=1.84
 xnnv  nov   vccd  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5   nf=1   ad=1      as=1      pd=5       ps=5
-xcnv  vdd   nov   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcnv  vdd   nov   sky130_fd_pr__cap_mim_m3_1  w=5   l=5
 
 * Channels, cells as in the driver's tail
 xch0  vdd  vccd  vts  nov  seg0  t0  vss  tramp19_segment_channel  cells=3
