@@ -86,11 +86,13 @@ xcv14  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xrpts  vts  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
 
 * vccd detector
-* nov is high while vccd is down. The pull-up gives about 2 uA with vccd up.
-* The MIM to vdd lifts nov with a fast supply edge, before the pull-up could.
-* It is kept small, because the pull-up must also charge it when vccd is
-* lost, and 10 by 10 um held every segment on for 150 ns after vccd fell.
-xpnv  nov   vss   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20    nf=1   ad=0.21   as=0.21   pd=1.84    ps=1.84
+* nov is high while vccd is down. The pull-up is a quarter unit of the pfet
+* mirror (6.4 uA), so it draws nothing without iref, when vts is down too and
+* no segment can conduct. A fixed pull-up of about 1 uA at ss_3v0_hot held
+* every segment on for more than 60 ns after vccd was lost. The MIM to vdd
+* lifts nov with a fast supply edge, before the bias is up, and is kept
+* small so that the pull-up charges it quickly.
+xpnv  nov   pg    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=6     nf=1   ad=4.13   as=4.13   pd=16.1    ps=16.1
 xnnv  nov   vccd  vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=2     l=0.5   nf=1   ad=1      as=1      pd=5       ps=5
 xcnv  vdd   nov   sky130_fd_pr__cap_mim_m3_1  w=5   l=5
 
