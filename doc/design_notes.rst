@@ -1093,3 +1093,63 @@ to +1.0 dBm, 1.9 dB apart, and the low step from -25 to -27 dBm, so it stays
 compression`` at the six corners then put the input 1 dB point between
 -5.08 dBm (ss_3v0_cold) and +0.35 dBm (ff_3v6_hot), inside the steps at
 every corner.
+
+
+80. Segment lines moved by the tail's second harmonic
+=====================================================
+
+The tail drains carry the pair's common mode at 2f, and each segment's
+gate-drain capacitance couples it onto the segment's gate line, which its
+switch holds to vts or to vss. With the first cut's switches of 2 um a cell
+the level_step bench's waveforms put 10.83 mV on line t6 at level 6 at
+ss_3v0_cold, against the 10 mV planned (``signoff sim`` of the level_step
+bench on a copy of signoff/tramp19.toml without the driver's cell, so with
+the schematic driver and the merged extracted output stage). The pass switch
+has its least overdrive there, 3.0 V on its gate against 1.05 V of vts.
+Added line capacitance would also hold the line, but a turning-on segment
+draws that capacitance's charge from vts as well, so the switches were
+widened to 4 um a cell instead. The same runs then read 7.96 mV at
+ss_3v0_cold, the worst of the six corners, and the bench prints the figure
+as line_ripple_mv.
+
+81. Segments held on after vccd was lost
+========================================
+
+The vccd detector pulls nov up from vdd, and nov holds every level shifter
+off while vccd is down. In the first cut a fixed pfet of 0.42/20 pulled nov
+up with about 1 to 2 uA through a 10 by 10 um MIM to vdd, and a block run of
+the segment bias alone (scratch deck at tt) kept segment 7 on for 150 ns
+after vccd had fallen. With a 5 by 5 um MIM the sequencing bench's vccd run
+still read a segment line at 955.6 mV 50 to 60 ns after vccd reached vss at
+ss_3v0_hot, where the pull-up gives about 1 uA at 3.0 V (``signoff sim`` of
+the sequencing bench, same netlists as entry 80). The pull-up is now a
+quarter unit of the gate bias's pfet mirror, 6.4 uA, which flows only while
+iref does. Without iref vts is down as well, so no segment can conduct, and
+the detector draws nothing in the off state. The same runs at the six
+corners then read every segment line at 41.0 mV or less while vccd is absent
+and 60 ns after it is lost, and the off bench's supply current fell to
+0.038 uA at worst (ff_3v6_hot_high).
+
+82. Leakage of the bit inverters
+================================
+
+The segment_static bench read 424 nA into the eight channels at ff_3v6_hot
+with every bit high, 418 nA of it from vccd, against the 100 nA allowed for
+leakage (``signoff sim`` of the segment_static bench, schematic). The idle
+pfets of the bit inverters were thin devices 0.15 um long. At 0.5 um the
+worst of the three states is 7.08 nA at ff_3v6_hot.
+
+83. Quiescent current over its budget
+=====================================
+
+The first cut's vts diode ran at 513 uA, and the quiescent bench read
+13.28 mA at tt against the 12 mA budget (``signoff sim`` of the quiescent
+bench, same netlists as entry 80). The 25 pF on vts sets the dip when a
+segment turns on, and the diode's impedance sets only the recovery. vts now
+runs at 141 uA, 5.5 units of the pfet mirror into five fingers of 5.77 um at
+the tail's current density. The level_step bench then read at worst a
+settling time of 13.2 ns (ff_3v6_cold) against 30 ns, an excursion of
+0.247 dB against 0.5 dB, and the quiescent bench 12.90 mA at tt. The
+remaining excess over 12 mA is the output stage's idle of entry 58, and the
+full bench at tt read 18.73 dBm and 40.7 % against 18.77 dBm and 40.8 % for
+the first cut.
