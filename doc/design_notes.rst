@@ -1431,3 +1431,15 @@ remaining excess over 12 mA is the output stage's idle of entry 58, and the
 full bench at tt read 18.73 dBm and 40.7 % against 18.77 dBm and 40.8 % for
 the first cut.
 
+
+84. Deeper turn-on dip with the 11-cell top segment
+===================================================
+
+With the top segment at 11 cells (entry 93) the level_step bench on the
+drawn driver read an envelope excursion of 0.394 dB at ff_3v6_cold against
+0.5 dB (``signoff sim signoff/tramp19.toml level_step --corner
+ss_3v0_hot,ff_3v6_cold --samples 0``, extracted core). The segment's gate
+charge comes from the vts decoupling, so the other segments' gates dip when
+it turns on, and 11 cells draw 11/8 of the charge planned for. The
+decoupling grew from 14 to 20 MIMs (25 to 36 pF), which gives 0.320 dB
+there.

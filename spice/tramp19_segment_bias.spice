@@ -61,12 +61,15 @@ cw_line  line  vss  20f   $ wire estimate
 * 5.5 units of the gate bias's pfet mirror (141 uA) into a diode of five
 * 5.77 um fingers, the tail's current density. The segments draw their gate
 * charge from vts and not from vtb, which feeds the gate-bias copies. The
-* 25 pF sets the dip when a segment turns on, and the diode only the
+* decoupling sets the dip when a segment turns on, and the diode only the
 * recovery, which is why 141 uA serves where 513 uA was first planned.
 xmpv  vts   pg    vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5  w=330   l=6     nf=22  ad=82.5   as=90     pd=341     ps=372
 xmnv  vts   vts   vss   vss   sky130_fd_pr__nfet_g5v0d10v5  w=28.85 l=0.5   nf=5   ad=8.66   as=8.66   pd=37.6    ps=37.6
 
-* vts decoupling, 14 x 1.8 pF
+* vts decoupling, 20 x 1.8 pF
+* With 14 the 11-cell top segment dipped the envelope 0.39 dB under level 6
+* at ff_3v6_cold, against 0.5 dB, and 20 give 0.32 dB (level_step bench,
+* extracted core).
 xcv1   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcv2   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcv3   vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -81,6 +84,12 @@ xcv11  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcv12  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcv13  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcv14  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv15  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv16  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv17  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv18  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv19  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcv20  vts  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * Pull-down without iref, about 1 uA
 xrpts  vts  vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=1000
