@@ -8,7 +8,10 @@ with no tail source, biased just above threshold so that the supply current
 follows the drive. A differential driver on a mirrored tail bounds the
 thin-oxide gate swing, a lattice balun turns the 50 ohm load into
 100 ohm between the drains, and a common-mode trap keeps the drains' second
-and fourth harmonics off the load.
+and fourth harmonics off the load. The driver's tail is split into eight
+segments, switched by the logic-level pins seg0 to seg7 as a thermometer
+code, which give eight output power levels from full power down to about
++1 dBm, and an off state.
 
 ## 1 Block diagram
 
@@ -35,12 +38,13 @@ The blocks are hand-written SPICE subcircuits, one a file under spice/.
 
 | Block | Subcircuit | Ports |
 |---|---|---|
-| Top level | tramp19 | vdd vddpa vss inp inn iref out |
+| Top level | tramp19 | vdd vddpa vss inp inn iref out vccd seg0 to seg7 |
 | Input network | tramp19_input | inp inn gp gn vgd vss |
-| Driver | tramp19_driver | gp gn vtb dp dn vss |
+| Driver | tramp19_driver | gp gn t0 to t7 dp dn vss |
 | Interstage | tramp19_interstage | vdd dp dn gp gn vgo vss |
 | Output stage | tramp19_output_stage | gp gn vcg dp dn vss |
-| Gate bias | tramp19_gate_bias | vdd iref vcg vgd vtb vgo vss |
+| Gate bias | tramp19_gate_bias | vdd iref vcg vgd vtb vgo pg vss |
+| Segment bias | tramp19_segment_bias | vdd vccd pg seg0 to seg7 t0 to t7 vss |
 | Cascode bias | tramp19_cascode_bias | vdd vcg vss |
 | Output network | tramp19_output_network | vddpa dp dn out vss |
 | Coils | tramp19_coil, tramp19_coil_ct | a b; a b ct |
