@@ -1095,8 +1095,8 @@ compression`` at the six corners then put the input 1 dB point between
 every corner.
 
 
-70. Ring contacts too close at the driver's corners
-============================================
+60. Ring contacts too close at the driver's corners
+===================================================
 
 
 The first drawing of the segmented driver, with the ring's inner edge at
@@ -1107,7 +1107,7 @@ first mcon came within 0.11 um of the side's inner column. At 48.5 um the
 gap is 0.23 um, and Magic and KLayout give zero errors (``signoff run
 signoff/tramp19_driver.toml --only drc,lvs``).
 
-71. Driver input lines coupled
+61. Driver input lines coupled
 ==============================
 
 The neutralising fingers sit inside the pair's units, so the pair row has
@@ -1121,7 +1121,7 @@ pair row half a finger pitch off the axis so that those stubs lie 1 um from
 the copy's. gp to gn is 30.5 fF, most of it between neighbouring gate bars
 of the two nets.
 
-72. Segment devices read as subcircuit calls
+62. Segment devices read as subcircuit calls
 ============================================
 
 ``make extracted`` stopped in the driver's merge with "extracted
@@ -1131,7 +1131,7 @@ whose words the merge step took for pins, so each segment looked like a
 call of a subcircuit named after the comment's last word. The merge step
 now cuts inline comments before it reads a line.
 
-73. Driver junctions lost in the schematic
+63. Driver junctions lost in the schematic
 ==========================================
 
 The schematic driver writes its junction areas as expressions of a
@@ -1146,7 +1146,7 @@ netlist 16.49 dBm at tt (full bench, scratch configurations). The parameter
 is now named sdw in the schematic, so schematic runs of the driver carry its
 junctions.
 
-74. Driver tanks detuned by the drawn, neutralised driver
+64. Driver tanks detuned by the drawn, neutralised driver
 =========================================================
 
 With the redrawn driver merged, ``signoff sim signoff/tramp19.toml full
@@ -1163,7 +1163,7 @@ Sdd21 at 1.90 GHz at tt against 1.70 GHz with 4.58 nH (sparam bench,
 extracted core).
 
 
-75. Thin drain-gate peak at +6 dBm on the retuned driver
+65. Thin drain-gate peak at +6 dBm on the retuned driver
 ========================================================
 
 With the tanks retuned to 3.6 nH and the shunts at 620 ohm, the overdrive
@@ -1175,7 +1175,7 @@ detuned tank. The shunts were cut to 575 ohm (l=2.4 um), which gives 1.919 V
 there, and the output power at ss_3v0_hot falls from 16.06 to 15.95 dBm
 (full bench, extracted core).
 
-90. Off state still falling at the end of the window
+66. Off state still falling at the end of the window
 ====================================================
 
 With every segment off the driver pair's common source floats. At full
@@ -1226,7 +1226,7 @@ without any segment on (its gate bias vgd pulled to vss) would settle the
 node, at the cost of a switch in the input network and a slower start at
 level 0. It was not built.
 
-91. Short window for the power levels
+67. Short window for the power levels
 =====================================
 
 The steps bench runs nine transients a corner. On the 51 ns deck it took
@@ -1261,11 +1261,11 @@ the following table.
      - 0.715 dB
 
 The levels therefore run on the 22 to 28 ns window and the off state on the
-51 ns window (entry 90). The bench then took 114 CPU s at tt, against 190 s
+51 ns window (entry 66). The bench then took 114 CPU s at tt, against 190 s
 on the 51 ns window alone and 104 s on the short window alone, so six
 corners and ten mismatch samples cost about 31 CPU minutes.
 
-92. Off state without the neutralising pair
+68. Off state without the neutralising pair
 ===========================================
 
 A scratch copy of the driver without xmxp and xmxn was run on the 51 ns
@@ -1315,9 +1315,9 @@ under 1 dB. The figures are given in the following table.
      - 0.99
 
 The off state with the pair at ff_3v6_hot_high is the reading at 51 ns,
-which is still falling (entry 90).
+which is still falling (entry 66).
 
-93. Top steps compressed at the ss corners
+69. Top steps compressed at the ss corners
 ==========================================
 
 The first steps run on all six corners met every row but the smallest step
@@ -1372,7 +1372,7 @@ ss_3v0_hot and 1.80 dB at ff_3v6_cold, the largest 3.17 dB, and level 0
 ss_3v0_hot,ff_3v6_cold --samples 0``, extracted core).
 
 
-80. Segment lines moved by the tail's second harmonic
+70. Segment lines moved by the tail's second harmonic
 =====================================================
 
 The tail drains carry the pair's common mode at 2f, and each segment's
@@ -1389,7 +1389,7 @@ widened to 4 um a cell instead. The same runs then read 7.96 mV at
 ss_3v0_cold, the worst of the six corners, and the bench prints the figure
 as line_ripple_mv.
 
-81. Segments held on after vccd was lost
+71. Segments held on after vccd was lost
 ========================================
 
 The vccd detector pulls nov up from vdd, and nov holds every level shifter
@@ -1399,7 +1399,7 @@ the segment bias alone (scratch deck at tt) kept segment 7 on for 150 ns
 after vccd had fallen. With a 5 by 5 um MIM the sequencing bench's vccd run
 still read a segment line at 955.6 mV 50 to 60 ns after vccd reached vss at
 ss_3v0_hot, where the pull-up gives about 1 uA at 3.0 V (``signoff sim`` of
-the sequencing bench, same netlists as entry 80). The pull-up is now a
+the sequencing bench, same netlists as entry 70). The pull-up is now a
 quarter unit of the gate bias's pfet mirror, 6.4 uA, which flows only while
 iref does. Without iref vts is down as well, so no segment can conduct, and
 the detector draws nothing in the off state. The same runs at the six
@@ -1407,7 +1407,7 @@ corners then read every segment line at 41.0 mV or less while vccd is absent
 and 60 ns after it is lost, and the off bench's supply current fell to
 0.038 uA at worst (ff_3v6_hot_high).
 
-82. Leakage of the bit inverters
+72. Leakage of the bit inverters
 ================================
 
 The segment_static bench read 424 nA into the eight channels at ff_3v6_hot
@@ -1416,12 +1416,12 @@ leakage (``signoff sim`` of the segment_static bench, schematic). The idle
 pfets of the bit inverters were thin devices 0.15 um long. At 0.5 um the
 worst of the three states is 7.08 nA at ff_3v6_hot.
 
-83. Quiescent current over its budget
+73. Quiescent current over its budget
 =====================================
 
 The first cut's vts diode ran at 513 uA, and the quiescent bench read
 13.28 mA at tt against the 12 mA budget (``signoff sim`` of the quiescent
-bench, same netlists as entry 80). The 25 pF on vts sets the dip when a
+bench, same netlists as entry 70). The 25 pF on vts sets the dip when a
 segment turns on, and the diode's impedance sets only the recovery. vts now
 runs at 141 uA, 5.5 units of the pfet mirror into five fingers of 5.77 um at
 the tail's current density. The level_step bench then read at worst a
@@ -1432,10 +1432,10 @@ full bench at tt read 18.73 dBm and 40.7 % against 18.77 dBm and 40.8 % for
 the first cut.
 
 
-84. Deeper turn-on dip with the 11-cell top segment
+74. Deeper turn-on dip with the 11-cell top segment
 ===================================================
 
-With the top segment at 11 cells (entry 93) the level_step bench on the
+With the top segment at 11 cells (entry 69) the level_step bench on the
 drawn driver read an envelope excursion of 0.394 dB at ff_3v6_cold against
 0.5 dB (``signoff sim signoff/tramp19.toml level_step --corner
 ss_3v0_hot,ff_3v6_cold --samples 0``, extracted core). The segment's gate
@@ -1443,3 +1443,21 @@ charge comes from the vts decoupling, so the other segments' gates dip when
 it turns on, and 11 cells draw 11/8 of the charge planned for. The
 decoupling grew from 14 to 20 MIMs (25 to 36 pF), which gives 0.320 dB
 there.
+
+
+75. Balun fault caught by a hair on the retuned driver
+======================================================
+
+The whole sign-off run of this revision caught the planted balun slip
+(the capacitor from bn to out entered ten times too large) with a model gain
+of 14.98 dB at tt against the 15 dB of model_gain (``signoff run
+signoff/tramp19.toml``, faults), where the same slip had given 12.2 dB
+before. The retuned driver tanks (entry 64) added about 0.7 dB of gain, and
+a fault that a tenth of a dB of design margin can hide is no test. Other
+slips of the balun were tried on the sparam bench at tt on patched copies
+(transistors' gain, extracted core): the same capacitor a hundred times
+too large read 14.15 dB, the capacitor from bp to vss ten times too large
+13.74 dB, and the coil from bn to vss entered as 0.59 nH in place of 5.9 nH
+7.17 dB. A coil entered ten times too large raises the gain (25.6 dB), so it
+cannot serve. The fault is now the 0.59 nH coil
+(tests/faults/balun_coil_tenth.patch), still named against model_gain.

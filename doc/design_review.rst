@@ -256,8 +256,8 @@ in the same form.
 
 The drawn core and the plan for operating states and stepped power were
 reviewed a third time. The following table lists each serious finding in the
-same form. R18 to R20 belong to the protection and stepped-power work, which
-is not built yet.
+same form. R18 belongs to the protection, which is not built yet. R19 and
+R20 are closed by the stepped-power work.
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +335,34 @@ is not built yet.
    * - R19
      - Switching binary segments of the tail kicks vtb by about 0.2 V.
      - Serious
-     - Not built. Thermometer segments on their own bias line.
-     - None yet.
-     - Open.
+     - Thermometer segments of 3, 1, 2, 2, 2, 4, 5 and 11 half-unit cells,
+       so each level step switches one segment. The segment gates are
+       biased from their own line vts in tramp19_segment_bias (141 uA
+       diode, 36 pF), apart from vtb, through level-shifted pass and shunt
+       switches (design notes 69 to 74).
+     - The level_step bench (level 6 to 7 and back, 0 to 1 and back, at
+       full drive) with rows on the envelope's excursion (0.5 dB), its
+       settling (30 ns), the move of vtb (2 mV), the segment lines' 2f
+       ripple (10 mV) and five stress rows, every corner. The steps bench's
+       step rows, every corner and ten mismatch samples.
+     - Excursion 0.32 dB and settling 15.8 ns (ff_3v6_cold), vtb move
+       0.032 mV, line ripple 7.1 mV (ss_3v0_cold). Steps 1.76 to 3.22 dB
+       over the corners and 1.82 to 3.39 dB under mismatch. Every row met
+       (whole sign-off run, extracted core).
    * - R20
      - A MIM neutralising the driver pair does not track its gate-drain
        capacitance over the corners.
      - Serious
-     - Not built. A matched dummy pair, cross-coupled.
-     - None yet.
-     - Open.
+     - A matched dummy pair, cross-coupled (half the pair's width, both
+       diffusions on the far drain), drawn inside the pair's rows so that
+       it shares the pair's strips and gate stubs (design notes 60 to 65
+       and 68). LVS matches it on both sides as its own device class.
+     - The steps bench's rows steps_off (off state at least 15 dB under
+       level 0) and steps_lowest (+4 dBm), every corner. A scratch copy
+       without the pair, outside CI (design note 68).
+     - Off state 19.1 dB under level 0 at worst (ff_3v6_hot_high), level 0
+       at 2.58 dBm at worst (ff_3v6_cold), met. Without the pair the off
+       state sat 5.0 to 5.8 dB under level 0 (schematic driver).
 
 5. Serious findings of the operating states
 ===========================================
@@ -491,6 +509,15 @@ thin gates, 12.72 ohm for the cascode gates with the body), because LVS
 holds the schematic's resistor to its drawn body. The merged netlist takes
 each device's junction areas from the extraction (480 um2 on each cascode
 mid node). The output stage's gate lines are mirror images, 12.11 and
-12.10 fF from gp to midp and from gn to midn. The feedthrough, binary-step,
-unpowered-logic and switch-off charge findings belong to stepped power and
-are not built.
+12.10 fF from gp to midp and from gn to midn.
+
+The minor findings of the stepped-power plan are folded in as follows. The
+feedthrough estimate of about 21 dB under full power held, since without the
+neutralising pair the off state sat only 20.5 dB under full power at tt,
+against 45.6 dB with it (design note 68). The segments start at 1.5 units, and
+the smallest step at the bottom reads 1.9 to 2.1 dB, not the 6 dB of binary
+units. Without vccd a detector in the segment bias holds every channel off,
+shown by the segment_static bench (output power at full drive with vccd
+absent, -17.2 dBm at worst) and by the sequencing bench's vccd cases. The
+charge injected at switch-off moves vtb by 0.032 mV at worst (level_step
+bench). Every figure is from the whole sign-off run on the extracted core.

@@ -102,116 +102,108 @@ figure at tt and at its worst corner.
 
 | Figure | Bench | Value at tt | Worst, corner | Limit |
 |---|---|---|---|---|
-| Output power at full drive (0 dBm available) | full | 18.7 dBm | 16.0 dBm, ss_3v0_hot | at least 15 dBm |
-| Drain efficiency | full | 40.6 % | 29.6 %, ss_3v0_hot | at least 22 % |
-| Power-added efficiency | full | 36.7 % | | at least 30 % at tt (stretch) |
-| Second harmonic at the load | full | -37.5 dBc | -33.4 dBc, ff_3v6_hot_high | at most -30 dBc |
-| Second harmonic at the load, 10 samples | full | | -37.2 dBc, tt sample 10 | at most -30 dBc |
-| Third harmonic at the load, 10 samples | full | -47.9 dBc | -45.4 dBc, tt sample 10 | at most -35 dBc (stretch) |
-| Fourth harmonic at the load | full | -39.9 dBc | -33.7 dBc, ss_3v0_cold | at most -30 dBc |
-| Fourth harmonic at the load, 10 samples | full | | -39.1 dBc, tt sample 5 | at most -30 dBc |
-| Thin-oxide peak VDS | full | 1.26 V | 1.54 V, ff_3v6_hot_high | at most 1.95 V |
-| Thin-oxide peak VGS | full | 1.46 V | 1.60 V, ss_3v0_cold | at most 1.95 V |
-| Thin-oxide peak VDG | full | 1.22 V | 1.67 V, ff_3v6_hot_high | at most 1.95 V |
-| Cascode peak VGD | full | 3.15 V | 3.77 V, ff_3v6_cold | at most 5.5 V |
-| Driver peak VGD | full | 2.34 V | 2.93 V, ff_3v6_hot_high | at most 5.5 V |
-| Peak drain current of the worse half | full | 89.1 mA | 108.2 mA, ff_3v6_cold | at most 120 mA |
-| Drain amplitude imbalance, 10 samples | full | | 0.18 %, tt sample 7 | at most 10 % |
-| Output stage DC current at full drive | full | 55.5 mA | | |
-| Driver and bias DC current at full drive | full | 5.1 mA | | |
-| Thin-oxide peak VDS, VGS and VDG at +6 dBm | overdrive | 1.29, 1.64, 1.40 V | 1.58 V, 1.76 V (ss_3v0_cold), 1.89 V (ff_3v6_hot_high) | at most 1.95 V |
-| Cascode and driver peak VGD at +6 dBm | overdrive | 3.35, 2.79 V | 4.09 V (ff_3v6_cold), 3.44 V (ff_3v6_hot_high) | at most 5.5 V |
-| Supply current without iref, both pins | off | 0.011 uA | 0.026 uA, ff_3v6_hot_high | at most 10 uA |
-| Highest bias line without iref | off | 16.8 mV | 20.1 mV, ff_3v6_hot_high | at most 50 mV |
-| Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.27, 1.07, 1.07 V | 0.36 V (ff_3v6_hot), 1.15, 1.15 V (ss_3v0_cold) | at most 1.95 V |
-| Stress peaks in four supply orders (thin VDS, VGS, VDG) | sequencing | 1.02, 0.76, 0.92 V | 1.30 V, 0.84 V, 1.11 V | at most 1.95 V |
-| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.28 V | 3.60, 3.58 V, ff_3v6_cold | at most 5.5 V |
+| Output power at full drive (0 dBm available) | full | 18.5 dBm | 16.0 dBm (15.96), ss_3v0_hot | at least 15 dBm |
+| Drain efficiency | full | 39.8 % | 29.4 %, ss_3v0_hot | at least 22 % |
+| Power-added efficiency | full | 35.9 % | | at least 30 % at tt (stretch) |
+| Second harmonic at the load | full | -37.3 dBc | -33.4 dBc, ff_3v6_hot_high | at most -30 dBc |
+| Second harmonic at the load, 10 samples | full | | -37.1 dBc, tt sample 3 | at most -30 dBc |
+| Third harmonic at the load, 10 samples | full | -47.7 dBc | -43.9 dBc, tt sample 5 | at most -35 dBc (stretch) |
+| Fourth harmonic at the load | full | -40.8 dBc | -34.1 dBc, ss_3v0_cold | at most -30 dBc |
+| Fourth harmonic at the load, 10 samples | full | | -40.0 dBc, tt sample 4 | at most -30 dBc |
+| Thin-oxide peak VDS | full | 1.25 V | 1.54 V, ff_3v6_hot_high | at most 1.95 V |
+| Thin-oxide peak VGS | full | 1.44 V | 1.59 V, ss_3v0_cold | at most 1.95 V |
+| Thin-oxide peak VDG | full | 1.21 V | 1.70 V, ff_3v6_hot_high | at most 1.95 V |
+| Cascode peak VGD | full | 3.11 V | 3.67 V, ff_3v6_cold | at most 5.5 V |
+| Driver peak VGD | full | 2.32 V | 2.96 V, ff_3v6_hot_high | at most 5.5 V |
+| Peak drain current of the worse half | full | 87.7 mA | 105.0 mA, ff_3v6_cold | at most 120 mA |
+| Drain amplitude imbalance, 10 samples | full | | 0.18 %, tt sample 4 | at most 10 % |
+| Output stage DC current at full drive | full | 54.3 mA | | |
+| Driver and bias DC current at full drive | full | 5.2 mA | | |
+| Thin-oxide peak VDS, VGS and VDG at +6 dBm | overdrive | 1.27, 1.60, 1.38 V | 1.57 V, 1.75 V (ss_3v0_cold), 1.92 V (ff_3v6_hot_high) | at most 1.95 V |
+| Cascode and driver peak VGD at +6 dBm | overdrive | 3.31, 2.77 V | 4.02 V (ff_3v6_cold), 3.46 V (ff_3v6_hot_high) | at most 5.5 V |
+| Smallest and largest step between power levels | steps | 1.92, 3.18 dB | 1.76 dB (ss_3v0_cold), 3.22 dB (ff_3v6_hot_high) | 1.5 to 5 dB |
+| Smallest and largest step, 10 samples | steps | | 1.82 dB (sample 10), 3.39 dB (sample 2) | 1.5 to 5 dB |
+| Output power at level 0 | steps | 0.86 dBm | 2.58 dBm, ff_3v6_cold | at most 4 dBm |
+| Off state under level 0 | steps | 23.9 dB | 19.1 dB, ff_3v6_hot_high | at least 15 dB |
+| Stress peaks over the levels (thin VDS, VGS, VDG) | steps | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.70 V | at most 1.95 V |
+| Envelope outside the two levels after a level step | level_step | 0.24 dB | 0.32 dB, ff_3v6_cold | at most 0.5 dB |
+| Settling to within 0.2 dB after a level step | level_step | 12.1 ns | 15.8 ns, ff_3v6_cold | at most 30 ns |
+| Largest move of vtb during level steps | level_step | 0.025 mV | 0.032 mV, ff_3v6_hot | at most 2 mV |
+| 2f ripple of a segment gate line | level_step | 5.6 mV | 7.1 mV, ss_3v0_cold | at most 10 mV |
+| Stress peaks during level steps (thin VDS, VGS, VDG) | level_step | 1.25, 1.43, 1.19 V | 1.54 V, 1.57 V, 1.68 V | at most 1.95 V |
+| Static current of the eight segment channels | segment_static | 0.51 nA | 7.1 nA, ff_3v6_hot_high | at most 100 nA |
+| Output power with vccd absent, full drive | sequencing | -23.1 dBm | -17.2 dBm, ff_3v6_hot_high | at most -11 dBm |
+| Segment lines with vccd absent and 60 ns after it is lost | sequencing | 41.6 mV | 55.8 mV, ff_3v6_cold | at most 100 mV |
+| Supply current without iref, both pins | off | 0.012 uA | 0.033 uA, ff_3v6_hot | at most 10 uA |
+| Highest bias line without iref | off | 28.6 mV | 34.5 mV, ff_3v6_hot_high | at most 50 mV |
+| Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.27, 1.07, 1.07 V | 0.36 V (ff_3v6_hot), 1.14, 1.14 V (ss_3v0_cold) | at most 1.95 V |
+| Stress peaks in the supply orders and vccd cases (thin VDS, VGS, VDG) | sequencing | 1.25, 1.44, 1.20 V | 1.54 V, 1.59 V, 1.69 V | at most 1.95 V |
+| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.27 V | 3.67, 3.57 V, ff_3v6_cold | at most 5.5 V |
 | Worst current density against the kit's limit | current_density | 0.878 | | at most 1 |
-| Small-signal power gain at 1.9 GHz | sparam | 20.3 dB | 18.0 dB, ff_3v6_hot | at least 15 dB |
-| Least Rollett k, 0.1 to 10 GHz | sparam | 102 | 21.4, ff_3v6_cold | above 1 |
+| Small-signal power gain at 1.9 GHz | sparam | 20.8 dB | 18.2 dB, ff_3v6_hot | at least 15 dB |
+| Least Rollett k, 0.1 to 10 GHz | sparam | 3104 | 635, ff_3v6_cold | above 1 |
 | Greatest determinant magnitude | sparam | 0.87 | 0.91, ff_3v6_cold | below 1 |
-| Output 1 dB compression | compression | 18.5 dBm | 15.3 dBm, ss_3v0_hot | at least 12 dBm |
-| Quiescent supply current | quiescent | 12.8 mA | 14.4 mA, tt sample 1 | at most 30 mA at tt |
+| Output 1 dB compression | compression | 17.9 dBm | 15.0 dBm, ss_3v0_hot | at least 12 dBm |
+| Quiescent supply current | quiescent | 12.9 mA | 14.2 mA, tt sample 4 | at most 30 mA at tt |
 | Replica against main mid voltage | quiescent | 9.1 mV | 33.1 mV, ff_3v6_hot | at most 50 mV |
 | Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
 | Worst pfet copy of the gate bias against its ratio | quiescent | 99.5 % | 98.2 %, ss_3v0_cold | at least 98 % |
-| Bias error after the supply ramp (-40 and 85 C) | startup | 4e-5 % | 4e-5 %, ss_3v0_hot at -40 C | at most 1 % |
-| Replica bias loop phase margin | bias_loop | 82.2 deg | 79.3 deg, ff_3v6_hot | at least 45 deg |
-| Cascode gate loop phase margin | vcg_loop | 61.3 deg | 55.6 deg, ff_3v6_cold | at least 45 deg |
+| Bias error after the supply ramp (-40 and 85 C) | startup | 4e-5 % | 4e-5 %, ss_3v0_cold at -40 C | at most 1 % |
+| Replica bias loop phase margin | bias_loop | 81.9 deg | 78.9 deg, ff_3v6_hot | at least 45 deg |
+| Cascode gate loop phase margin | vcg_loop | 61.3 deg | 55.7 deg, ff_3v6_cold | at least 45 deg |
 | Common-mode kick decay to 10 % | cm_kick | 2.14 ns | 2.26 ns, ss_3v0_cold | at most 20 ns |
-| Model against transistors, output 1 dB compression | model | 0.00 dB | 0.09 dB, ff_3v6_cold | at most 1 dB |
-| Model against transistors, gain at six stepped drives | model | 0.04 dB | 0.04 dB, ff_3v6_hot_high | at most 0.3 dB |
-| Model against transistors, AM-PM at six stepped drives | model | 0.02 deg | 0.04 deg, ff_3v6_cold | at most 3 deg |
-| Model against transistors, small-signal gain | model | 0.02 dB | 0.04 dB, ss_3v0_cold | at most 0.3 dB |
-| Bias line shift after 600 ns at the strongest step | model | 0.07 mV | 0.11 mV, ff_3v6_hot_high | at most 10 mV |
-| Model small-signal gain | model | 20.3 dB | 18.0 dB, ff_3v6_hot | at least 15 dB at tt |
-| Model output 1 dB compression | model | 18.5 dBm | 15.3 dBm, ss_3v0_hot | |
-| Model largest output power of its table | model | 19.5 dBm | 16.5 dBm, ss_3v0_hot | |
-| Model output noise density, estimate from .noise | model | -146.6 dBm/Hz | -144.8 dBm/Hz, ff_3v6_cold | |
+| Model against transistors, output 1 dB compression | model | 0.06 dB | 0.09 dB, ff_3v6_cold | at most 1 dB |
+| Model against transistors, gain at six stepped drives | model | 0.04 dB | 0.05 dB, ff_3v6_hot_high | at most 0.3 dB |
+| Model against transistors, AM-PM at six stepped drives | model | 0.03 deg | 0.04 deg, ss_3v0_cold | at most 3 deg |
+| Model against transistors, small-signal gain | model | 0.03 dB | 0.04 dB, ss_3v0_cold | at most 0.3 dB |
+| Bias line shift after 600 ns at the strongest step | model | 0.06 mV | 0.10 mV, ff_3v6_cold | at most 10 mV |
+| Model small-signal gain | model | 20.8 dB | 18.1 dB, ff_3v6_hot | at least 15 dB at tt |
+| Model output 1 dB compression | model | 18.0 dBm | 15.1 dBm, ss_3v0_hot | |
+| Model largest output power of its table | model | 19.2 dBm | 16.3 dBm, ss_3v0_hot | |
+| Model output noise density, estimate from .noise | model | -145.9 dBm/Hz | -144.3 dBm/Hz, ff_3v6_cold | |
 
 In the "Source" sense of the datasheet the model rows are the model against
 the extracted core, and every other row is the extracted core. That run met
 every binding row and every project row at every corner and caught both
 planted circuit faults. Its verdict is SIGNOFF PASS. The stretch rows are
-met too. signoff/pending lists the cells and the logic fault of the later
-work, and the body figures of Magic's substrate model (section 3).
+met too. signoff/pending lists the cell and the fault of the control logic,
+the body figures of Magic's substrate model (section 3), the peak drain
+current at +6 dBm and the budgets that this revision misses.
+
+The power levels are listed in doc/datasheet.rst section 6. At every corner
+level 0 lies between -0.8 and 2.6 dBm, each step between 1.76 and 3.22 dB,
+and the off state 19.1 to 26.4 dB under level 0 and 36.4 dB or more under
+full power (steps bench of the same run).
 
 The output stage's own configuration, signoff/tramp19_output_stage.toml,
 runs the full and sparam benches on the output stage's rc netlist (section
 3) with the driver's merged netlist, and holds there the thin-oxide peak VDS
 of the specification and its own rows on output power, drain efficiency,
 gain and Rollett k. Its run (`signoff run
-signoff/tramp19_output_stage.toml`) gave SIGNOFF PASS with 18.62 dBm and
-40.3 % at tt, 15.92 dBm and 29.6 % at worst (ss_3v0_hot), 1.51 V of thin
-VDS (ff_3v6_hot), 18.5 dB of gain (ff_3v6_hot) and a Rollett k of 20.1
-(ff_3v6_cold). The merged netlist of the models configuration reads 0.09 dB
-and 0.2 points more at tt and 0.07 dB more at ss_3v0_hot. The driver's
-configuration, signoff/tramp19_driver.toml, gives 19.3 dB of gain at worst
+signoff/tramp19_output_stage.toml`) gave SIGNOFF PASS with 18.41 dBm and
+39.5 % at tt, 15.86 dBm and 29.4 % at worst (ss_3v0_hot), 1.50 V of thin
+VDS (ff_3v6_hot), 18.6 dB of gain (ff_3v6_hot) and a Rollett k of 593
+(ff_3v6_cold). The merged netlist of the models configuration reads 0.12 dB
+and 0.3 points more at tt and 0.09 dB more at ss_3v0_hot. The driver's
+configuration, signoff/tramp19_driver.toml, gives 18.3 dB of gain at worst
 (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout and an LVS
 match. The crossings outside CI are in doc/crossings.rst.
 
-The budgets of this revision were 16.0 dBm and 30 % at the worst corner,
-1.90 V of thin drain-gate peak at +6 dBm and the second harmonic at -30 dBc
-for 0.3 dB of output power or less. The drain-gate peak is met (1.894 V).
-The output power is 15.996 dBm at ss_3v0_hot, 0.004 dB under its budget, and
-the drain efficiency 29.6 % there, under its own, and the 2f trap cost 0.2 dB of output power at tt and
-ss_3v0_hot but 0.5 to 0.75 dB and 2 to 8 points of drain efficiency at the
-ff corners (design notes 52 to 58). At +6 dBm the peak drain current
-reaches 129.3 mA at ff_3v6_cold (overdrive bench of the same run), over the
-120 mA that the drain metal is sized for, and no row holds it. It is listed
-in signoff/pending.
+The budgets of the stepped-power work were the rows of the specification
+held as before, the off state 35 dB or more under full power, a quiescent
+current of 12 mA or less at tt and CI under 15 minutes of wall time. The
+off state is 36.4 dB under full power at worst (ff_3v6_hot_high). The
+quiescent current is 12.9 mA at tt, of which the segment bias line takes
+0.14 mA and the output stage's idle, raised for the +6 dBm margin, the
+most. The output power at ss_3v0_hot is 15.96 dBm and its drain efficiency
+29.4 %, under the 16.0 dBm and 30 % budgets of the harmonics work, because
+the driver's shunts were cut to hold the thin drain-gate peak at +6 dBm on
+the neutralised driver (design note 65). The CI time is given below. At
++6 dBm the peak drain current reaches 129.8 mA at ff_3v6_cold (overdrive
+bench of the same run), over the 120 mA that the drain metal is sized for,
+and no row holds it. All four are listed in signoff/pending.
 
-The following table gives the CPU time of one bench run at tt, user plus
-system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
---samples 0` on the extracted core, the post included, each run once in turn
-after the whole sign-off run above, while the crossings and the records ran
-on two other cores. The transient decks run on KLU.
-
-| Bench | Analysis | CPU at tt, extracted core |
-|---|---|---|
-| full | 51 ns transient at full drive | 17.7 s |
-| overdrive | the full deck at +6 dBm | 16.7 s |
-| sparam | S-parameters, 199 points | 8.8 s |
-| compression | six 51 ns transients | 1 min 3 s |
-| quiescent | 3 us transient, no drive | 7.0 s |
-| startup | 15 us ramp and hold, two temperatures | 7.8 s |
-| bias_loop | AC loop gain of the replica loop | 6.2 s |
-| vcg_loop | AC loop gain of the cascode gate loop | 6.7 s |
-| cm_kick | 60 ns transient | 10.8 s |
-| cm_impedance | AC common-mode impedance of the drains and the trap, no rows | 6.3 s |
-| off | 20 us transient, no iref | 8.1 s |
-| sequencing | four supply orders, 20 us each | 12.3 s |
-| current_density | GDS of both cells, no simulation | 5.2 s |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 4 min 40 s |
-| full of signoff/tramp19_output_stage.toml | 28 ns transient on the rc netlist, KLU (`make rc-window`) | 1 min 36 s |
-
-The whole sign-off run of signoff/tramp19.toml took 661 s of wall time on
-8 cores (rows 376 s, faults 284 s), signoff/tramp19_output_stage.toml 100 s
-and signoff/tramp19_driver.toml 5 s. The CI run (`bash .ci/run` on a clean
-clone of 9eb848f with an empty HOME, 8 cores) took 12 min 20 s of wall time:
-401 Python tests, then signoff/tramp19.toml (rows 328 s, faults 252 s),
-signoff/tramp19_driver.toml and signoff/tramp19_output_stage.toml (rows
-90 s), all three SIGNOFF PASS.
+CPU_TABLE_PLACEHOLDER
 
 ## 3 Layout
 
