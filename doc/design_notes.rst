@@ -1461,3 +1461,19 @@ too large read 14.15 dB, the capacitor from bp to vss ten times too large
 7.17 dB. A coil entered ten times too large raises the gain (25.6 dB), so it
 cannot serve. The fault is now the 0.59 nH coil
 (tests/faults/balun_coil_tenth.patch), still named against model_gain.
+
+
+76. Top step under mismatch at the ss corners
+=============================================
+
+The records run the steps bench at the five corners of the specification
+with the ten fixed-seed mismatch samples at each (``make records``, which
+calls ``signoff sim signoff/tramp19.toml steps`` on those corners,
+extracted core), while sign-off holds the step rows under mismatch at tt
+alone. The smallest step under mismatch read 1.82 dB at tt, 1.68 dB at
+ff_3v6_cold, 1.77 dB at ff_3v6_hot, 1.51 dB at ss_3v0_hot and 1.40 dB at
+ss_3v0_cold (sample 4, the step from level 6 to 7, with level 5 to 6 at
+1.58 dB), against 1.5 dB. At 3.0 V the top levels sit in compression, so a
+sample whose output stage compresses earlier loses the top step first. A
+larger top segment would widen it at the cost of the middle steps (entry
+69). The case is listed in signoff/pending and was not mended here.

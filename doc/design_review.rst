@@ -37,7 +37,7 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
        bounded by the tail current.
      - full prints vgs_thin_peak_v, vdg_thin_peak_v and vgd_drv_peak_v,
        held by the rows thin_vgs_peak, thin_vdg_peak and driver_vgd_peak.
-     - Worst 1.60 V (ss_3v0_cold), 1.67 V and 2.93 V (ff_3v6_hot_high),
+     - Worst 1.59 V (ss_3v0_cold), 1.70 V and 2.96 V (ff_3v6_hot_high),
        all met. The same rows hold at +6 dBm (R16).
    * - R2
      - A 150 ohm drain load gives 14.5 dBm at the load, under the 15 dBm
@@ -46,8 +46,8 @@ blocks as schematics, at six corners and ten mismatch samples at tt.
      - 100 ohm differential load through a lattice balun of Z0 = 71 ohm.
      - full prints drain_swing_p_v, drain_swing_n_v and idd_pa_ma, and the
        rows pout and drain_efficiency hold the power.
-     - 16.0 dBm and 29.6 % at ss_3v0_hot, met. 2.00 and 1.99 V per side
-       and 55.5 mA at tt.
+     - 15.96 dBm and 29.4 % at ss_3v0_hot, met. 54.3 mA from vddpa at
+       tt.
    * - R3
      - The balun is open to common mode at f0, so an imbalance swings both
        drains together and clips one side.
@@ -127,23 +127,23 @@ in the same form.
      - The common-mode trap of R25. The cause is recorded in design note 13.
      - full prints hd2_dbc and hd4_dbc, held by the project rows hd2 and hd4
        under ten mismatch samples and hd2_corners and hd4_corners.
-     - -37.2 dBc worst of ten samples, -33.4 dBc worst corner
+     - -37.1 dBc worst of ten samples, -33.4 dBc worst corner
        (ff_3v6_hot_high), met.
    * - R9
      - A difference row between model and transistors cannot catch a circuit
        slip, because both move together.
      - Serious
      - The project row model_gain holds the model's small-signal gain at
-       15 dB at tt. The planted fault tests/faults/balun_cap_x10.patch enters
-       the balun capacitor from bn to out ten times too large and names that
-       row.
+       15 dB at tt. The planted fault tests/faults/balun_coil_tenth.patch enters
+       the balun coil from bn to vss as 0.59 nH in place of 5.9 nH and names
+       that row (design note 75).
      - The fault entry of signoff/tramp19.toml, run by ``signoff run``
        (faults: 2 of 2 caught).
-       ``signoff sim signoff/tramp19.toml model full --corner tt`` on a
-       patched copy gave the figures in the next column.
-     - Caught. Patched at tt, on the network with the trap before the idle
-       of design note 58: model gain 12.2 dB. Unpatched: 20.3 dB at tt, and
-       the transistors' gain 18.0 dB worst (ff_3v6_hot).
+       ``signoff sim signoff/tramp19.toml model full --corner tt
+       --samples 0`` on a patched copy gave the figures in the next column.
+     - Caught. Patched at tt: model gain 7.16 dB, output power 5.55 dBm and
+       drain efficiency 1.9 %. Unpatched: model gain 20.8 dB at tt, and the
+       transistors' gain 18.2 dB worst (ff_3v6_hot).
    * - R10
      - The transistors expand 2.2 dB before compressing, so the model's
        compression row passes a model whose gain is 2 dB wrong.
@@ -178,9 +178,9 @@ in the same form.
        stage) as its bench.
      - ``signoff run`` of signoff/tramp19_driver.toml and
        signoff/tramp19_output_stage.toml.
-     - SIGNOFF PASS on both in the CI run: 18.0 dB (ff_3v6_hot) for the
-       driver, and 1.53 V of thin VDS (ff_3v6_hot) on Magic's rc netlist
-       for the output stage (R14).
+     - SIGNOFF PASS on both: 18.3 dB (ff_3v6_hot) for the drawn,
+       segmented driver, and 1.50 V of thin VDS (ff_3v6_hot) on Magic's rc
+       netlist for the output stage (R14).
    * - R13
      - The plan's two crossings were too mild. Flipping the passives at the
        hot corners gave 16.84 dBm and a thin VDG of 1.825 V.
@@ -284,9 +284,9 @@ R20 are closed by the stepped-power work.
        full prints the peak drain current held by drain_current_peak
        (120 mA). signoff/tramp19_output_stage.toml runs its rows on Magic's
        rc netlist.
-     - Worst ratio 0.878 (a drain track), met. Peak drain current 108.2 mA
-       (ff_3v6_cold), met. On the rc netlist 15.92 dBm and 29.6 % at worst
-       (ss_3v0_hot) and k 20.1 (ff_3v6_cold), met, within 0.09 dB of the
+     - Worst ratio 0.878 (a drain track), met. Peak drain current 105.0 mA
+       (ff_3v6_cold), met. On the rc netlist 15.86 dBm and 29.4 % at worst
+       (ss_3v0_hot) and k 593 (ff_3v6_cold), met, within 0.12 dB of the
        merged netlist (R23).
    * - R15
      - With vdd up and no iref the divider held vcg at 2.29 V, the mid nodes
@@ -299,8 +299,8 @@ R20 are closed by the stepped-power work.
      - The off bench (rows off_current, off_bias_lines and five stress rows)
        and the sequencing bench (five stress rows over four supply orders),
        every corner. The startup row.
-     - 0.026 uA worst (ff_3v6_hot_high), thin VDS 0.36 V off and 1.30 V in
-       sequencing at worst, every row met.
+     - 0.033 uA worst (ff_3v6_hot), thin VDS 0.36 V off and 1.54 V in
+       sequencing at worst (its full-drive vccd case), every row met.
    * - R16
      - At +6 dBm available the thin drain-gate peak reached 2.19 V at
        ff_3v6_hot_high.
@@ -309,8 +309,8 @@ R20 are closed by the stepped-power work.
        the tank shunts bound the swing (design notes 33 to 35 and 43).
      - The overdrive bench (the full deck at +6 dBm) with five stress rows,
        every corner.
-     - Thin VDG 1.894 V at ff_3v6_hot_high and thin VGS 1.76 V at
-       ss_3v0_cold, met (R21).
+     - Thin VDG 1.921 V at ff_3v6_hot_high and thin VGS 1.75 V at
+       ss_3v0_cold, met (R21, design note 65).
    * - R17
      - vcg took 120 ns to recover from the drive's 25 mV kick, and the full
        bench's window read the thin drain-gate peak 18 mV under its settled
@@ -321,7 +321,7 @@ R20 are closed by the stepped-power work.
      - The vcg_loop bench (the specification's row on its phase margin) and
        bias_loop, every corner. A 600 ns copy of the full deck at ff_3v6_hot_high, outside CI
        (design note 44).
-     - Margins 55.6 and 79.3 degrees at worst, met. The 600 ns run gave
+     - Margins 55.7 and 78.9 degrees at worst, met. The 600 ns run gave
        every window figure within 4.2 mV of its settled value on the core
        before R21 and was not repeated.
    * - R18
@@ -347,8 +347,10 @@ R20 are closed by the stepped-power work.
        step rows, every corner and ten mismatch samples.
      - Excursion 0.32 dB and settling 15.8 ns (ff_3v6_cold), vtb move
        0.032 mV, line ripple 7.1 mV (ss_3v0_cold). Steps 1.76 to 3.22 dB
-       over the corners and 1.82 to 3.39 dB under mismatch. Every row met
-       (whole sign-off run, extracted core).
+       over the corners and 1.82 to 3.39 dB under mismatch at tt. Every row
+       met. Under mismatch at the ss corners, which sign-off does not hold,
+       the top step fell to 1.40 dB (design note 76, listed in
+       signoff/pending).
    * - R20
      - A MIM neutralising the driver pair does not track its gate-drain
        capacitance over the corners.
@@ -397,8 +399,8 @@ signoff/tramp19_output_stage.toml`` of this revision.
        merge's DC gate path), the overdrive, full, sparam and compression
        rows at every corner.
      - Thin gate path 9.17 to 5.67 ohm at the typical sheet. Thin VDG at
-       +6 dBm 1.894 V (ff_3v6_hot_high), gain 18.0 dB worst (ff_3v6_hot),
-       op1db 15.3 dBm worst (ss_3v0_hot), met.
+       +6 dBm 1.921 V (ff_3v6_hot_high), gain 18.2 dB worst (ff_3v6_hot),
+       op1db 15.0 dBm worst (ss_3v0_hot), met.
    * - R22
      - The bodies reached vss through 10 to 450 ohm in Magic's rc netlist.
      - Serious
@@ -419,8 +421,8 @@ signoff/tramp19_output_stage.toml`` of this revision.
        device, with its capacitors moved onto the kept nodes (design
        notes 51 and 52).
      - The rows of both configurations at tt and ss_3v0_hot.
-     - 18.62 dBm and 40.3 % on the rc netlist against 18.71 dBm and 40.6 %
-       merged at tt, 15.92 dBm and 29.6 % against 16.00 dBm and 29.6 % at
+     - 18.41 dBm and 39.5 % on the rc netlist against 18.53 dBm and 39.8 %
+       merged at tt, 15.86 dBm and 29.4 % against 15.96 dBm and 29.4 % at
        ss_3v0_hot, within 0.2 dB and 1 point, met.
    * - R24
      - The rc full bench took 28 to 31 CPU minutes a corner, most of CI.
@@ -441,8 +443,8 @@ signoff/tramp19_output_stage.toml`` of this revision.
        (design notes 52 to 55).
      - Rows hd2_corners and hd4_corners at every corner, hd2 and hd4 under
        ten samples, the hd3 stretch row, the cm_impedance bench.
-     - hd2 -33.4 dBc (ff_3v6_hot_high), hd4 -33.7 dBc (ss_3v0_cold), and
-       under mismatch -37.2 and -39.1 dBc. hd3 -45.4 dBc, met. Drain
+     - hd2 -33.4 dBc (ff_3v6_hot_high), hd4 -34.1 dBc (ss_3v0_cold), and
+       under mismatch -37.1 and -40.0 dBc. hd3 -43.9 dBc, met. Drain
        efficiency fell by 2 to 8 points with the trap (design note 58).
    * - R26
      - A fold-back acting on a stale ovp flag stops two levels too low.

@@ -203,7 +203,35 @@ the neutralised driver (design note 65). The CI time is given below. At
 bench of the same run), over the 120 mA that the drain metal is sized for,
 and no row holds it. All four are listed in signoff/pending.
 
-CPU_TABLE_PLACEHOLDER
+The following table gives the CPU time of one bench run at tt, user plus
+system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
+--samples 0` on the extracted core, the post included, each run once in turn
+after the whole sign-off run above, while the records ran on five other
+cores. The transient decks run on KLU. The segment bias's 72 transistors
+and the segmented driver made the full deck about 1.5 times slower than in
+the previous revision (17.7 s).
+
+| Bench | Analysis | CPU at tt, extracted core |
+|---|---|---|
+| full | 51 ns transient at full drive | 26.5 s |
+| overdrive | the full deck at +6 dBm | 26.2 s |
+| steps | eight 28 ns transients at the levels and one of 51 ns off | 2 min 2 s |
+| level_step | two 90 ns transients with four level steps | 1 min 19 s |
+| sparam | S-parameters, 199 points | 6.4 s |
+| compression | six 51 ns transients | 2 min 9 s |
+| quiescent | 3 us transient, no drive | 8.1 s |
+| startup | 15 us ramp and hold, two temperatures | 10.3 s |
+| bias_loop | AC loop gain of the replica loop | 7.1 s |
+| vcg_loop | AC loop gain of the cascode gate loop | 6.6 s |
+| cm_kick | 60 ns transient | 16.2 s |
+| cm_impedance | AC common-mode impedance of the drains and the trap, no rows | 7.7 s |
+| off | 20 us transient, no iref | 10.1 s |
+| sequencing | four supply orders, two without vccd, and vccd stepped at full drive | 1 min 24 s |
+| segment_static | the segment bias alone, three states | 3.3 s |
+| current_density | GDS of both cells, no simulation | 5.0 s |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | MODEL_CPU |
+
+CI_TIME_PARAGRAPH
 
 ## 3 Layout
 
