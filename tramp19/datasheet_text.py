@@ -220,7 +220,7 @@ def missed_summary(lines):
 
 
 # tail units on at each power level, level 0 first
-LEVEL_UNITS = (1.5, 2, 3, 4, 6, 8, 11, 15)
+LEVEL_UNITS = (1.5, 2, 3, 4, 5, 7, 9.5, 15)
 OFF_LEVEL = -1
 
 

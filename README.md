@@ -19,16 +19,17 @@ code, which give eight output power levels from full power down to about
 ```
                   vdd                       vdd                        vddpa
                    |                         |                           | centre tap
-        620 ohm // coupled coil, k 0.9  2 kohm feed from vgo     coupled coil, k 0.85
+        575 ohm // coupled coil, k 0.9  2 kohm feed from vgo     coupled coil, k 0.85
                    |                         |                           |
  inp --||--+-- [pair 280/0.5] -- drv_dp --||--+-- [M1 400/0.15]-midp-[M2]-- pa_dp --||--+
-           65                                                                   [lattice balun]-- out 50 ohm
+           65   [neutralising pair]                                             [lattice balun]-- out 50 ohm
  inn --||--+-- [pair 280/0.5] -- drv_dn --||--+-- [M1 400/0.15]-midn-[M2]-- pa_dn --||--+
            |         |                       |                 |                  |
-          vgd   [tail 700/0.5] vtb            vgo               vcg               [2f and 4f common-mode trap to vss]
-                                                                |
-                                                    [cascode bias: 23.6 pF MIM bank]
-
+          vgd   [tail: 30 cells in           vgo               vcg               [2f and 4f common-mode trap to vss]
+                 8 segments]                                   |
+                     | t0..t7                      [cascode bias: 23.6 pF MIM bank]
+ vccd, seg0..seg7 --> [segment bias: vts line, level shifters to vdd, pass and shunt switches]
+                     ^ pg
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop,  --> vgd vtb vgo
                  vcg loop on a 0.636 divider of vdd switched by iref]          --> vcg
 ```
@@ -68,6 +69,15 @@ table.
 | inn | RF input | Negative RF input, AC-coupled, 65 ohm to the driver gate bias. |
 | iref | Bias input | Reference current of 50 uA sourced into the pin, for example by a pfet mirror. The pin sits about 1 V above vss, at the tail replica diode. Without it every bias line falls to vss and both supplies draw leakage alone. |
 | out | RF output | Single-ended RF output from the lattice balun into a 50 ohm load to vss. |
+| vccd | Supply | Logic supply of the segment bits, 1.62 to 1.98 V. Without it every segment is held off and the output stays at the off level. |
+| seg0 | Logic input | Enable of tail segment 0 (3 cells), at vccd level. High at power level 0 and above, low only when off. |
+| seg1 | Logic input | Enable of tail segment 1 (1 cell), at vccd level. High at power level 1 and above. |
+| seg2 | Logic input | Enable of tail segment 2 (2 cells), at vccd level. High at power level 2 and above. |
+| seg3 | Logic input | Enable of tail segment 3 (2 cells), at vccd level. High at power level 3 and above. |
+| seg4 | Logic input | Enable of tail segment 4 (4 cells), at vccd level. High at power level 4 and above. |
+| seg5 | Logic input | Enable of tail segment 5 (4 cells), at vccd level. High at power level 5 and above. |
+| seg6 | Logic input | Enable of tail segment 6 (6 cells), at vccd level. High at power level 6 and above. |
+| seg7 | Logic input | Enable of tail segment 7 (8 cells), at vccd level. High at power level 7 and above. |
 <!-- end pins -->
 
 The characteristics of section 2 hold under the following operating
@@ -77,6 +87,7 @@ conditions.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply voltage, vdd and vddpa | 3.0 | 3.3 | 3.6 | V |
+| Logic supply voltage, vccd | 1.62 | 1.8 | 1.98 | V |
 | Ambient temperature | -40 | 27 | 85 | C |
 | Reference current into iref |  | 50 |  | uA |
 | Carrier frequency |  | 1.9 |  | GHz |
@@ -229,9 +240,14 @@ the previous revision (17.7 s).
 | sequencing | four supply orders, two without vccd, and vccd stepped at full drive | 1 min 24 s |
 | segment_static | the segment bias alone, three states | 3.3 s |
 | current_density | GDS of both cells, no simulation | 5.0 s |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | MODEL_CPU |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 10 min 19 s |
 
-CI_TIME_PARAGRAPH
+The whole sign-off run (`make signoff`, the three configurations side by
+side after `make extracted`) took 27 min 40 s of wall time and 148 CPU
+minutes on 8 cores. signoff/tramp19.toml spent about 17 minutes on its rows
+and 588 s on its faults, most of that in the model bench at tt that the
+balun fault reruns. That is over the 15 minutes that the stepped-power work
+budgeted for CI, and under the 30 minutes that the specification aims at.
 
 ## 3 Layout
 
