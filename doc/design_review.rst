@@ -432,8 +432,9 @@ signoff/tramp19_output_stage.toml`` of this revision.
      - ``make rc-window`` at ff_3v6_hot_high and ss_3v0_hot.
      - Every figure within its bound (largest +0.012 dB, +0.063 points,
        +6.3 mV). 96 CPU s a corner on the short deck. The configuration's
-       rows took 90 s and the whole CI run 12 min 20 s of wall time on a
-       clean clone of 9eb848f, against the 20 minutes aimed at.
+       rows took 306 s in the CI run of b911e78, whose whole run took
+       37 min 13 s of wall time with the stepped-power benches, over the
+       20 minutes aimed at here (listed in signoff/pending).
    * - R25
      - The lattice balun passed the drains' common-mode 2f current, -17.8
        to -21.8 dBc at the load.

@@ -244,10 +244,14 @@ the previous revision (17.7 s).
 
 The whole sign-off run (`make signoff`, the three configurations side by
 side after `make extracted`) took 27 min 40 s of wall time and 148 CPU
-minutes on 8 cores. signoff/tramp19.toml spent about 17 minutes on its rows
-and 588 s on its faults, most of that in the model bench at tt that the
-balun fault reruns. That is over the 15 minutes that the stepped-power work
-budgeted for CI, and under the 30 minutes that the specification aims at.
+minutes on 8 cores. The CI run (`bash .ci/run` on a clean clone of b911e78
+with an empty HOME, 8 cores) took 37 min 13 s of wall time and 195 CPU
+minutes: 441 Python tests, then the three configurations side by side, all
+three SIGNOFF PASS. signoff/tramp19.toml spent 1388 s on its rows and 768 s
+on its faults, most of that in the model bench at tt that the balun fault
+reruns. That is over the 15 minutes that the stepped-power work budgeted
+for CI and over the 30 minutes that the specification aims at. It is listed
+in signoff/pending.
 
 ## 3 Layout
 
