@@ -44,6 +44,15 @@ def _transient_meta(path, extra=()):
     return meta
 
 
+def _input_power(time, wave, window, rsource):
+    """Power delivered into both inputs from the source legs, checked positive."""
+    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
+           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
+    if pin <= 0:
+        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+    return pin
+
+
 # ----------------------------------------------------------------------------
 # full
 # ----------------------------------------------------------------------------
@@ -71,10 +80,7 @@ def post_full(folder):
     out3 = measure.phasor(time, wave["v(out)"], window, 3)
     out4 = measure.phasor(time, wave["v(out)"], window, 4)
     pout = measure.sine_power(abs(out1), rload)
-    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
-           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
-    if pin <= 0:
-        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+    pin = _input_power(time, wave, window, rsource)
 
     # drains
     drain_p = measure.amplitude(time, wave["v(pa_dp)"], window)
@@ -227,10 +233,7 @@ def _checkpoint(path, meta, step):
     # source, open-circuit behind 2 x rsource
     source = measure.phasor(time, wave["v(sp)"] - wave["v(sn)"], window, 1)
     pin_avs = measure.dbm(measure.available_power(abs(source), rsource))
-    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
-           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
-    if pin <= 0:
-        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+    pin = _input_power(time, wave, window, rsource)
 
     # output
     out = measure.phasor(time, wave["v(out)"], window, 1)
@@ -400,10 +403,7 @@ def _step_level(path, meta, level, tstart, tstop):
 
     # output and input power
     pout = measure.sine_power(measure.amplitude(time, wave["v(out)"], window), rload)
-    pin = (measure.delivered_power(time, wave["v(sp)"], wave["v(inp)"], rsource, window)
-           + measure.delivered_power(time, wave["v(sn)"], wave["v(inn)"], rsource, window))
-    if pin <= 0:
-        raise WaveformError(f"input power {pin:.6g} W is not positive (source and input swapped?)")
+    pin = _input_power(time, wave, window, rsource)
 
     figures = [
         (f"pout_dbm_{level}",      measure.dbm(pout)),
@@ -466,6 +466,7 @@ def post_steps(folder):
     return figures
 
 
+# ----------------------------------------------------------------------------
 # level_step
 # ----------------------------------------------------------------------------
 LEVEL_STEP_KEYS  = ("f0", "tup", "tdown", "tend", "cycles")
