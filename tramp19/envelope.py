@@ -26,17 +26,22 @@ def _covers(time, begin, end, what):
                             f"({time[0]:.6g} to {time[-1]:.6g} s)")
 
 
+def _cycles(time, f0, begin, end, what):
+    """Windows of the whole carrier cycles from begin to end, inside the record."""
+    count = int(math.floor((end - begin) * f0 * (1 + EDGE_TOLERANCE)))
+    if count < 1:
+        raise WaveformError(f"no whole cycle of {f0:.6g} Hz between {begin:.6g} and {end:.6g} s")
+    _covers(time, begin, begin + count / f0, what)
+    return [measure.Window(begin + index / f0, f0, 1) for index in range(count)]
+
+
 # ----------------------------------------------------------------------------
 # Envelope and levels
 # ----------------------------------------------------------------------------
 def cycle_envelope(time, values, f0, begin, end):
     """Fundamental amplitude in dB (peak volts) of each whole carrier cycle
     from begin to end, with the end time of each cycle."""
-    count = int(math.floor((end - begin) * f0 * (1 + EDGE_TOLERANCE)))
-    if count < 1:
-        raise WaveformError(f"no whole cycle of {f0:.6g} Hz between {begin:.6g} and {end:.6g} s")
-    _covers(time, begin, begin + count / f0, "envelope")
-    windows = [measure.Window(begin + index / f0, f0, 1) for index in range(count)]
+    windows = _cycles(time, f0, begin, end, "envelope")
     levels = [_db(measure.amplitude(time, values, window)) for window in windows]
     return np.array([window.end for window in windows]), np.array(levels)
 
@@ -50,12 +55,8 @@ def level_db(time, values, f0, end, cycles):
 
 def cycle_means(time, values, f0, begin, end):
     """Mean of each whole carrier cycle from begin to end."""
-    count = int(math.floor((end - begin) * f0 * (1 + EDGE_TOLERANCE)))
-    if count < 1:
-        raise WaveformError(f"no whole cycle of {f0:.6g} Hz between {begin:.6g} and {end:.6g} s")
-    _covers(time, begin, begin + count / f0, "cycle means")
-    return np.array([measure.mean(time, values, measure.Window(begin + index / f0, f0, 1))
-                     for index in range(count)])
+    windows = _cycles(time, f0, begin, end, "cycle means")
+    return np.array([measure.mean(time, values, window) for window in windows])
 
 
 @dataclass(frozen=True)
