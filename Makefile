@@ -73,6 +73,22 @@ pictures: gds
 	done
 
 # ----------------------------------------------------------------------------
+# Logic in co-simulation
+# ----------------------------------------------------------------------------
+# The burst bench runs tramp19_ctrl in ngspice's d_cosim, which loads the
+# compiled wrapper.
+COSIM     := build/cosim/tramp19_ctrl_cosim.vvp
+COSIM_SRC := benches/tramp19_ctrl_cosim.sv rtl/tramp19_ctrl.sv
+
+.PHONY: cosim
+
+cosim: $(COSIM)
+
+$(COSIM): $(COSIM_SRC)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s tramp19_ctrl_cosim $(COSIM_SRC)
+
+# ----------------------------------------------------------------------------
 # Touchstone files outside CI
 # ----------------------------------------------------------------------------
 # The corners are the [[corner]] entries of the limits file. Two simulations
@@ -136,7 +152,7 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
 .PHONY: $(SIGNOFF_RUNS)
 
-signoff: venv extracted
+signoff: venv extracted cosim
 	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-run-%:

@@ -92,6 +92,12 @@ def test_drive_body_wires_the_blocks_as_the_top_level():
     assert body == top_level()
 
 
+def test_burst_deck_wires_the_blocks_as_the_top_level():
+    deck = instances(cards((BENCHES / "burst.sp").read_text()), "0")
+    blocks = {name: wiring for name, wiring in deck.items() if wiring[1].startswith("tramp19_")}
+    assert blocks == top_level()
+
+
 def test_swapped_nets_are_told_apart():
     top = top_level()
     nets, cell = top["xpa"]

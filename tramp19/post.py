@@ -531,6 +531,54 @@ def post_level_step(folder):
 
 
 # ----------------------------------------------------------------------------
+# burst
+# ----------------------------------------------------------------------------
+BURST_KEYS    = ("tstop", "tsettle", "f0", "cycles", "rload")
+BURST_STEPS   = tuple(f"tstep{bit}" for bit in range(8))
+BURST_COLUMNS = ("v(out)", "v(vddpa)", "i(vpa)")
+
+
+def post_burst(folder):
+    meta = read_meta(folder / "burst.meta", BURST_KEYS + BURST_STEPS)
+    _positive(meta, "tstop", "tsettle", "f0", "rload")
+    cycles = _whole(meta, "cycles", 2)
+    f0 = meta["f0"]
+    edges = [meta[key] for key in BURST_STEPS]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise WaveformError("the seg pins did not rise in thermometer order: "
+                            + ", ".join(f"{edge:.6g}" for edge in edges))
+    end = edges[-1] + meta["tsettle"]
+    if end > meta["tstop"]:
+        raise WaveformError(f"level 7 window ends at {end:.6g} s, after the run's end "
+                            f"at {meta['tstop']:.6g} s")
+    wave = read_waveform(folder / "burst.dat", BURST_COLUMNS, stop=meta["tstop"])
+    time = wave["time"]
+    out = wave["v(out)"]
+
+    # envelope of off and each level, read before the next step; a step that
+    # rises by less than the envelope reader's least step did not rise
+    ends = edges + [end]
+    levels = [envelope.level_db(time, out, f0, edge, cycles) for edge in ends]
+    non_rising = sum(1 for lower, upper in zip(levels, levels[1:])
+                     if not upper - lower > envelope.LEAST_STEP_DB)
+
+    # level 7 at the end of the run
+    window = measure.Window(end - cycles / f0, f0, cycles)
+    pout = measure.sine_power(measure.amplitude(time, out, window), meta["rload"])
+    pa = measure.supply(time, wave["v(vddpa)"], wave["i(vpa)"], window, "vpa")
+
+    figures = [
+        ("pout_dbm",         measure.dbm(pout)),
+        ("drain_eff_pct",    100.0 * pout / pa.power),
+        ("non_rising_steps", float(non_rising)),
+        ("ramp_ns",          1e9 * (edges[-1] - edges[0])),
+    ]
+    figures += [(f"step_rise_db_{level}", upper - lower)
+                for level, (lower, upper) in enumerate(zip(levels, levels[1:]))]
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 BENCHES = {
@@ -542,6 +590,7 @@ BENCHES = {
     "two_tone":    post_two_tone,
     "steps":       post_steps,
     "level_step":  post_level_step,
+    "burst":       post_burst,
 }
 
 
