@@ -37,7 +37,7 @@ BENCH = {
                    sources=("tb_reset.sv",),
                    kind="unknowns",
                    sections=tuple(f"release_phase_{phase}" for phase in range(PHASES)),
-                   clock_limit=5_000),
+                   clock_limit=2_000),
 }
 
 _SECTION  = re.compile(r"section (\w+) checks = (\d+) (failures|unknowns) = (\d+)")

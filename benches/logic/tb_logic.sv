@@ -746,6 +746,27 @@ module tb_logic;
         expect_that(seg === 8'hFF && busy === 1'b0, "cap not back at 7 after reset");
         quiet_inputs();
         run_clocks(10);
+
+        // ovp high through reset and its release, tx_en high: the ovp
+        // synchroniser stays cleared until the logic leaves reset, so the
+        // ramp reaches level 1 before the trip, from a history of off, folds
+        // the burst to off
+        fresh_start();
+        level = 3'd7;
+        tx_en = 1'b1;
+        run_clocks(10);
+        ovp_want = 1'b1;
+        assert_reset();
+        run_clocks(3);
+        release_reset();
+        run_clocks(3);
+        expect_that(seg === 8'h01 && tripped === 1'b0, "ovp seen before the logic left reset");
+        next_clock();
+        expect_that(seg === 8'h03 && tripped === 1'b0, "no step to level 1 before the trip");
+        run_clocks(2);
+        expect_that(seg === 8'h00 && tripped === 1'b1, "ovp through the release did not fold to off");
+        quiet_inputs();
+        run_clocks(10);
     endtask
 
     // ------------------------------------------------------------------------

@@ -4,14 +4,14 @@
 `timescale 1ns / 1ps
 
 module tb_reset;
-    localparam real PERIOD       = 72.3;
-    localparam real HALF         = 36.15;
-    localparam int  PHASES       = 16;
+    localparam real PERIOD        = 72.3;
+    localparam real HALF          = 36.15;
+    localparam int  PHASES        = 16;
     localparam int  BEFORE_CLOCKS = 3;
-    localparam int  HOLD_CLOCKS  = 4;
-    localparam int  AFTER_CLOCKS = 40;
-    localparam real SETTLE       = 0.5;
-    localparam int  SHOWN        = 8;
+    localparam int  HOLD_CLOCKS   = 4;
+    localparam int  AFTER_CLOCKS  = 40;
+    localparam real SETTLE        = 0.5;
+    localparam int  SHOWN         = 8;
 
     // ------------------------------------------------------------------------
     // Device
