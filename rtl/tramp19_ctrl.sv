@@ -60,7 +60,9 @@ module tramp19_ctrl #(
     // ------------------------------------------------------------------------
     logic [3:0] present, cap;
     logic [3:0] stood, stood_before;          // present level one and two clocks back
-    logic [3:0] blank_count;
+    localparam int BLANK_BITS = (BLANK < 2) ? 1 : $clog2(BLANK + 1);
+
+    logic [BLANK_BITS-1:0] blank_count;
     logic [2:0] step_count;
     logic       tx_before;
 
@@ -75,7 +77,7 @@ module tramp19_ctrl #(
     // A trip is acted on two clocks after ovp was sampled, so the cap is set
     // from the level that stood at that sample and not from the present one.
     assign rise = tx_en && !tx_before;
-    assign trip = tx_en && ovp_pipe[1] && (blank_count == 4'd0);
+    assign trip = tx_en && ovp_pipe[1] && (blank_count == '0);
 
     always_comb begin
         if (trip)
@@ -101,7 +103,7 @@ module tramp19_ctrl #(
             cap          <= TOP;
             stood        <= OFF;
             stood_before <= OFF;
-            blank_count  <= 4'd0;
+            blank_count  <= '0;
             step_count   <= 3'd0;
             tx_before    <= 1'b0;
             tripped      <= 1'b0;
@@ -112,8 +114,8 @@ module tramp19_ctrl #(
             stood_before <= legal(stood);
             tx_before    <= tx_en;
 
-            if (trip)                   blank_count <= BLANK[3:0];
-            else if (blank_count != 0)  blank_count <= blank_count - 4'd1;
+            if (trip)                   blank_count <= BLANK_BITS'(BLANK);
+            else if (blank_count != '0) blank_count <= blank_count - 1'b1;
 
             if (target == present_now || step_due) step_count <= 3'd0;
             else                                   step_count <= step_count + 3'd1;
