@@ -123,6 +123,15 @@ records: venv extracted touchstone
 	-$(SIGNOFF) sim $(RECORDS_CONFIG) two_tone --corner tt --out $(RECORDS)/two_tone
 	$(PYTHON) -m tramp19.records --command "make records"
 
+# One burst under the control logic at tt, for the datasheet's envelope
+# curve. It is its own record set, stamped apart from make records.
+.PHONY: burst-record
+
+burst-record: venv extracted cosim
+	rm -rf $(RECORDS)/burst
+	$(SIGNOFF) sim $(CONFIG) burst --corner tt --out $(RECORDS)/burst
+	$(PYTHON) -m tramp19.burst_record
+
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------

@@ -8,10 +8,11 @@ from pathlib import Path
 
 from . import datasheet_plots as plots
 from . import stamp
-from .datasheet_inputs import (CONFIG, DOC, OUT, PRODUCT, RECORD_COLUMNS, RECORDS, TOP_NETLIST,
-                               VALUES_COPY, DatasheetError, copy_values, listing, parse_values,
-                               read_config, read_ports, read_product, read_provenance, read_record,
-                               read_text, read_values, words)
+from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, DOC, OUT, PRODUCT,
+                               RECORD_COLUMNS, RECORDS, TOP_NETLIST, VALUES_COPY, DatasheetError,
+                               copy_values, listing, parse_values, read_config, read_ports,
+                               read_product, read_provenance, read_record, read_text,
+                               read_values, words)
 from .datasheet_text import compose
 
 README = Path("README.md")
@@ -76,11 +77,16 @@ def generate(values_source=None):
     readme = fill_readme(read_text(README), readme_blocks(product), README)
 
     records = {name: read_record(name, spec) for name in RECORD_COLUMNS}
-    commands = sorted({record.command for record in records.values()})
     record_command, record_stamp = read_provenance()
-    if commands != [record_command]:
-        raise DatasheetError(f"{RECORDS}: records made by {listing(commands)}, provenance "
-                             f"names {record_command}")
+    burst_command, burst_stamp = read_provenance(BURST_PROVENANCE)
+    for names, command, path in (
+            ([name for name in records if name not in BURST_RECORDS], record_command,
+             "provenance.txt"),
+            (list(BURST_RECORDS), burst_command, BURST_PROVENANCE.name)):
+        commands = sorted({records[name].command for name in names})
+        if commands != [command]:
+            raise DatasheetError(f"{RECORDS}: records {listing(names)} made by "
+                                 f"{listing(commands)}, {path} names {command}")
 
     # every input is read before anything is written
     if values_source is not None:
@@ -93,8 +99,9 @@ def generate(values_source=None):
     else:
         values, values_stamp = read_values(VALUES_COPY, config)
 
-    planned = plots.plan_plots(record_command, words(len(spec)))
+    planned = plots.plan_plots(record_command, words(len(spec)), burst_command)
     provenance = (("Records in doc/records", record_command, record_stamp),
+                  ("Burst record in doc/records/burst.csv", burst_command, burst_stamp),
                   ("Values of the sign-off run", "make signoff, make datasheet", values_stamp))
     document = compose(config, values, records, product, [plot for plot, _ in planned],
                        provenance)

@@ -20,6 +20,7 @@ DOC         = Path("doc")
 RECORDS     = DOC / "records"
 VALUES_COPY = RECORDS / "signoff_values.csv"
 PROVENANCE  = RECORDS / "provenance.txt"
+BURST_PROVENANCE = RECORDS / "burst_provenance.txt"
 OUT         = DOC / "datasheet.rst"
 
 SIGNOFF_RUN = "signoff run signoff/tramp19.toml"
@@ -51,7 +52,11 @@ RECORD_COLUMNS = {
     "two_tone":    ("pin_tone_dbm", "pout_tone_dbm", "im3_dbc"),
     "sparam":      ("frequency_ghz", "sdd21_db", "sdd11_db", "rollett_k"),
     "levels":      ("level", "pout_dbm", "drain_eff_pct", "pae_pct"),
+    "burst":       ("time_ns", "envelope_dbm", "level"),
 }
+
+# records of their own record set, with a provenance file of their own
+BURST_RECORDS = ("burst",)
 
 # source and the corners it must cover, None for every corner of the specification
 RECORD_NEEDS = {
@@ -61,6 +66,7 @@ RECORD_NEEDS = {
     "two_tone":    (("model", None), ("extracted", TYPICAL)),
     "sparam":      (("extracted", None),),
     "levels":      (("extracted", None),),
+    "burst":       (("extracted", TYPICAL),),
 }
 
 NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine",

@@ -197,10 +197,29 @@ def plot_levels(records, corners, path):
     _save(figure, path)
 
 
+def plot_burst(records, path):
+    burst = records["burst"].select(TYPICAL, "extracted")
+    figure, (axis,) = _new_figure()
+    right = axis.twinx()
+    right.grid(False)
+    axis.plot(burst["time_ns"], burst["envelope_dbm"], color="tab:blue",
+              label="output envelope, each carrier cycle")
+    right.step(burst["time_ns"], burst["level"], where="post", color="tab:red",
+               linestyle="--", label="present level (-1 is off)")
+    axis.set_xlabel("Time (ns)")
+    axis.set_ylabel("Output power (dBm)")
+    right.set_ylabel("Power level")
+    right.set_yticks(range(-1, 8))
+    lines = axis.get_legend_handles_labels()
+    more = right.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], loc="lower right")
+    _save(figure, path)
+
+
 # ----------------------------------------------------------------------------
 # Captions
 # ----------------------------------------------------------------------------
-def plan_plots(command, count):
+def plan_plots(command, count, burst_command):
     return [
         (Plot("datasheet_power_sweep.png",
               f"Output power, gain and power-added efficiency against available input power "
@@ -235,4 +254,10 @@ def plan_plots(command, count):
               f"drain and power-added efficiency at {TYPICAL}, from the steps testbench on "
               f"the {EXTRACTED}, in doc/records/levels.csv ({command})."),
          plot_levels),
+        (Plot("datasheet_burst.png",
+              f"Output envelope, cycle by cycle, while the control logic ramps the amplifier "
+              f"from off to level 7 at one clock a step, with the level that its seg pins "
+              f"set, at {TYPICAL} on the {EXTRACTED} with the logic in co-simulation, from "
+              f"the burst testbench in doc/records/burst.csv ({burst_command})."),
+         lambda records, corners, path: plot_burst(records, path)),
     ]
