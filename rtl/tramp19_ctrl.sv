@@ -25,6 +25,21 @@ module tramp19_ctrl #(
         return (code > TOP) ? OFF : code;
     endfunction
 
+    // The seg flops hold the present level. A pattern that is no thermometer
+    // reads as off.
+    function automatic logic [3:0] level_of(input logic [7:0] pattern);
+        for (int code = 0; code <= 8; code++)
+            if (pattern == 8'((1 << code) - 1)) return 4'(code);
+        return OFF;
+    endfunction
+
+    function automatic logic [7:0] thermometer(input logic [3:0] code);
+        logic [7:0] pattern;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            pattern[bit_index] = (code > 4'(bit_index));
+        return pattern;
+    endfunction
+
     function automatic logic [3:0] below(input logic [3:0] code);
         return (code <= 4'd1) ? OFF : code - 4'd1;
     endfunction
@@ -58,7 +73,7 @@ module tramp19_ctrl #(
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
-    logic [3:0] present, cap;
+    logic [3:0] cap;
     logic [3:0] stood, stood_before;          // present level one and two clocks back
     localparam int BLANK_BITS = (BLANK < 2) ? 1 : $clog2(BLANK + 1);
 
@@ -70,7 +85,7 @@ module tramp19_ctrl #(
     logic [3:0] clocks_a_step;
     logic       trip, rise, step_due;
 
-    assign present_now   = legal(present);
+    assign present_now   = level_of(seg);
     assign cap_now       = legal(cap);
     assign clocks_a_step = 4'd1 << ramp;
 
@@ -99,7 +114,6 @@ module tramp19_ctrl #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            present      <= OFF;
             cap          <= TOP;
             stood        <= OFF;
             stood_before <= OFF;
@@ -108,7 +122,6 @@ module tramp19_ctrl #(
             tx_before    <= 1'b0;
             tripped      <= 1'b0;
         end else begin
-            present      <= present_next;
             cap          <= cap_next;
             stood        <= present_now;
             stood_before <= legal(stood);
@@ -128,15 +141,14 @@ module tramp19_ctrl #(
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    // Every seg bit and busy come straight from a flop, so no decoder glitch
-    // reaches the level shifters.
+    // Every seg bit and busy come straight from a flop of their own, so no
+    // decoder glitch reaches the level shifters.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             seg  <= 8'h00;
             busy <= 1'b0;
         end else begin
-            for (int bit_index = 0; bit_index < 8; bit_index++)
-                seg[bit_index] <= (present_next > 4'(bit_index));
+            seg  <= thermometer(present_next);
             busy <= (present_next != target);
         end
     end
