@@ -196,3 +196,13 @@ crossings: venv
 	done < $(CROSSINGS_RUNS)/plan
 	$(PYTHON) crossings/report.py write $(CROSSINGS_CONFIG) $(CROSSINGS_RUNS) doc/crossings.rst \
 		--history crossings/history.rst
+
+# ----------------------------------------------------------------------------
+# Control logic flow outside CI
+# ----------------------------------------------------------------------------
+# The flow bench's own command, which runs the stock flow afresh in
+# build/flow and prints the figures that its rows judge.
+.PHONY: flow
+
+flow: venv
+	$(PYTHON) -m tramp19.flow

@@ -339,7 +339,10 @@ every bench once at the crossings that the locked corners leave out and
 writes doc/crossings.rst. `make rc-window` runs the output stage's short
 full-drive deck and the 51 ns deck on the output stage's rc netlist at ff_3v6_hot_high
 and ss_3v0_hot, and fails where they differ by more than the bounds of
-rc_window/compare.py.
+rc_window/compare.py. `make flow` runs the flow bench's own command, which
+takes the control logic through the stock OpenROAD flow in build/flow and
+prints its slack at the slow and fast corners, route violations, cell count
+and area.
 
 Three targets outside CI serve the datasheet. `make touchstone` writes the
 three-port S-parameters of the five corners of the specification
@@ -384,6 +387,7 @@ listed in signoff/pending.
 | layout/ | Layout scripts of the drawn cells, the rc netlist with distributed gate fingers (rc_network.py), the merged-netlist step, the gate-path and body-path readers of the rc netlist, the current-density check and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
+| flow/ | Stock OpenROAD flow settings, constraints and per-corner timing script of the control logic |
 | rc_window/ | Configuration and comparison of the short rc window against the 51 ns deck, run outside CI |
 | records/ | Configuration of the transistor check points of the records |
 | tests/ | Python tests, their cases, the generator of those cases (tests/make_cases.py) and the planted faults |
