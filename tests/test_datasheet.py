@@ -86,6 +86,28 @@ stretch = true
 about   = "Third harmonic at the load"
 """
 
+FLOW_ROWS = (("flow_setup_slow", "setup_slack_slow_ns", "min", "ns"),
+             ("flow_hold_slow", "hold_slack_slow_ns", "min", "ns"),
+             ("flow_setup_fast", "setup_slack_fast_ns", "min", "ns"),
+             ("flow_hold_fast", "hold_slack_fast_ns", "min", "ns"),
+             ("flow_route_violations", "route_violations", "max", ""),
+             ("flow_cell_count", "cell_count", None, ""),
+             ("flow_area", "area_um2", None, "um2"))
+
+
+def flow_config():
+    entries = []
+    for name, figure, bound, unit in FLOW_ROWS:
+        lines = ["[[spec]]", f'name    = "{name}"', f'figure  = "flow.{figure}"']
+        lines.append(f"{bound}     = 0.0" if bound else "stretch = true")
+        lines += [f'unit    = "{unit}"', 'corners = ["tt"]', f'about   = "Flow figure {name}"']
+        entries.append("\n".join(lines))
+    entries.append("\n".join(['[[spec]]', 'name    = "burst_ramp_time"',
+                               'figure  = "burst.ramp_ns"', 'unit    = "ns"', 'stretch = true',
+                               'about   = "First to last seg step"']))
+    return "\n\n".join(entries) + "\n"
+
+
 CONFIG = """\
 include = "signoff/tramp19.limits.toml"
 
@@ -207,6 +229,35 @@ content = "Pair rows"
 cell    = "tramp19_output_stage"
 area    = "11635"
 content = "Thin row"
+
+[[logic_pin]]
+name        = "clk"
+direction   = "in"
+width       = "1"
+description = "Clock."
+
+[[logic_pin]]
+name        = "level"
+direction   = "in"
+width       = "3"
+description = "Power level."
+
+[[logic_pin]]
+name        = "seg"
+direction   = "out"
+width       = "8"
+description = "Segment enables."
+"""
+
+RTL = """\
+module tramp19_ctrl #(
+    parameter int BLANK = 5
+) (
+    input  logic       clk,
+    input  logic [2:0] level,
+    output logic [7:0] seg
+);
+endmodule
 """
 
 PROVENANCE = f"""\
@@ -230,7 +281,9 @@ NETLIST = """\
 CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot_high")
 UNITS = {"function_tt": "dBm", "pout": "dBm", "thin_vds_peak": "V", "startup": "%",
          "pae": "%", "hd3": "dBc", "model_gain": "dB", "quiescent_mismatch": "mA",
-         "hd2": "dBc"}
+         "hd2": "dBc", "burst_ramp_time": "ns"}
+UNITS.update({name: unit for name, _, _, unit in FLOW_ROWS})
+FLOW_VALUES = (4.27, 0.253, 4.81, 0.108, 0.0, 263.0, 2613.76)
 
 
 def full_values():
@@ -247,6 +300,9 @@ def full_values():
         "hd2":           {"tt sample 1": -20.9, "tt sample 2": -22.5, "tt sample 3": -21.8},
     }
     values["function_tt"] = {"tt": values["pout"]["tt"]}
+    for (name, _, _, _), value in zip(FLOW_ROWS, FLOW_VALUES):
+        values[name] = {"tt": value}
+    values["burst_ramp_time"] = {corner: 506.37 for corner in CORNERS}
     return values
 
 
@@ -314,7 +370,9 @@ def project(tmp_path, monkeypatch):
     """A small project tree, with the values of a sign-off run in build/values.csv."""
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "tramp19.limits.toml").write_text(LIMITS)
-    (tmp_path / "signoff" / "tramp19.toml").write_text(CONFIG)
+    (tmp_path / "signoff" / "tramp19.toml").write_text(CONFIG + "\n" + flow_config())
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "tramp19_ctrl.sv").write_text(RTL)
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "tramp19.spice").write_text(NETLIST)
     (tmp_path / "README.md").write_text(README)
@@ -485,7 +543,7 @@ def test_every_figure_names_source_and_run(project):
 def test_level_table_min_typ_max(project, no_curves):
     assert datasheet.main(["--values", "build/values.csv"]) == 0
     text = (project / "doc" / "datasheet.rst").read_text()
-    table = text[text.index("6. Power levels"):text.index("7. Typical performance curves")]
+    table = text[text.index("6. Power levels"):text.index("7. Control logic")]
     cells = [line.split("-", 1)[1].strip() for line in table.splitlines()
              if line.strip().startswith(("* -", "-"))]
     top = cells.index("7")
@@ -613,7 +671,7 @@ def test_provenance_stamped_once(project, no_curves):
     assert datasheet.main(["--values", "build/values.csv"]) == 0
     document = inputs.OUT.read_text()
     assert document.count("0123456789ab") == 3
-    assert "9. Provenance" in document
+    assert "10. Provenance" in document
     assert inputs.VALUES_COPY.read_text().splitlines()[1] == "# " + STAMP
 
 
@@ -676,3 +734,29 @@ def test_stamp_of_this_checkout():
     fields = stamp.parse(stamp.stamp(), "this checkout")
     assert re.fullmatch(r"[0-9a-f]{12}( with uncommitted changes)?", fields["commit"])
     assert fields["ngspice"] and fields["signoff"]
+
+
+def test_logic_section_tables(project, no_curves):
+    assert datasheet.main(["--values", "build/values.csv"]) == 0
+    document = (project / "doc" / "datasheet.rst").read_text()
+    section = document[document.index("7. Control logic"):
+                       document.index("8. Typical performance curves")]
+    assert "   * - level\n     - in\n     - 3\n     - Power level." in section
+    assert "ramp code 3 (8 clocks a step)\n     - 64\n     - 4627.2" in section
+    assert "ovp ignored after a fold (BLANK = 5)\n     - 5\n     - 361.5" in section
+    assert "506.4" in section
+    assert "(``flow_hold_fast``)\n     - 0.108\n     - ns\n     - at least 0" in section
+    assert "(``flow_area``)\n     - 2613.8\n     - um2" in section
+    assert "(``flow_cell_count``)\n     - 263\n" in section
+
+
+def test_logic_pins_follow_the_rtl(project, capsys):
+    rtl = project / "rtl" / "tramp19_ctrl.sv"
+    rtl.write_text(rtl.read_text().replace("logic [2:0] level", "logic [3:0] level"))
+    refused(capsys, ["--values", "build/values.csv"], "do not match the logic pin table")
+
+
+def test_logic_without_blank_refused(project, capsys):
+    rtl = project / "rtl" / "tramp19_ctrl.sv"
+    rtl.write_text(rtl.read_text().replace("parameter int BLANK = 5", "parameter int HOLD = 5"))
+    refused(capsys, ["--values", "build/values.csv"], "BLANK")

@@ -11,8 +11,8 @@ from . import stamp
 from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, DOC, OUT, PRODUCT,
                                RECORD_COLUMNS, RECORDS, TOP_NETLIST, VALUES_COPY, DatasheetError,
                                copy_values, listing, parse_values, read_config, read_ports,
-                               read_product, read_provenance, read_record, read_text,
-                               read_values, words)
+                               read_logic, read_product, read_provenance, read_record,
+                               read_text, read_values, words)
 from .datasheet_text import compose
 
 README = Path("README.md")
@@ -71,6 +71,15 @@ def generate(values_source=None):
     if ports != pins:
         raise DatasheetError(f"{TOP_NETLIST}: ports {' '.join(ports)} do not match the pin "
                              f"table {' '.join(pins)}")
+    logic = read_logic()
+    garbled = [pin["name"] for pin in product.logic_pins if not pin["width"].isdigit()]
+    if garbled:
+        raise DatasheetError(f"{PRODUCT}: logic pin width of {listing(garbled)} is no count")
+    logic_pins = tuple((pin["name"], pin["direction"], int(pin["width"]))
+                       for pin in product.logic_pins)
+    if logic_pins != logic.ports:
+        raise DatasheetError(f"rtl/tramp19_ctrl.sv: ports {logic.ports} do not match the "
+                             f"logic pin table {logic_pins}")
     for entry in product.layout:
         if not (DOC / f"{entry['cell']}.png").is_file():
             raise DatasheetError(f"{DOC / (entry['cell'] + '.png')}: file not found")
@@ -104,7 +113,7 @@ def generate(values_source=None):
                   ("Burst record in doc/records/burst.csv", burst_command, burst_stamp),
                   ("Values of the sign-off run", "make signoff, make datasheet", values_stamp))
     document = compose(config, values, records, product, [plot for plot, _ in planned],
-                       provenance)
+                       provenance, logic)
 
     if values_source is not None:
         copy_values(values_source, VALUES_COPY, stamp_line)

@@ -15,6 +15,7 @@ from . import stamp
 
 CONFIG      = Path("signoff/tramp19.toml")
 TOP_NETLIST = Path("spice/tramp19.spice")
+LOGIC_RTL   = Path("rtl/tramp19_ctrl.sv")
 PRODUCT     = Path("doc/product.toml")
 DOC         = Path("doc")
 RECORDS     = DOC / "records"
@@ -32,6 +33,9 @@ TYPICAL        = "tt"
 MODEL_BENCH    = "model"
 EXTRACTED      = "extracted core"
 MODEL          = "model"
+
+# benches of the control logic alone, which judge its RTL or its routed block
+LOGIC_SOURCES = {"logic": "RTL", "reset": "RTL", "flow": "routed logic"}
 
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -167,7 +171,9 @@ class Row:
 
     @property
     def source(self):
-        return MODEL if self.bench == MODEL_BENCH else EXTRACTED
+        if self.bench == MODEL_BENCH:
+            return MODEL
+        return LOGIC_SOURCES.get(self.bench, EXTRACTED)
 
     def combinations(self):
         keys = [key for key, _ in self.at]
@@ -194,10 +200,12 @@ class Row:
             margins.append(value - self.minimum)
         if self.maximum is not None:
             margins.append(self.maximum - value)
-        return min(margins)
+        return min(margins) if margins else math.inf
 
     @property
     def limit(self):
+        if self.minimum is None and self.maximum is None:
+            return "printed only, stretch"
         if self.minimum is not None and self.maximum is not None:
             text = f"{self.minimum:g} to {self.maximum:g}"
         elif self.minimum is not None:
@@ -246,7 +254,7 @@ def read_row(entry, path):
         if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
             raise DatasheetError(f"{where}: {key} is not a number")
         limits[key] = None if value is None else float(value)
-    if limits["min"] is None and limits["max"] is None:
+    if limits["min"] is None and limits["max"] is None and not entry.get("stretch", False):
         raise DatasheetError(f"{where}: no min or max")
     corners = entry.get("corners")
     if corners is not None and (not isinstance(corners, list) or not corners):
@@ -479,6 +487,7 @@ class Product:
     operating: tuple
     maximum: tuple
     layout: tuple
+    logic_pins: tuple
 
 
 def _entries(data, key, fields, optional, path):
@@ -510,7 +519,40 @@ def read_product(path=PRODUCT):
     layout = _entries(data, "layout", ("cell", "area", "content"), (), path)
     for entry in layout:
         read_number(entry["area"], f"{path}: area of {entry['cell']}")
-    return Product(tuple(diagram.strip("\n").splitlines()), pins, operating, maximum, layout)
+    logic_pins = _entries(data, "logic_pin", ("name", "direction", "width", "description"), (),
+                          path)
+    return Product(tuple(diagram.strip("\n").splitlines()), pins, operating, maximum, layout,
+                   logic_pins)
+
+
+@dataclass(frozen=True)
+class Logic:
+    ports: tuple
+    blank: int
+
+
+_LOGIC_PORT  = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)\s*,?\s*(?://.*)?$")
+_LOGIC_BLANK = re.compile(r"^\s*parameter\s+int\s+BLANK\s*=\s*(\d+)\b")
+
+
+def read_logic(path=LOGIC_RTL):
+    """The control logic's ports as (name, direction, width) and its blanking clocks."""
+    ports = []
+    blank = None
+    for line in read_text(path).splitlines():
+        match = _LOGIC_PORT.match(line)
+        if match:
+            direction, high, name = match.groups()
+            width = int(high) + 1 if high is not None else 1
+            ports.append((name, "in" if direction == "input" else "out", width))
+        match = _LOGIC_BLANK.match(line)
+        if match:
+            blank = int(match[1])
+    if not ports:
+        raise DatasheetError(f"{path}: no port of the control logic found")
+    if blank is None:
+        raise DatasheetError(f"{path}: no 'parameter int BLANK = N' found")
+    return Logic(tuple(ports), blank)
 
 
 def read_ports(path=TOP_NETLIST):
