@@ -52,7 +52,11 @@ set wr_vecnames
 * The ramp ends at its own stop, after the window of the conditions
 let tend = thold + tramp
 save v(out) v(sp) v(sn) i(vpa) i(vcore)
-tran 2p $&tend 0 2p
+
+* A 5 ps step, where the stepped decks take 2 ps. At tt on the extracted core
+* every agreement figure moved by 0.02 deg or 0.01 dB or less against a 2 ps
+* ramp, and the model bench took 403 CPU s, against 10 min 19 s at 2 ps.
+tran 5p $&tend 0 5p
 wrdata model_ramp.dat v(out) v(sp) v(sn) i(vpa) i(vcore)
 
 echo "tstop = $&tend" > model_ramp.meta
