@@ -17,7 +17,7 @@
 .param vsource={sqrt(16*rsource*1e-3*pwr(10, pavs/10))}
 
 * Amplifier
-xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
+xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  por_n  tramp19
 
 * Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}

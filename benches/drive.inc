@@ -18,7 +18,7 @@ xist  vdd     drv_dp  drv_dn  pa_gp   pa_gn   vgo     0            tramp19_inter
 xpa   pa_gp   pa_gn   vcg     pa_dp   pa_dn   0                    tramp19_output_stage
 xnet  vddpa   pa_dp   pa_dn   out     0                            tramp19_output_network
 xgb   vdd     iref    vcg     vgd     vtb     vgo     pg      0    tramp19_gate_bias
-xsb   vdd     vccd    pg      seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
+xsb   vdd     vccd    pg      seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  por_n
 +     t0 t1 t2 t3 t4 t5 t6 t7  0                                  tramp19_segment_bias
 xcb   vdd     vcg     0                                            tramp19_cascode_bias
 

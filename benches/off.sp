@@ -12,7 +12,7 @@
 .param tcore=100n tpa=5u tedge=100n
 
 * Amplifier
-xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
+xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  por_n  tramp19
 
 * Supplies stepped on, reference mirror without its current
 vcore  vdd    0     pwl(0 0 {tcore} 0 {tcore+tedge} {vdd})

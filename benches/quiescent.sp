@@ -11,7 +11,7 @@
 .param vdd=3.3
 
 * Amplifier
-xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  tramp19
+xdut  vdd  vddpa  0  inp  inn  iref  out vccd  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  por_n  tramp19
 
 * Supplies and reference through a pfet mirror
 vcore  vdd    0  {vdd}

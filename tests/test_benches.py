@@ -82,7 +82,8 @@ def top_level():
                  if card.lower().startswith(".subckt tramp19 "))
     end = next(index for index, card in enumerate(lines) if card.lower().startswith(".ends"))
     ports = lines[start].split()[2:]
-    assert ports == ["vdd", "vddpa", "vss", "inp", "inn", "iref", "out", "vccd"] + [f"seg{bit}" for bit in range(8)]
+    assert ports == (["vdd", "vddpa", "vss", "inp", "inn", "iref", "out", "vccd"]
+                     + [f"seg{bit}" for bit in range(8)] + ["por_n"])
     return instances(lines[start + 1:end], "vss")
 
 
@@ -153,3 +154,41 @@ def test_block_lists_differ_only_in_the_driver():
     others = includes(cards((BENCHES / "other_blocks.inc").read_text()))
     assert not any("driver" in path for path in others)
     assert len(others) == 9
+
+
+# ----------------------------------------------------------------------------
+# Segment bits and the power-on reset
+# ----------------------------------------------------------------------------
+def bench_cards(deck):
+    """Cards of a deck with the cards of its includes under benches/."""
+    lines = cards(deck.read_text())
+    found = []
+    for card in lines:
+        found.append(card)
+        fields = card.split()
+        if fields[0].lower() != ".include":
+            continue
+        target = BENCHES / fields[1]
+        if target.parent == BENCHES and target.exists():
+            found += bench_cards(target)
+    return found
+
+
+SEGMENT_DECKS = [deck for deck in DECKS
+                 if ".include segments.inc" in (card.lower() for card in cards(deck.read_text()))]
+
+
+@pytest.mark.parametrize("deck", SEGMENT_DECKS, ids=[deck.name for deck in SEGMENT_DECKS])
+def test_segment_decks_wire_por_n(deck):
+    # The bits of segments.inc read v(por_n), so the node must be there
+    lines = bench_cards(deck)
+    wired = [card for card in lines
+             if card.lower().startswith("x") and card.split()[-1] in ("tramp19", "tramp19_segment_bias")]
+    assert wired
+    assert all("por_n" in card.split() for card in wired)
+
+
+def test_only_sequencing_wakes_the_bits():
+    woken = [deck.name for deck in DECKS if any("wake" in card for card in cards(deck.read_text())
+                                                if card.lower().startswith(("alterparam", ".param")))]
+    assert woken == ["sequencing.sp"]
