@@ -35,7 +35,7 @@ xist  vdd     drv_dp  drv_dn  pa_gp   pa_gn   vgo     0            tramp19_inter
 xpa   pa_gp   pa_gn   vcg     pa_dp   pa_dn   0                    tramp19_output_stage
 xnet  vddpa   pa_dp   pa_dn   out     0                            tramp19_output_network
 xgb   vdd     iref    vcg     vgd     vtb     vgo     pg      0    tramp19_gate_bias
-xsb   vdd     vccd    pg      seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7
+xsb   vdd     vccd    pg      seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7  por_n
 +     t0 t1 t2 t3 t4 t5 t6 t7  0                                  tramp19_segment_bias
 xcb   vdd     vcg     0                                            tramp19_cascode_bias
 
@@ -78,11 +78,11 @@ aclock  clock_control  clk  radio_clock
 acontrols [rst_radio tx_en level2 level1 level0 ramp1 ramp0 ovp] radio_controls
 
 * The logic's reset is the radio's rst_n and the segment bias's por_n, in a
-* kit and2 on vccd. Until the power-on reset is there its input is tied high.
+* kit and2 on vccd.
 .model to_vccd dac_bridge out_low=0 out_high={vccd} t_rise={tedge} t_fall={tedge}
 .model from_vccd adc_bridge in_low={0.5*vccd} in_high={0.5*vccd} rise_delay=1e-12 fall_delay=1e-12
 arst_radio [rst_radio] [rst_radio_v] to_vccd
-xrst  rst_radio_v  vccd  0  0  vccd  vccd  rst_core_v  sky130_fd_sc_hd__and2_1
+xrst  rst_radio_v  por_n  0  0  vccd  vccd  rst_core_v  sky130_fd_sc_hd__and2_1
 arst_core [rst_core_v] [rst_core] from_vccd
 
 * Each seg bit leaves through a bridge into a kit buf_2 on vccd that drives

@@ -371,9 +371,9 @@ R20 are closed by the stepped-power work.
 
 The core with its operating states, and the plan for harmonics and control
 logic, were reviewed a fourth time. The following table lists each serious
-finding in the same form. R26 to R28 belong to the control logic, which is
-not built yet. The rc figures come from ``signoff run
-signoff/tramp19_output_stage.toml`` of this revision.
+finding in the same form. R26 to R28 belong to the control logic. The rc
+figures come from ``signoff run signoff/tramp19_output_stage.toml`` of this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -450,16 +450,27 @@ signoff/tramp19_output_stage.toml`` of this revision.
    * - R26
      - A fold-back acting on a stale ovp flag stops two levels too low.
      - Serious
-     - Not built. The control logic comes after stepped power.
-     - None yet.
-     - Open.
+     - tramp19_ctrl keeps the present level of the last two clocks and sets
+       the cap one level under the level that stood when ovp was sampled,
+       never above the cap it has. ovp is ignored for BLANK clocks (6) after
+       each fold.
+     - The logic bench against a behavioural model written apart from the
+       RTL, every output every clock, with the directed cases of ovp during
+       a ramp at every ramp code and with ovp high from level 5 up at ramp
+       code 1, and the row logic_failures.
+     - The level peaks at 6 or less, folds once, to level 4, and stays.
+       0 failures in 226,972 checks, met.
    * - R27
      - Trip rules collide on the clock of tx_en's rise, and the cap cannot
        reach off.
      - Serious
-     - Not built.
-     - None yet.
-     - Open.
+     - A trip on the clock of the rise keeps tripped set and the cap from
+       rising. The cap runs down to off, so a trip at level 0 holds the
+       output off for the rest of the burst.
+     - The logic bench's directed cases ovp on the clock of tx_en's rise,
+       ovp with a level change and ovp held at level 0, and its random
+       part (136 trips, 14 of them on a rise).
+     - 0 failures in 226,972 checks (logic bench), met.
    * - R28
      - vccd powering up with the logic in a random state transmits at full
        power.
