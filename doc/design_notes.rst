@@ -1477,3 +1477,201 @@ ss_3v0_cold (sample 4, the step from level 6 to 7, with level 5 to 6 at
 sample whose output stage compresses earlier loses the top step first. A
 larger top segment would widen it at the cost of the middle steps (entry
 69). The case is listed in signoff/pending and was not mended here.
+
+77. Random stimulus that missed the middle trip levels
+======================================================
+
+The logic bench (``python -m tramp19.logic_bench logic``, Icarus Verilog 13)
+runs rtl/tramp19_ctrl.sv beside a behavioural model written apart from it.
+The first weighting of the random bursts (24,000 clocks, ovp toggled at one
+clock in six in a tenth of the bursts, and a run of clean bursts after only
+half of the trips) printed 202 of its 228 trips at a history of off, none at
+levels 3 to 5, and no full ramp at ramp codes 1 and 3. Repeated trips held
+the cap near off, so the stimulus rarely reached the higher levels. ovp was
+then made sparse in the toggling mode, three quarters of the tripping bursts
+are now followed by three to nine clean bursts, and the random part runs for
+40,000 clocks. The logic bench now prints at least four trips at every level
+and at least one full ramp at every code.
+
+78. Hand expectation of the trip after reset
+============================================
+
+The directed case with ovp held high through reset and its release, tx_en
+high, expected the burst off two clocks after level 0. The run failed (seg
+00000001 with tripped set) while the RTL and the model agreed. The
+expectation was wrong: the ramp reaches level 1 on the clock before the
+trip, so the fold to off takes two steps, through level 0. The case now
+expects level 1 before the trip and off two clocks after it.
+
+79. Cold fast Liberty not the hold corner
+=========================================
+
+The flow bench (``python -m tramp19.flow``) runs the stock OpenROAD flow on
+sky130hd and times the routed block again with each corner's Liberty alone.
+The first run took sky130_fd_sc_hd__ss_n40C_1v60 as the slow corner and
+sky130_fd_sc_hd__ff_n40C_1v95 as the fast one, on the assumption that the
+cold file at the high voltage is the fastest. The routed block of that run
+(6_final.odb with the flow's own SPEF) was then timed in openroad with each
+file loaded alone and the committed SDC. The worst slacks were as follows.
+
+============================ ============ ===========
+Liberty file                 Setup (ns)   Hold (ns)
+============================ ============ ===========
+ss_n40C_1v60                 4.2729       0.2558
+ss_100C_1v60                 4.3860       0.3392
+tt_025C_1v80                 4.7079       0.2072
+ff_n40C_1v95                 4.8087       0.1288
+ff_100C_1v95                 4.8129       0.1085
+============================ ============ ===========
+
+The cells are slower cold on some arcs and hot on others at both voltages,
+and at 1.95 V the hot file gave the smaller hold slack. The fast corner is
+now sky130_fd_sc_hd__ff_100C_1v95, so the flow repairs hold against it. The
+next run gave a fast hold slack of 0.1082 ns. The slow corner stays cold,
+which gave the smaller setup slack.
+
+80. Unbounded row refused
+=========================
+
+The cell count and the area have no bound. ``signoff validate`` refused a
+row with neither min nor max ("needs min or max, or stretch = true"). Both
+rows are stretch rows with no bound, so they are printed and gate nothing.
+
+81. Segment pins described with the planned sizes
+=================================================
+
+The pin table of the datasheet and the README still gave segments 4 to 7 as
+4, 4, 6 and 8 cells, the sizes of the plan, after the tail had been resized
+to 2, 4, 5 and 11 cells (design note 69). The table is hand-written product
+data in doc/product.toml and nothing compared it with the netlist. It now
+gives the channels' own cell counts, and tests/test_product.py holds every
+segment pin's count to the ``cells`` parameter of its channel in
+tramp19_segment_bias.
+
+82. A flat step read as a rise
+==============================
+
+The burst post first counted a step as rising whenever its envelope read
+higher than the level before. On a test case whose level 5 repeats level 4,
+the two windows differed by 1.4e-6 dB of sampling noise and the flat step
+counted as a rise. A step must now rise by more than the envelope reader's
+least step of 0.5 dB, the bound that the level_step post already uses for a
+missing edge, and tests/test_burst.py holds the flat case at one non-rising
+step.
+
+83. seg7 shared a flop with the present level
+=============================================
+
+The first RTL kept the present level in a 4-bit register beside the eight
+seg flops. Its code for level 7 is 8, so seg7 (present above 7) was the same
+signal as the register's top bit, and synthesis merged the two: the flow's
+netlist had 37 flops where the RTL had 38. seg7 still came from a flop, but
+not from a flop of its own. The seg flops now hold the present level, which
+is read back from them, and a pattern that is no thermometer reads as off.
+The netlist of Yosys's synth has 33 flops, eight of them seg, and the logic
+bench gave 0 failures in 226,972 checks on the change.
+
+84. Mirror tail on the timer
+============================
+
+The power-on reset (tramp19_power_on_reset in tramp19_segment_bias) charges
+a gate-capacitor timer through a res_high_po, reads it with a Schmitt
+trigger and holds the timer while vccd still rises. Figures marked
+"por_char" come from a scratch deck of the segment bias alone, run with
+``signoff sim`` at the corners of signoff/tramp19.toml at vccd 1.62 and 1.98
+V on the schematic. That deck is not committed. The first rise detector
+mirrored the MIM's current eightfold straight onto the timer. After a 100 ns
+edge the diode's current falls only as 1/t, and the mirror's tail kept
+stealing the timer's charge: por_n released 4.0 us after vccd was up at tt,
+and the supply still drew 0.17 uA 5 us later (por_char, tt). The mirror now
+works against its own resistor, and an inverter of that node drives a clamp
+on the timer, so the tail ends the hold at one threshold current and no
+longer integrates on the timer.
+
+85. Thin pfets too weak at low vccd
+===================================
+
+With a pfet diode as the rise sensor and the kit's nfet_01v8 and pfet_01v8
+in the Schmitt trigger, a 10 us and a 20 us vccd ramp released por_n
+mid-ramp, at a vccd of about 0.85 V (por_char, tt). pfet_01v8 needs 0.87 V
+of gate drive at tt and 1.02 V at ss_3v0_cold for 100 nA at W/L = 2, against
+0.56 V and 0.64 V for nfet_01v8, so at low vccd neither the sensor nor the
+Schmitt trigger's pull-up worked, while the timer followed vccd within 0.2 V
+and the nfets pulled the Schmitt trigger's output low. The sensor became an
+nfet diode lifted by the MIM from vccd, which works from one nfet threshold,
+and the Schmitt trigger's and the detector's pfets became pfet_01v8_lvt
+(0.34 V at tt, 0.58 V at ss_3v0_cold).
+
+86. Short lvt pfet leaking
+==========================
+
+The detector's inverter pfet, pfet_01v8_lvt at 0.5 um, leaked 67 nA at
+ff_3v6_hot, and the reset alone drew 72 nA from vccd once released (scratch
+operating point of tramp19_power_on_reset, ff_3v6_hot). At 2 um it leaks 1.1
+nA and the reset 6.5 nA.
+
+87. Release spread from the passive corners
+===========================================
+
+With MIMs for the timer and the sensor, por_n released between 1.02 and 2.25
+us after a 100 ns edge (ss_3v0_hot at vccd 1.62 V the latest, por_char). The
+detector's tail scales with the sensor's resistor times its MIM and the
+timer with its own RC, so both grow at the high passive corner and shrink at
+the low one. The timer's MIM was replaced by an nfet gate capacitor, whose
+spread over the corners is a few percent, and the timer resistor was
+shortened. Cutting the detector's resistor further to shorten the tail then
+released 10 us edges early at the ff corners (por_char, low passives),
+because the slowest edge held scales with the same resistor. It was set at
+1650 um, where 12 us edges are held at every corner.
+
+88. Gate capacitor as the sensor
+================================
+
+A pfet_01v8_lvt gate capacitor in place of the sensor's MIM released every
+10 us ramp at a vccd of about 0.55 V (por_char, tt and ff). Until vccd
+exceeds the diode's level by a threshold the capacitor is depleted and
+passes little current, so the clamp never came on. The sensor stays a MIM.
+
+89. Latched release kept through a quick loss of vccd
+=====================================================
+
+A pfet that tied the timer to vccd once released (to end the resistor's
+current at once) kept the Schmitt trigger in its released state through a
+200 ns loss of vccd: on the re-power por_n rose to 0.95 V at a vccd of 1.0 V
+for about 30 ns before the detector clamped the timer again (por_char,
+ff_3v6_cold at 1.98 V). The latch was removed. A pfet_01v8_lvt from the
+timer to vccd, gated by vccd, empties the timer when vccd falls, and the
+detector's tie to vss is gated by the timer instead of por_n. The timer's
+resistor now settles its last charge in a few microseconds after the
+release, which the static-current run waits out.
+
+90. por_n left at a threshold with vccd off
+===========================================
+
+When vccd fell, por_n kept 0.65 to 0.9 V on its wire through the output
+pfet's threshold, and held it into the re-power (por_char, ss_3v0_cold and
+ff_3v6_cold). At the ff corners that is above the nfet_g5v0d10v5 threshold
+(0.58 V at ff_3v6_hot) of the nov pull-down, which por_n gates. A weak
+nfet_g5v0d10v5 (0.42/4 um) from por_n to vss, gated by nov, empties it while
+vccd is low and gives way to the output inverter at release. The re-power's
+por_n then stays under 0.03 V until the hold is timed again.
+
+91. Times set before a tran
+===========================
+
+The first sequencing run with the power-on cases lost every figure of its
+three new runs (``signoff sim signoff/tramp19.toml sequencing --corner tt``,
+"&run_end: no such variable"). A ``let`` before ``tran`` lands in the
+previous run's plot, which the new plot does not see. The run's times are
+now set after each ``tran``.
+
+92. Step of the vccd-on run
+===========================
+
+The vccd-on run at full drive lasts 2.22 us. At the 5 ps maximum step of the
+other full-drive runs it took 606 CPU seconds at tt on the extracted core,
+against 57 s for the 200 ns vccd-lost run (scratch copy of the sequencing
+deck with runs 7 to 9 and ``rusage``). At 20 ps it took 162 s and at 50 ps
+155 s, because ngspice's own error control then sets the step. Every figure
+of the run agreed with the 5 ps run within 0.5 mV (stress peaks), 0.03 dB
+(output) and 0.1 ns (release), so the run takes 20 ps.

@@ -475,9 +475,17 @@ revision.
      - vccd powering up with the logic in a random state transmits at full
        power.
      - Serious
-     - Not built.
-     - None yet.
-     - Open.
+     - A power-on reset on vccd in tramp19_segment_bias, on transistors,
+       holds every channel off and drives por_n low until vccd has stood
+       for about 1 us, and the logic's rst_n is the radio's reset ANDed
+       with por_n. The seg flops hold the present level and any pattern
+       that is no thermometer reads as off (design notes 83 to 92).
+     - The sequencing bench's vccd_on case at full drive, bits high until
+       por_n rises (rows sequencing_power_on_output, _lines and
+       sequencing_por_release), its vccd_slow case over a 10 us edge, the
+       power_on state of segment_static, and the burst bench, whose logic
+       reset passes through por_n.
+     - RESULT_R28
    * - R29
      - A 2f trap detuned by the MIM corners leaves too much residual, or
        resonates with the drains.

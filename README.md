@@ -11,7 +11,10 @@ thin-oxide gate swing, a lattice balun turns the 50 ohm load into
 and fourth harmonics off the load. The driver's tail is split into eight
 segments, switched by the logic-level pins seg0 to seg7 as a thermometer
 code, which give eight output power levels from full power down to about
-+1 dBm, and an off state.
++1 dBm, and an off state. The control logic tramp19_ctrl, a SystemVerilog
+block on the logic supply vccd, ramps the segments up and down once a burst,
+folds the level back on an over-voltage flag, and is held in reset with every
+segment off by a power-on reset on vccd.
 
 ## 1 Block diagram
 
@@ -35,20 +38,23 @@ code, which give eight output power levels from full power down to about
 ```
 <!-- end diagram -->
 
-The blocks are hand-written SPICE subcircuits, one a file under spice/.
+The analog blocks are hand-written SPICE subcircuits, one a file under spice/,
+and the control logic is one SystemVerilog file under rtl/.
 
 | Block | Subcircuit | Ports |
 |---|---|---|
-| Top level | tramp19 | vdd vddpa vss inp inn iref out vccd seg0 to seg7 |
+| Top level | tramp19 | vdd vddpa vss inp inn iref out vccd seg0 to seg7 por_n |
 | Input network | tramp19_input | inp inn gp gn vgd vss |
 | Driver | tramp19_driver | gp gn t0 to t7 dp dn vss |
 | Interstage | tramp19_interstage | vdd dp dn gp gn vgo vss |
 | Output stage | tramp19_output_stage | gp gn vcg dp dn vss |
 | Gate bias | tramp19_gate_bias | vdd iref vcg vgd vtb vgo pg vss |
-| Segment bias | tramp19_segment_bias | vdd vccd pg seg0 to seg7 t0 to t7 vss |
+| Segment bias | tramp19_segment_bias | vdd vccd pg seg0 to seg7 por_n t0 to t7 vss |
+| Power-on reset, inside the segment bias | tramp19_power_on_reset | vccd por_n vss |
 | Cascode bias | tramp19_cascode_bias | vdd vcg vss |
 | Output network | tramp19_output_network | vddpa dp dn out vss |
 | Coils | tramp19_coil, tramp19_coil_ct | a b; a b ct |
+| Control logic (rtl/tramp19_ctrl.sv) | tramp19_ctrl | clk rst_n tx_en level[2:0] ramp[1:0] ovp seg[7:0] tripped busy |
 
 The coils are lumped with the series loss of Q 30 at 1.9 GHz. They are the
 only ideal elements, because the kit has no inductor model. Every other
@@ -344,13 +350,15 @@ takes the control logic through the stock OpenROAD flow in build/flow and
 prints its slack at the slow and fast corners, route violations, cell count
 and area.
 
-Three targets outside CI serve the datasheet. `make touchstone` writes the
+Four targets outside CI serve the datasheet. `make touchstone` writes the
 three-port S-parameters of the five corners of the specification
 (build/touchstone/tramp19_CORNER.s3p, ports inp, inn and out at 50 ohm) from
 the sparam bench on the extracted core. `make records` fits the model at the
 five corners, runs the transistor check points at tt (records/ holds their
 configuration) and writes the CSV records under doc/records. A run that
 fails is written into the records as a failure and fails the target.
+`make burst-record` runs the burst bench at tt and writes the envelope record
+doc/records/burst.csv with its own provenance.
 `make datasheet` turns the spec/values.csv of the last `make signoff` and
 the records into doc/datasheet.rst and its plots, and writes the marked
 tables of this README from doc/product.toml. The records and the values are
@@ -369,9 +377,10 @@ used as follows:
 build/gmid, and `python -m tramp19.gmid size TABLE --gm-id 12 --id 3e-3 --vds 0.9`
 turns a gm/ID point and a current into a width.
 
-The project needs ngspice and the sign-off command `signoff`, which are
-installed on the machines it runs on, Magic, netgen and KLayout, which
-signoff drives, and Python with numpy, scipy, scikit-rf, gdstk and matplotlib,
+The project needs ngspice with its d_cosim code model for Icarus, Icarus
+Verilog, Yosys, OpenROAD with the stock flow under $FLOW_HOME, and the
+sign-off command `signoff`, which are installed on the machines it runs on,
+Magic, netgen and KLayout, which signoff drives, and Python with numpy, scipy, scikit-rf, gdstk and matplotlib,
 which every make target that needs it installs into .venv. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
@@ -381,7 +390,8 @@ listed in signoff/pending.
 | Path | Content |
 |---|---|
 | spice/ | One subcircuit a block |
-| benches/ | ngspice decks of the sign-off benches, the bench conditions that every deck reads (conditions.inc), the block lists (blocks.inc, and blocks_rc.inc with the driver extracted), and the bodies of the full-drive decks (drive.inc) and the sparam decks (sparam.inc) |
+| rtl/ | The control logic, tramp19_ctrl, in SystemVerilog |
+| benches/ | ngspice decks of the sign-off benches, the burst bench's co-simulation wrapper and controls, the logic and reset testbenches with the behavioural model of the logic (benches/logic/), the bench conditions that every deck reads (conditions.inc), the block lists (blocks.inc, and blocks_rc.inc with the driver extracted), and the bodies of the full-drive decks (drive.inc) and the sparam decks (sparam.inc) |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
 | layout/ | Layout scripts of the drawn cells, the rc netlist with distributed gate fingers (rc_network.py), the merged-netlist step, the gate-path and body-path readers of the rc netlist, the current-density check and the picture renderer |
