@@ -1675,3 +1675,17 @@ deck with runs 7 to 9 and ``rusage``). At 20 ps it took 162 s and at 50 ps
 155 s, because ngspice's own error control then sets the step. Every figure
 of the run agreed with the 5 ps run within 0.5 mV (stress peaks), 0.03 dB
 (output) and 0.1 ns (release), so the run takes 20 ps.
+
+
+93. The flow run under make's job server
+========================================
+
+In the whole run (``make signoff``, which runs the three configurations with
+``make -j``), the flow bench stopped in its first steps with "No rule to make
+target ... 2_1_floorplan.sdc", and its five rows failed while every other row
+passed. The same bench had passed under ``signoff sim`` from a shell. The
+stock flow is a make of its own, and it inherited MAKEFLAGS with the parent's
+job server, so its steps ran side by side out of order. tramp19/flow.py now
+starts the flow without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and
+``make -j3 flow`` then gave every figure of the earlier runs (setup slack
+4.27 and 4.81 ns, hold slack 0.289 and 0.176 ns, no route violation).

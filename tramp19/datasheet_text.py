@@ -532,6 +532,13 @@ def compose(config, values, records, product, plots, provenance, logic):
         f"The transistor check points of section 6 are taken at {TYPICAL} alone.",
         "The coils are lumped with the series loss of Q 30 at 1.9 GHz, and only the driver "
         "and output stage are extracted.",
+        "The flow times the control logic at the kit's slow and fast Liberty, whose fast "
+        "file is for 1.95 V, 30 mV under the highest vccd, on its one nominal RC "
+        "extraction.",
+        "The power-on reset holds vccd edges of 100 ns to 12 us at every corner, in scratch "
+        "runs of the segment bias alone at vccd 1.62 and 1.98 V. A slower edge can release "
+        "before vccd has reached its level, and a quick re-power was run with a 100 ns edge "
+        "only.",
     ]
     for line in electrical + mismatch + maximum:
         if line.missed:

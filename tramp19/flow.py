@@ -76,8 +76,14 @@ def run_flow(work):
                f"WORK_HOME={work.resolve()}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
+    # A make above this one (make signoff runs the configurations with -j)
+    # would hand the flow its job server, and the stock flow's steps then run
+    # out of order, so the flow gets none of its flags.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with log.open("w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
+                                env=environment)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
