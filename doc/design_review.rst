@@ -297,7 +297,8 @@ R20 are closed by the stepped-power work.
        follows iref, vcg and vgo are clamped to vss without it (design notes
        28 and 29).
      - The off bench (rows off_current, off_bias_lines and five stress rows)
-       and the sequencing bench (five stress rows over four supply orders),
+       and the sequencing bench (five stress rows over its supply orders and
+       vccd cases),
        every corner. The startup row.
      - 0.033 uA worst (ff_3v6_hot), thin VDS 0.36 V off and 1.54 V in
        sequencing at worst (its full-drive vccd case), every row met.
@@ -345,7 +346,7 @@ R20 are closed by the stepped-power work.
        settling (30 ns), the move of vtb (2 mV), the segment lines' 2f
        ripple (10 mV) and five stress rows, every corner. The steps bench's
        step rows, every corner and ten mismatch samples.
-     - Excursion 0.32 dB and settling 15.8 ns (ff_3v6_cold), vtb move
+     - Excursion 0.34 dB and settling 16.3 ns (ff_3v6_cold), vtb move
        0.032 mV, line ripple 7.1 mV (ss_3v0_cold). Steps 1.76 to 3.22 dB
        over the corners and 1.82 to 3.39 dB under mismatch at tt. Every row
        met. Under mismatch at the ss corners, which sign-off does not hold,
@@ -485,7 +486,11 @@ revision.
        sequencing_por_release), its vccd_slow case over a 10 us edge, the
        power_on state of segment_static, and the burst bench, whose logic
        reset passes through por_n.
-     - RESULT_R28
+     - Output at most -17.2 dBm (ff_3v6_hot_high) and lines at most
+       0.37 mV through the hold, against -11 dBm and 100 mV. por_n released
+       0.92 to 1.70 us after a 100 ns edge and 0.66 to 1.31 us after a 10 us
+       one. 14.0 nA of static current at worst (ff_3v6_hot_high), and every
+       stress row of sequencing met (whole run of 57c4dc9), met.
    * - R29
      - A 2f trap detuned by the MIM corners leaves too much residual, or
        resonates with the drains.

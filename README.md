@@ -112,7 +112,9 @@ blocks stay schematic. The models configuration runs on the merged netlists
 of section 3, and the output stage's own configuration on its rc netlist.
 
 The figures below come from the whole sign-off run of signoff/tramp19.toml
-(`signoff run signoff/tramp19.toml`) on the extracted core, six corners (the
+(`signoff run signoff/tramp19.toml` in `make signoff` on 57c4dc9, whose
+benches and netlists are those of this revision but for the flow bench's
+start) on the extracted core, six corners (the
 five of the specification and ff_3v6_hot_high, a crossing kept as a corner)
 and ten fixed-seed mismatch samples at tt. The following table gives each
 figure at tt and at its worst corner.
@@ -143,19 +145,28 @@ figure at tt and at its worst corner.
 | Output power at level 0 | steps | 0.86 dBm | 2.58 dBm, ff_3v6_cold | at most 4 dBm |
 | Off state under level 0 | steps | 23.9 dB | 19.1 dB, ff_3v6_hot_high | at least 15 dB |
 | Stress peaks over the levels (thin VDS, VGS, VDG) | steps | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.70 V | at most 1.95 V |
-| Envelope outside the two levels after a level step | level_step | 0.24 dB | 0.32 dB, ff_3v6_cold | at most 0.5 dB |
-| Settling to within 0.2 dB after a level step | level_step | 12.1 ns | 15.8 ns, ff_3v6_cold | at most 30 ns |
+| Envelope outside the two levels after a level step | level_step | 0.22 dB | 0.34 dB, ff_3v6_cold | at most 0.5 dB |
+| Settling to within 0.2 dB after a level step | level_step | 12.6 ns | 16.3 ns, ff_3v6_cold | at most 30 ns |
 | Largest move of vtb during level steps | level_step | 0.025 mV | 0.032 mV, ff_3v6_hot | at most 2 mV |
 | 2f ripple of a segment gate line | level_step | 5.6 mV | 7.1 mV, ss_3v0_cold | at most 10 mV |
 | Stress peaks during level steps (thin VDS, VGS, VDG) | level_step | 1.25, 1.43, 1.19 V | 1.54 V, 1.57 V, 1.68 V | at most 1.95 V |
-| Static current of the eight segment channels | segment_static | 0.51 nA | 7.1 nA, ff_3v6_hot_high | at most 100 nA |
+| Static current of the eight segment channels and the power-on reset | segment_static | 0.61 nA | 14.0 nA, ff_3v6_hot_high | at most 100 nA |
+| Output power at full drive while the power-on reset holds | sequencing | -23.0 dBm | -17.2 dBm, ff_3v6_hot_high | at most -11 dBm |
+| Segment lines while the power-on reset holds | sequencing | 0.16 mV | 0.37 mV, ff_3v6_hot_high | at most 100 mV |
+| Release of por_n after a 100 ns vccd edge | sequencing | 1.25 us | 0.92 us (ff_3v6_cold) to 1.70 us (ss_3v0_hot) | 0.5 to 2 us |
+| Release of por_n after a 10 us vccd edge | sequencing | 0.93 us | 0.66 us (ff_3v6_cold) to 1.31 us (ss_3v0_hot) | 0.5 to 2 us |
+| Output power at level 7 after a ramp under the control logic | burst | 18.5 dBm | 15.94 dBm, ss_3v0_hot | at least 15 dBm |
+| Ramp steps whose envelope does not rise by 0.5 dB | burst | 0 | 0 | 0 |
+| Stress peaks over the burst (thin VDS, VGS, VDG) | burst | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.69 V | at most 1.95 V |
+| Logic outputs differing from the behavioural model | logic | 0 in 226,972 checks | | 0, at least 20,000 checks |
+| Unknown logic outputs through reset with unknown inputs | reset | 0 | | 0 |
 | Output power with vccd absent, full drive | sequencing | -23.1 dBm | -17.2 dBm, ff_3v6_hot_high | at most -11 dBm |
 | Segment lines with vccd absent and 60 ns after it is lost | sequencing | 41.6 mV | 55.8 mV, ff_3v6_cold | at most 100 mV |
 | Supply current without iref, both pins | off | 0.012 uA | 0.033 uA, ff_3v6_hot | at most 10 uA |
 | Highest bias line without iref | off | 28.6 mV | 34.5 mV, ff_3v6_hot_high | at most 50 mV |
 | Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.27, 1.07, 1.07 V | 0.36 V (ff_3v6_hot), 1.14, 1.14 V (ss_3v0_cold) | at most 1.95 V |
-| Stress peaks in the supply orders and vccd cases (thin VDS, VGS, VDG) | sequencing | 1.25, 1.44, 1.20 V | 1.54 V, 1.59 V, 1.69 V | at most 1.95 V |
-| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.27 V | 3.67, 3.57 V, ff_3v6_cold | at most 5.5 V |
+| Stress peaks in the supply orders and vccd cases (thin VDS, VGS, VDG) | sequencing | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.70 V | at most 1.95 V |
+| Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.27 V | 3.68, 3.57 V, ff_3v6_cold | at most 5.5 V |
 | Worst current density against the kit's limit | current_density | 0.878 | | at most 1 |
 | Small-signal power gain at 1.9 GHz | sparam | 20.8 dB | 18.2 dB, ff_3v6_hot | at least 15 dB |
 | Least Rollett k, 0.1 to 10 GHz | sparam | 3104 | 635, ff_3v6_cold | above 1 |
@@ -171,8 +182,8 @@ figure at tt and at its worst corner.
 | Common-mode kick decay to 10 % | cm_kick | 2.14 ns | 2.26 ns, ss_3v0_cold | at most 20 ns |
 | Model against transistors, output 1 dB compression | model | 0.06 dB | 0.09 dB, ff_3v6_cold | at most 1 dB |
 | Model against transistors, gain at six stepped drives | model | 0.04 dB | 0.05 dB, ff_3v6_hot_high | at most 0.3 dB |
-| Model against transistors, AM-PM at six stepped drives | model | 0.03 deg | 0.04 deg, ss_3v0_cold | at most 3 deg |
-| Model against transistors, small-signal gain | model | 0.03 dB | 0.04 dB, ss_3v0_cold | at most 0.3 dB |
+| Model against transistors, AM-PM at six stepped drives | model | 0.05 deg | 0.07 deg, ss_3v0_cold | at most 3 deg |
+| Model against transistors, small-signal gain | model | 0.03 dB | 0.05 dB, ss_3v0_cold | at most 0.3 dB |
 | Bias line shift after 600 ns at the strongest step | model | 0.06 mV | 0.10 mV, ff_3v6_cold | at most 10 mV |
 | Model small-signal gain | model | 20.8 dB | 18.1 dB, ff_3v6_hot | at least 15 dB at tt |
 | Model output 1 dB compression | model | 18.0 dBm | 15.1 dBm, ss_3v0_hot | |
@@ -180,12 +191,28 @@ figure at tt and at its worst corner.
 | Model output noise density, estimate from .noise | model | -145.9 dBm/Hz | -144.3 dBm/Hz, ff_3v6_cold | |
 
 In the "Source" sense of the datasheet the model rows are the model against
-the extracted core, and every other row is the extracted core. That run met
-every binding row and every project row at every corner and caught both
-planted circuit faults. Its verdict is SIGNOFF PASS. The stretch rows are
-met too. signoff/pending lists the cell and the fault of the control logic,
-the body figures of Magic's substrate model (section 3), the peak drain
-current at +6 dBm and the budgets that this revision misses.
+the extracted core, the logic and reset rows the RTL, and every other row the
+extracted core, the burst rows with the RTL running in co-simulation. That
+run met every binding row and every project row at every corner except the
+five rows of the flow bench, and caught all three planted faults, the logic
+fault among them. The flow bench failed there because the stock flow took
+the job server of `make signoff` and ran its steps out of order (design note
+93). With that mended, the flow bench's own command (`make -j3 flow`) gave a
+worst setup slack of 4.27 ns at the slow corner and 4.81 ns at the fast one,
+a worst hold slack of 0.289 and 0.176 ns, no route violation, 274 cells and
+2639 um2 of cells, and the CI run below signs the whole configuration off.
+The stretch rows are met too. signoff/pending lists the body figures of
+Magic's substrate model (section 3), the peak drain current at +6 dBm, the
+top step under mismatch at the ss corners, the driver's resistance and the
+budgets that this revision misses.
+
+The control logic ramps the amplifier in the burst bench at every corner:
+the output power at level 7, read 100 ns after the last step, lies within
+0.025 dB of the full bench at the same corner (15.94 against 15.96 dBm at
+ss_3v0_hot, 18.52 against 18.53 dBm at tt), and the seven clocks from the
+first to the last seg step take 506 ns. The power-on reset releases por_n
+0.92 to 1.70 us after a 100 ns vccd edge and holds the output 6 dB or more
+under the off state's limit until then.
 
 The power levels are listed in doc/datasheet.rst section 6. At every corner
 level 0 lies between -0.8 and 2.6 dBm, each step between 1.76 and 3.22 dB,
@@ -226,7 +253,11 @@ system time of `signoff sim signoff/tramp19.toml BENCH --corner tt
 after the whole sign-off run above, while the records ran on five other
 cores. The transient decks run on KLU. The segment bias's 72 transistors
 and the segmented driver made the full deck about 1.5 times slower than in
-the previous revision (17.7 s).
+the previous revision (17.7 s). The rows of sequencing, segment_static,
+burst, logic, reset, flow and model were timed in single runs while this
+revision was built, on a shared machine: burst in a scratch copy before the
+power-on reset was added, the flow by `make -j3 flow`, the logic benches by
+vvp's own count and the others by `signoff sim` at tt.
 
 | Bench | Analysis | CPU at tt, extracted core |
 |---|---|---|
@@ -243,10 +274,14 @@ the previous revision (17.7 s).
 | cm_kick | 60 ns transient | 16.2 s |
 | cm_impedance | AC common-mode impedance of the drains and the trap, no rows | 7.7 s |
 | off | 20 us transient, no iref | 10.1 s |
-| sequencing | four supply orders, two without vccd, and vccd stepped at full drive | 1 min 24 s |
-| segment_static | the segment bias alone, three states | 3.3 s |
+| sequencing | four supply orders, two without vccd, vccd stepped on at full drive through the power-on reset (20 ps step), on over 10 us, and lost at full drive | 4 min 3 s |
+| segment_static | the segment bias alone, four states | 9.6 s wall |
+| burst | 880 ns transient at full drive, the logic in co-simulation (10 ps step) | 2 min 20 s |
+| logic | Icarus, 43,000 clocks of the RTL beside the behavioural model | 3 s |
+| reset | Icarus, 16 releases of reset with unknown inputs | 0.05 s |
+| flow | stock OpenROAD flow on sky130hd and two corner timings | 2 min 38 s |
 | current_density | GDS of both cells, no simulation | 5.0 s |
-| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp, AC and .noise | 10 min 19 s |
+| model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp (5 ps step), AC and .noise | 6 min 43 s |
 
 The whole sign-off run (`make signoff`, the three configurations side by
 side after `make extracted`) took 27 min 40 s of wall time and 148 CPU
