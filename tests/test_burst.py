@@ -7,7 +7,7 @@ import pytest
 
 from make_burst_cases import (IPA_A, LEVEL_DBM, OFF_DBM, STEP_CYCLES, VPA_V, burst_cases)
 from make_cases import CASES, PERIOD
-from test_post import figures, refused, run_post
+from test_post import figures, garble, refused, run_post
 
 CASE      = {"burst_ok.dat": "burst.dat", "burst_ok.meta": "burst.meta"}
 FLAT_CASE = {"burst_flat.dat": "burst.dat", "burst_ok.meta": "burst.meta"}
@@ -85,12 +85,7 @@ def test_cut_run_refused(stage):
 
 def test_garbled_run_refused(stage):
     folder = stage(CASE)
-    path = folder / "burst.dat"
-    lines = path.read_text().splitlines(keepends=True)
-    fields = lines[500].split()
-    fields[1] = fields[1].replace("e", "#")
-    lines[500] = " ".join(fields) + "\n"
-    path.write_text("".join(lines))
+    garble(folder / "burst.dat", 500, 1)
     refused(run_post("burst", folder), "not a number")
 
 
