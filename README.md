@@ -31,8 +31,11 @@ segment off by a power-on reset on vccd.
           vgd   [tail: 30 cells in           vgo               vcg               [2f and 4f common-mode trap to vss]
                  8 segments]                                   |
                      | t0..t7                      [cascode bias: 23.6 pF MIM bank]
- vccd, seg0..seg7 --> [segment bias: vts line, level shifters to vdd, pass and shunt switches]
-                     ^ pg
+ vccd, seg0..seg7 --> [segment bias: power-on reset, vts line, level shifters to vdd,
+        ^              pass and shunt switches] --> por_n --+
+        | seg0..seg7        ^ pg                            | rst_n = radio's reset AND por_n
+ [tramp19_ctrl on vccd: ramp, cap, fold-back] <-------------+
+        ^ clk, tx_en, level, ramp, ovp from the radio
  iref 50 uA --> [gate bias: tail mirror, driver replica, output replica loop,  --> vgd vtb vgo
                  vcg loop on a 0.636 divider of vdd switched by iref]          --> vcg
 ```
@@ -80,10 +83,11 @@ table.
 | seg1 | Logic input | Enable of tail segment 1 (1 cell), at vccd level. High at power level 1 and above. |
 | seg2 | Logic input | Enable of tail segment 2 (2 cells), at vccd level. High at power level 2 and above. |
 | seg3 | Logic input | Enable of tail segment 3 (2 cells), at vccd level. High at power level 3 and above. |
-| seg4 | Logic input | Enable of tail segment 4 (4 cells), at vccd level. High at power level 4 and above. |
+| seg4 | Logic input | Enable of tail segment 4 (2 cells), at vccd level. High at power level 4 and above. |
 | seg5 | Logic input | Enable of tail segment 5 (4 cells), at vccd level. High at power level 5 and above. |
-| seg6 | Logic input | Enable of tail segment 6 (6 cells), at vccd level. High at power level 6 and above. |
-| seg7 | Logic input | Enable of tail segment 7 (8 cells), at vccd level. High at power level 7 and above. |
+| seg6 | Logic input | Enable of tail segment 6 (5 cells), at vccd level. High at power level 6 and above. |
+| seg7 | Logic input | Enable of tail segment 7 (11 cells), at vccd level. High at power level 7 and above. |
+| por_n | Logic output | Power-on reset at vccd level, low until vccd has stood for about 1 us and high after. While it is low every segment is held off. The control logic's rst_n is the radio's reset ANDed with por_n. |
 <!-- end pins -->
 
 The characteristics of section 2 hold under the following operating
@@ -283,16 +287,19 @@ vvp's own count and the others by `signoff sim` at tt.
 | current_density | GDS of both cells, no simulation | 5.0 s |
 | model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp (5 ps step), AC and .noise | 6 min 43 s |
 
-The whole sign-off run (`make signoff`, the three configurations side by
-side after `make extracted`) took 27 min 40 s of wall time and 148 CPU
-minutes on 8 cores. The CI run (`bash .ci/run` on a clean clone of b911e78
-with an empty HOME, 8 cores) took 37 min 13 s of wall time and 195 CPU
-minutes: 441 Python tests, then the three configurations side by side, all
-three SIGNOFF PASS. signoff/tramp19.toml spent 1388 s on its rows and 768 s
-on its faults, most of that in the model bench at tt that the balun fault
-reruns. That is over the 15 minutes that the stepped-power work budgeted
-for CI and over the 30 minutes that the specification aims at. It is listed
-in signoff/pending.
+The whole sign-off run (`make signoff` on 57c4dc9, the three configurations
+side by side after `make extracted`) took 36 min 5 s of wall time and 214
+CPU minutes on 8 cores. The CI run (`bash .ci/run` on a clean clone of
+cf66b34 with an empty HOME, 8 cores) took 39 min 32 s of wall time and 227
+CPU minutes: 533 Python tests, then the three configurations side by side,
+all three SIGNOFF PASS, with 97 of 97 items of signoff/tramp19.toml met and
+its three faults caught. signoff/tramp19.toml spent 1709 s on its rows and
+590 s on its faults, most of the latter in the model bench at tt that the
+balun fault reruns. That is over the 25 minutes that the control-logic work
+budgeted for CI and over the 30 minutes that the specification aims at, in
+spite of the coarser steps of the burst, model-ramp and vccd-on runs, and
+it is listed in signoff/pending. The datasheet's values are those of that CI
+run.
 
 ## 3 Layout
 
