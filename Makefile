@@ -67,6 +67,15 @@ extracted: gds
 	$(SIGNOFF) extract -D merged= signoff/tramp19_driver.toml tramp19_driver
 	$(PYTHON) layout/merge_extracted.py tramp19_driver
 
+# The schematic configuration simulates the drawn cells' schematics with
+# their wire estimates, which LVS would refuse inside the schematics.
+.PHONY: estimated
+
+estimated: venv
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/wire_estimates.py $$cell || exit 1; \
+	done
+
 pictures: gds
 	@for cell in $(DRAWN); do \
 		$$PYTHON_EXE layout/render.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
@@ -135,16 +144,19 @@ burst-record: venv extracted cosim
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
-# The values come from the last whole sign-off run of $(CONFIG), which make
-# signoff leaves in build/signoff, and the curves from doc/records.
-SIGNOFF_VALUES := build/signoff/tramp19/spec/values.csv
+# The values come from the last whole sign-off runs of $(CONFIG) and of the
+# schematic configuration, which make signoff leaves in build/signoff, and the
+# curves from doc/records.
+SIGNOFF_VALUES   := build/signoff/tramp19/spec/values.csv
+SCHEMATIC_VALUES := build/signoff/tramp19_schematic/spec/values.csv
 
 .PHONY: datasheet
 
 datasheet: venv
-	@test -f $(SIGNOFF_VALUES) || { \
-		echo "error: $(SIGNOFF_VALUES) not found, run make signoff first" >&2; exit 1; }
-	$(PYTHON) -m tramp19.datasheet --values $(SIGNOFF_VALUES)
+	@for values in $(SIGNOFF_VALUES) $(SCHEMATIC_VALUES); do \
+		test -f $$values || { echo "error: $$values not found, run make signoff first" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m tramp19.datasheet --values $(SIGNOFF_VALUES) --schematic-values $(SCHEMATIC_VALUES)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -161,7 +173,7 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
 .PHONY: $(SIGNOFF_RUNS)
 
-signoff: venv extracted cosim
+signoff: venv extracted estimated cosim
 	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-run-%:

@@ -1689,3 +1689,34 @@ job server, so its steps ran side by side out of order. tramp19/flow.py now
 starts the flow without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and
 ``make -j3 flow`` then gave every figure of the earlier runs (setup slack
 4.27 and 4.81 ns, hold slack 0.289 and 0.176 ns, no route violation).
+
+
+94. Schematic compression without the drawn cells' wiring
+==========================================================
+
+The compression row held only on the merged extracted netlists, while the
+specification names the schematic transistors. On the schematic at
+ff_3v0_hot_low (ff, 3.0 V, 85 C, low passives, vccd 1.62 V) the
+compression point read 11.51 dBm against 12 dBm, with a small-signal gain of
+15.09 dB (``signoff sim signoff/tramp19_schematic.toml compression --corner
+ff_3v0_hot_low``). The driver tanks were tuned on the extracted core, whose
+driver carries about 110 fF of wiring on each drain and whose output stage
+carries its gate wiring behind the coupling capacitors. The drawn cells'
+schematics carried neither, because a drawn cell had lost its estimates, so
+the schematic's tanks peaked near 2.2 GHz. Sdd21 of the sparam bench at tt
+peaked at 2.20 GHz on the schematic and at 1.90 GHz on the extracted core
+(scratch configurations, 50 MHz steps).
+
+The estimates could not go back into the schematics, because signoff's LVS
+refuses a drawn cell's schematic that holds ideal elements ("the schematic
+holds ideal elements, which can't be drawn: cw_dp", scratch copy). Each drawn
+cell now has its wire estimates in spice/CELL_wiring.inc, read off its
+extraction, and ``make estimated`` (layout/wire_estimates.py) writes the
+schematic with them into build/estimated for the schematic configuration.
+The merged and rc netlists are unchanged. With the driver's estimates alone
+the tanks peaked at 2.05 GHz and the crossing gave 14.96 dBm. With the
+output stage's as well they peak at 1.90 GHz at tt, where the extracted core
+peaks, and the crossing gives 16.72 dBm with 17.67 dB of small-signal gain
+(the same compression run). The schematic's gain at 1.9 GHz is 21.76 dB at
+tt against 20.80 dB on the extracted core (sparam bench, scratch
+configurations), because the schematic carries no gate or wire resistance.

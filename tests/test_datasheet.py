@@ -286,6 +286,42 @@ UNITS.update({name: unit for name, _, _, unit in FLOW_ROWS})
 FLOW_VALUES = (4.27, 0.253, 4.81, 0.108, 0.0, 263.0, 2613.76)
 
 
+SCHEMATIC_CONFIG = """\
+kind = "models"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+
+[[corner]]
+name    = "ss_hot"
+process = "ss"
+vdd     = 3.0
+temp    = 85
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "ff_hot_low"
+process = "ff"
+vdd     = 3.0
+temp    = 85
+res     = "low"
+cap     = "low"
+
+[[spec]]
+name   = "pout_schematic"
+figure = "full.pout_dbm"
+min    = 15.0
+unit   = "dBm"
+about  = "Output power on the schematic"
+"""
+SCHEMATIC_VALUES = {"pout_schematic": {"tt": 20.9, "ss_hot": 18.5, "ff_hot_low": 17.3}}
+UNITS_SCHEMATIC = {"pout_schematic": "dBm"}
+
+
 def full_values():
     """Values of every row at every place it is held, each met but hd2."""
     values = {
@@ -310,7 +346,7 @@ def values_text(values):
     lines = ["row,where,value,unit,netlist"]
     for row, places in values.items():
         for where, value in places.items():
-            lines.append(f"{row},{where},{value!r},{UNITS[row]},schematic")
+            lines.append(f"{row},{where},{value!r},{(UNITS | UNITS_SCHEMATIC)[row]},schematic")
     return "\n".join(lines) + "\n"
 
 
@@ -385,8 +421,12 @@ def project(tmp_path, monkeypatch):
         (tmp_path / "doc" / f"{cell}.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     for name, record in records().items():
         (tmp_path / "doc" / "records" / f"{name}.csv").write_text(record)
+    (tmp_path / "signoff" / "tramp19_schematic.toml").write_text(SCHEMATIC_CONFIG)
+    (tmp_path / "doc" / "records" / "signoff_schematic_values.csv").write_text(
+        inputs.SCHEMATIC_COPY_HEADER + "\n# " + STAMP + "\n" + values_text(SCHEMATIC_VALUES))
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "values.csv").write_text(values_text(full_values()))
+    (tmp_path / "build" / "schematic_values.csv").write_text(values_text(SCHEMATIC_VALUES))
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -414,11 +454,16 @@ def refused(capsys, argv, *words):
     return message
 
 
-def electrical(project, values):
+def electrical(project, values, schematic_values=None):
     config = inputs.read_config()
     parsed = inputs.parse_values(values_text(values), "values.csv", config)
     model = inputs.read_record("model", config.spec_names)
-    lines = text.electrical_lines(config, parsed, model)
+    schematic = ()
+    if schematic_values is not None:
+        own = inputs.read_config(inputs.SCHEMATIC_CONFIG, own_limits=True)
+        schematic = text.schematic_lines(
+            own, inputs.parse_values(values_text(schematic_values), "schematic.csv", own))
+    lines = text.electrical_lines(config, parsed, model, schematic)
     return {name: line for line in lines for name in line.names}, config, parsed
 
 
@@ -456,6 +501,29 @@ def test_table_min_max_over_spec_corners(project, swap):
     assert lines["pae"].cells[2:5] == ("", "46.9", "")
     assert lines["pout"].cells[7:] == ("extracted core", inputs.SIGNOFF_RUN)
     assert lines["model_gain"].cells[7] == "model"
+
+
+@pytest.mark.parametrize("low", ["ss_hot", "ff_hot_low"])
+def test_schematic_row_over_its_own_corners(project, low):
+    schematic = {"pout_schematic": {"tt": 20.9, "ss_hot": 18.5, "ff_hot_low": 18.5}}
+    schematic["pout_schematic"][low] = 14.1
+    lines, _, _ = electrical(project, full_values(), schematic)
+    ordered = list({id(line): line for line in lines.values()}.values())
+
+    # cells: parameter, conditions, min, typ, max, unit, limit, source, run
+    line = lines["pout_schematic"]
+    assert line.cells[2:5] == ("14.1", "20.9", "20.9")
+    assert line.cells[6] == f"at least 15, **missed** at {low}"
+    assert line.cells[7:] == ("schematic", inputs.SCHEMATIC_RUN)
+    assert lines["pout"].cells[7:] == ("extracted core", inputs.SIGNOFF_RUN)
+    assert ordered.index(line) == ordered.index(lines["pout"]) + 1
+
+
+def test_schematic_config_with_an_include_refused(project):
+    path = project / "signoff" / "tramp19_schematic.toml"
+    path.write_text('include = "signoff/tramp19.limits.toml"\n' + SCHEMATIC_CONFIG)
+    with pytest.raises(inputs.DatasheetError, match="expected limits of its own"):
+        inputs.read_config(inputs.SCHEMATIC_CONFIG, own_limits=True)
 
 
 def test_rows_of_one_figure_share_a_line(project):
@@ -516,6 +584,45 @@ def test_values_copied_under_the_header(project, no_curves, ending):
     document = inputs.OUT.read_text()
     assert datasheet.main([]) == 0
     assert inputs.OUT.read_text() == document
+
+
+@pytest.mark.parametrize("ending", ["\n", "\r\n"])
+def test_schematic_values_copied_under_their_header(project, no_curves, ending):
+    source = project / "build" / "schematic_values.csv"
+    source.write_bytes(values_text(SCHEMATIC_VALUES).replace("\n", ending).encode())
+    assert datasheet.main(["--values", "build/values.csv",
+                           "--schematic-values", "build/schematic_values.csv"]) == 0
+    copy = inputs.SCHEMATIC_VALUES_COPY.read_bytes()
+    assert copy == ((inputs.SCHEMATIC_COPY_HEADER + ending + "# " + STAMP + ending).encode()
+                    + source.read_bytes())
+    document = inputs.OUT.read_text()
+    assert "(``pout_schematic``)\n     - 0 dBm available\n     - 17.3\n     - 20.9\n     - 20.9" in document
+    assert "     - schematic\n     - signoff run signoff/tramp19_schematic.toml" in document
+    assert ("three corners of that configuration, tt, ss_hot and ff_hot_low (process ff, "
+            "3.0 V, 85 C, low passives)") in " ".join(document.split())
+
+    # the copies alone make the same datasheet
+    assert datasheet.main([]) == 0
+    assert inputs.OUT.read_text() == document
+
+
+def test_missing_schematic_values_refused(project, capsys):
+    inputs.SCHEMATIC_VALUES_COPY.unlink()
+    refused(capsys, ["--values", "build/values.csv"], "signoff_schematic_values.csv: file not found")
+    refused(capsys, ["--values", "build/values.csv", "--schematic-values", "build/none.csv"],
+            "build/none.csv: file not found")
+
+
+def test_schematic_values_missing_a_corner_refused(project, capsys):
+    values = {"pout_schematic": dict(SCHEMATIC_VALUES["pout_schematic"])}
+    del values["pout_schematic"]["ff_hot_low"]
+    (project / "build" / "schematic_values.csv").write_text(values_text(values))
+    refused(capsys, ["--values", "build/values.csv", "--schematic-values", "build/schematic_values.csv"],
+            "row pout_schematic has no value at ff_hot_low")
+    values = full_values()
+    (project / "build" / "schematic_values.csv").write_text(values_text(values))
+    refused(capsys, ["--values", "build/values.csv", "--schematic-values", "build/schematic_values.csv"],
+            "is not a row of signoff/tramp19_schematic.toml")
 
 
 def test_every_figure_names_source_and_run(project):
@@ -670,7 +777,7 @@ def test_readme_without_a_block_refused(project, capsys):
 def test_provenance_stamped_once(project, no_curves):
     assert datasheet.main(["--values", "build/values.csv"]) == 0
     document = inputs.OUT.read_text()
-    assert document.count("0123456789ab") == 3
+    assert document.count("0123456789ab") == 4
     assert "10. Provenance" in document
     assert inputs.VALUES_COPY.read_text().splitlines()[1] == "# " + STAMP
 

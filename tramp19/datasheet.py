@@ -8,8 +8,9 @@ from pathlib import Path
 
 from . import datasheet_plots as plots
 from . import stamp
-from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, DOC, OUT, PRODUCT,
-                               RECORD_COLUMNS, RECORDS, TOP_NETLIST, VALUES_COPY, DatasheetError,
+from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, COPY_HEADER, DOC, OUT, PRODUCT,
+                               RECORD_COLUMNS, RECORDS, SCHEMATIC_CONFIG, SCHEMATIC_COPY_HEADER,
+                               SCHEMATIC_VALUES_COPY, TOP_NETLIST, VALUES_COPY, DatasheetError,
                                copy_values, listing, parse_values, read_config, read_ports,
                                read_logic, read_product, read_provenance, read_record,
                                read_text, read_values, words)
@@ -61,8 +62,22 @@ def fill_readme(text, blocks, path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def generate(values_source=None):
+def _values(source, copy, config, header):
+    """Values, stamp and the stamp line for the copy, from a run's values.csv or else
+    from the committed copy, which needs no new stamp line."""
+    if source is None:
+        return *read_values(copy, config, header), None
+    values = parse_values(read_text(source), source, config)
+    try:
+        stamp_line = stamp.stamp()
+    except stamp.StampError as error:
+        raise DatasheetError(str(error)) from None
+    return values, stamp.parse(stamp_line, "stamp"), stamp_line
+
+
+def generate(values_source=None, schematic_source=None):
     config = read_config(CONFIG)
+    schematic_config = read_config(SCHEMATIC_CONFIG, own_limits=True)
     spec = config.spec_names
     product = read_product(PRODUCT)
 
@@ -98,26 +113,26 @@ def generate(values_source=None):
                                  f"{listing(commands)}, {path} names {command}")
 
     # every input is read before anything is written
-    if values_source is not None:
-        values = parse_values(read_text(values_source), values_source, config)
-        try:
-            stamp_line = stamp.stamp()
-        except stamp.StampError as error:
-            raise DatasheetError(str(error)) from None
-        values_stamp = stamp.parse(stamp_line, "stamp")
-    else:
-        values, values_stamp = read_values(VALUES_COPY, config)
+    values, values_stamp, stamp_line = _values(values_source, VALUES_COPY, config, COPY_HEADER)
+    schematic_values, schematic_stamp, schematic_line = _values(
+        schematic_source, SCHEMATIC_VALUES_COPY, schematic_config, SCHEMATIC_COPY_HEADER)
 
     planned = plots.plan_plots(record_command, words(len(spec)), burst_command)
     provenance = (("Records in doc/records", record_command, record_stamp),
                   ("Burst record in doc/records/burst.csv", burst_command, burst_stamp),
-                  ("Values of the sign-off run", "make signoff, make datasheet", values_stamp))
+                  ("Values of the sign-off run", "make signoff, make datasheet", values_stamp),
+                  ("Values of the schematic run", "make signoff, make datasheet",
+                   schematic_stamp))
     document = compose(config, values, records, product, [plot for plot, _ in planned],
-                       provenance, logic)
+                       provenance, logic, (schematic_config, schematic_values))
 
     if values_source is not None:
         copy_values(values_source, VALUES_COPY, stamp_line)
         print(f"wrote {VALUES_COPY}")
+    if schematic_source is not None:
+        copy_values(schematic_source, SCHEMATIC_VALUES_COPY, schematic_line,
+                    SCHEMATIC_COPY_HEADER)
+        print(f"wrote {SCHEMATIC_VALUES_COPY}")
     import matplotlib
 
     with matplotlib.rc_context(plots.STYLE):
@@ -142,9 +157,12 @@ def main(argv=None):
     parser.add_argument("--values", metavar="PATH",
                         help="spec/values.csv of a whole signoff run, copied to "
                              f"{VALUES_COPY} first")
+    parser.add_argument("--schematic-values", metavar="PATH",
+                        help=f"spec/values.csv of a whole signoff run of {SCHEMATIC_CONFIG}, "
+                             f"copied to {SCHEMATIC_VALUES_COPY} first")
     try:
         arguments = parser.parse_args(argv)
-        generate(arguments.values)
+        generate(arguments.values, arguments.schematic_values)
     except (DatasheetError, OSError) as error:
         print("error: " + " ".join(str(error).split()), file=sys.stderr)
         return 1

@@ -4,8 +4,8 @@
 import textwrap
 from dataclasses import dataclass
 
-from .datasheet_inputs import (CONFIG, EXTRACTED, MODEL, SIGNOFF_RUN, TYPICAL, DatasheetError,
-                               figure_text, listing, words)
+from .datasheet_inputs import (CONFIG, EXTRACTED, MODEL, SCHEMATIC, SCHEMATIC_RUN, SIGNOFF_RUN,
+                               TYPICAL, DatasheetError, figure_text, listing, words)
 
 CONFIG_NAME = str(CONFIG)
 
@@ -81,6 +81,7 @@ class Line:
     missed: tuple = ()
     stretch: bool = False
     names: tuple = ()
+    figure: str = ""
 
 
 def _limit_cell(row, missed, count):
@@ -120,7 +121,8 @@ def _fold(rows, values):
     return groups
 
 
-def electrical_lines(config, values, model_record):
+def _row_lines(config, values, source=None, run=SIGNOFF_RUN):
+    """Lines of the rows held without mismatch, Min and Max over the specification's corners."""
     spec = config.spec_names
     lines = []
     for group in _fold([row for row in config.rows if not row.samples], values):
@@ -144,10 +146,28 @@ def electrical_lines(config, values, model_record):
                      "" if typical_only else figure_text(lowest),
                      "" if typical is None else figure_text(typical),
                      "" if typical_only else figure_text(highest),
-                     chosen.unit, _limit_cell(chosen, missed, len(subset)), chosen.source,
-                     SIGNOFF_RUN)
+                     chosen.unit, _limit_cell(chosen, missed, len(subset)),
+                     source or chosen.source, run)
             lines.append(Line(cells, missed, chosen.stretch,
-                              tuple(row.name for row in group["rows"])))
+                              tuple(row.name for row in group["rows"]), chosen.figure))
+    return lines
+
+
+def schematic_lines(config, values):
+    """Lines of the schematic configuration, whose corners all count in Min and Max."""
+    sampled = [row.name for row in config.rows if row.samples]
+    if sampled:
+        raise DatasheetError(f"{config.path}: mismatch rows {listing(sampled)} are not tabled")
+    return _row_lines(config, values, SCHEMATIC, SCHEMATIC_RUN)
+
+
+def electrical_lines(config, values, model_record, schematic=()):
+    """Lines of the sign-off rows, each schematic line after the last line of its figure."""
+    spec = config.spec_names
+    lines = _row_lines(config, values)
+    for line in schematic:
+        places = [index for index, kept in enumerate(lines) if kept.figure == line.figure]
+        lines.insert(places[-1] + 1 if places else len(lines), line)
 
     for column, parameter, unit, conditions in MODEL_FIGURES:
         by_corner = {row["corner"]: row[column] for row in model_record.rows
@@ -350,10 +370,12 @@ def provenance_rows(provenance):
             for what, command, stamped in provenance]
 
 
-def compose(config, values, records, product, plots, provenance, logic):
+def compose(config, values, records, product, plots, provenance, logic, schematic):
     spec = config.spec_names
     count = words(len(spec))
-    electrical = electrical_lines(config, values, records["model"])
+    schematic_config, schematic_values = schematic
+    electrical = electrical_lines(config, values, records["model"],
+                                  schematic_lines(schematic_config, schematic_values))
     mismatch = mismatch_lines(config, values)
     maximum = maximum_lines(product, config, values)
     command = records["model"].command
@@ -382,7 +404,9 @@ def compose(config, values, records, product, plots, provenance, logic):
         f"Every figure names its source. \"{EXTRACTED}\" means testbenches of the whole "
         "amplifier with the drawn driver and output stage extracted and every other block "
         "as a schematic, which signoff's own tables call \"schematic\" because five blocks "
-        f"stay schematic. \"{MODEL}\" means the Python model of errors and noise, fitted "
+        f"stay schematic. \"{SCHEMATIC}\" means every block as its schematic, the drawn "
+        "driver and output stage with the wire capacitance read off their extraction as "
+        f"estimates. \"{MODEL}\" means the Python model of errors and noise, fitted "
         "to such runs at each corner.")
 
     # pins
@@ -437,6 +461,16 @@ def compose(config, values, records, product, plots, provenance, logic):
             f"The values at {extra} are not part of Min and Max. They are listed with "
             f"every other value of the run in doc/records/signoff_values.csv, and a miss "
             "there would be marked in the Limit column.")
+    signed = set(config.corner_names)
+    named = []
+    for corner in schematic_config.spec_corners:
+        name, process, vdd, temp, passives = _corner_row(corner)
+        named.append(name if name in signed else
+                     f"{name} (process {process}, {vdd} V, {temp} C, {passives} passives)")
+    text += paragraph(
+        f"The rows whose source is {SCHEMATIC} come from {schematic_config.path}, which "
+        "simulates every block as its schematic. Their Min and Max are taken over the "
+        f"{words(len(named))} corners of that configuration, {listing(named)}.")
     text += paragraph(missed_summary(electrical + mismatch))
     header = ("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run")
     text += list_table(header, [line.cells for line in electrical],

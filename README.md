@@ -63,7 +63,12 @@ The coils are lumped with the series loss of Q 30 at 1.9 GHz. They are the
 only ideal elements, because the kit has no inductor model. Every other
 resistor and capacitor is the kit's (res_high_po, res_generic_po,
 cap_mim_m3_1), every transistor carries its junction areas, and each block
-carries estimated wire capacitances as plain capacitors named cw_*.
+carries estimated wire capacitances as plain capacitors named cw_*. LVS
+refuses such capacitors in a drawn cell's schematic, so the driver and the
+output stage keep theirs, read off their extraction, in
+spice/tramp19_driver_wiring.inc and spice/tramp19_output_stage_wiring.inc.
+`make estimated` (layout/wire_estimates.py) writes each schematic with its
+estimates into build/estimated, for the schematic configuration.
 
 The pins of the top-level subcircuit tramp19 are described in the following
 table.
@@ -382,7 +387,8 @@ The tests are run by:
 
 This runs the Python tests, then `signoff run` on each configuration in
 signoff/, then prints signoff/pending, and fails when any of them fails.
-It builds the layouts and the merged netlists first. `make crossings` runs
+It builds the layouts, the merged netlists and the estimated schematics
+first. `make crossings` runs
 every bench once at the crossings that the locked corners leave out and
 writes doc/crossings.rst. `make rc-window` runs the output stage's short
 full-drive deck and the 51 ns deck on the output stage's rc netlist at ff_3v6_hot_high
@@ -401,8 +407,8 @@ configuration) and writes the CSV records under doc/records. A run that
 fails is written into the records as a failure and fails the target.
 `make burst-record` runs the burst bench at tt and writes the envelope record
 doc/records/burst.csv with its own provenance.
-`make datasheet` turns the spec/values.csv of the last `make signoff` and
-the records into doc/datasheet.rst and its plots, and writes the marked
+`make datasheet` turns the spec/values.csv files of the last `make signoff`
+(models and schematic configurations) and the records into doc/datasheet.rst and its plots, and writes the marked
 tables of this README from doc/product.toml. The records and the values are
 stamped with the commit and the ngspice and signoff versions they were made
 with.
@@ -431,12 +437,12 @@ listed in signoff/pending.
 
 | Path | Content |
 |---|---|
-| spice/ | One subcircuit a block |
+| spice/ | One subcircuit a block, and the wire estimates of the drawn cells |
 | rtl/ | The control logic, tramp19_ctrl, in SystemVerilog |
 | benches/ | ngspice decks of the sign-off benches, the burst bench's co-simulation wrapper and controls, the logic and reset testbenches with the behavioural model of the logic (benches/logic/), the bench conditions that every deck reads (conditions.inc), the block lists (blocks.inc, and blocks_rc.inc with the driver extracted), and the bodies of the full-drive decks (drive.inc) and the sparam decks (sparam.inc) |
 | tramp19/ | Measurements (waveform reader, harmonics, supply power, compression, mixed-mode S-parameters), bench posts, the model of errors and noise with its bench, the records, Touchstone and datasheet generators, and the gm/ID tables |
 | sizing/ | Sweep plan of the gm/ID tables |
-| layout/ | Layout scripts of the drawn cells, the rc netlist with distributed gate fingers (rc_network.py), the merged-netlist step, the gate-path and body-path readers of the rc netlist, the current-density check and the picture renderer |
+| layout/ | Layout scripts of the drawn cells, the rc netlist with distributed gate fingers (rc_network.py), the merged-netlist step, the estimated-schematic step (wire_estimates.py), the gate-path and body-path readers of the rc netlist, the current-density check and the picture renderer |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | crossings/ | Configuration and report of the crossings run outside CI |
 | flow/ | Stock OpenROAD flow settings, constraints and per-corner timing script of the control logic |
