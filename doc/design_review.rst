@@ -505,7 +505,31 @@ revision.
        stack peaks at 4.62 V at +6 dBm (ff_3v6_cold, scratch copy of the
        overdrive deck that saves the stack nodes), under the kit's 5 V.
 
-6. Minor findings
+6. Findings in sign-off
+=======================
+
+The following table lists a finding made after the reviews, in the same
+form. Its results come from ``signoff run signoff/tramp19_schematic.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 20 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - S1
+     - Schematic compression 11.51 dBm at ff_3v0_hot_low, missing the
+       drawn cells' wiring.
+     - Minor
+     - Wire estimates read off the extraction (design note 94).
+     - Row op1db_schematic, seven corners.
+     - 16.72 dBm worst (ff_3v0_hot_low), met.
+
+7. Minor findings
 =================
 
 The minor findings are folded into the benches. The start-up bench takes its
