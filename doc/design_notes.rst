@@ -1720,3 +1720,5 @@ peaks, and the crossing gives 16.72 dBm with 17.67 dB of small-signal gain
 (the same compression run). The schematic's gain at 1.9 GHz is 21.76 dB at
 tt against 20.80 dB on the extracted core (sparam bench, scratch
 configurations), because the schematic carries no gate or wire resistance.
+In the CI run of ebd450d the schematic configuration held the row at its
+seven corners, 16.72 dBm at worst (ff_3v0_hot_low) and 19.78 dBm at tt.

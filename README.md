@@ -181,6 +181,7 @@ figure at tt and at its worst corner.
 | Least Rollett k, 0.1 to 10 GHz | sparam | 3104 | 635, ff_3v6_cold | above 1 |
 | Greatest determinant magnitude | sparam | 0.87 | 0.91, ff_3v6_cold | below 1 |
 | Output 1 dB compression | compression | 17.9 dBm | 15.0 dBm, ss_3v0_hot | at least 12 dBm |
+| Output 1 dB compression on the schematic | compression, schematic configuration | 19.8 dBm | 16.7 dBm, ff_3v0_hot_low | at least 12 dBm |
 | Quiescent supply current | quiescent | 12.9 mA | 14.2 mA, tt sample 4 | at most 30 mA at tt |
 | Replica against main mid voltage | quiescent | 9.1 mV | 33.1 mV, ff_3v6_hot | at most 50 mV |
 | Reference current delivered by a pfet mirror | quiescent | 51.1 uA | 51.1 uA, tt | at least 49 uA |
@@ -200,8 +201,9 @@ figure at tt and at its worst corner.
 | Model output noise density, estimate from .noise | model | -145.9 dBm/Hz | -144.3 dBm/Hz, ff_3v6_cold | |
 
 In the "Source" sense of the datasheet the model rows are the model against
-the extracted core, the logic and reset rows the RTL, and every other row the
-extracted core, the burst rows with the RTL running in co-simulation. That
+the extracted core, the logic and reset rows the RTL, the compression row on
+the schematic the schematic (below), and every other row the extracted core,
+the burst rows with the RTL running in co-simulation. That
 run met every binding row and every project row at every corner except the
 five rows of the flow bench, and caught all three planted faults, the logic
 fault among them. The flow bench failed there because the stock flow took
@@ -241,6 +243,19 @@ and 0.3 points more at tt and 0.09 dB more at ss_3v0_hot. The driver's
 configuration, signoff/tramp19_driver.toml, gives 18.3 dB of gain at worst
 (ff_3v6_hot). Both give zero DRC errors in Magic and KLayout and an LVS
 match. The crossings outside CI are in doc/crossings.rst.
+
+The schematic configuration, signoff/tramp19_schematic.toml, runs the
+compression bench with every block as its schematic, the drawn cells with
+their wire estimates (section 1), because the specification holds the
+compression point on the schematic transistors. It holds the row at the six
+corners above and at ff_3v0_hot_low (ff, 3.0 V, 85 C, low passives, vccd
+1.62 V), where the schematic without those estimates read 11.51 dBm (design
+note 94). In the CI run below it gave SIGNOFF PASS with 19.8 dBm at tt and
+16.7 dBm at worst (ff_3v0_hot_low). The schematic reads 1.9 dB more than
+the extracted core at tt, because it carries no gate or wire resistance and
+keeps its own junction areas, smaller than the drawn mid nodes'. With the estimates the driver tanks
+peak at 1.90 GHz at tt on both, and the schematic's small-signal gain there
+is 21.8 dB against 20.8 dB (sparam bench in scratch configurations).
 
 The budgets of the stepped-power work were the rows of the specification
 held as before, the off state 35 dB or more under full power, a quiescent
@@ -293,18 +308,24 @@ vvp's own count and the others by `signoff sim` at tt.
 | model | six 51 ns transients, a 600 ns hold, a 1.045 us ramp (5 ps step), AC and .noise | 6 min 43 s |
 
 The whole sign-off run (`make signoff` on 57c4dc9, the three configurations
-side by side after `make extracted`) took 36 min 5 s of wall time and 214
-CPU minutes on 8 cores. The CI run (`bash .ci/run` on a clean clone of
-cf66b34 with an empty HOME, 8 cores) took 39 min 32 s of wall time and 227
-CPU minutes: 533 Python tests, then the three configurations side by side,
-all three SIGNOFF PASS, with 97 of 97 items of signoff/tramp19.toml met and
-its three faults caught. signoff/tramp19.toml spent 1709 s on its rows and
-590 s on its faults, most of the latter in the model bench at tt that the
-balun fault reruns. That is over the 25 minutes that the control-logic work
-budgeted for CI and over the 30 minutes that the specification aims at, in
-spite of the coarser steps of the burst, model-ramp and vccd-on runs, and
-it is listed in signoff/pending. The datasheet's values are those of that CI
-run.
+then in signoff/ side by side after `make extracted`) took 36 min 5 s of
+wall time and 214 CPU minutes on 8 cores, and the CI run of cf66b34 took
+39 min 32 s and 227 CPU minutes. The latest CI run (`bash .ci/run` on a
+clean clone of ebd450d with an empty HOME, 8 cores) took 1 h 38 min 21 s of
+wall time and 625 CPU minutes: 557 Python tests, then the four
+configurations side by side, all four SIGNOFF PASS, with 97 of 97 items of
+signoff/tramp19.toml met and its three faults caught. Its values of
+signoff/tramp19.toml equal those of the CI run of cf66b34 value for value,
+because no netlist of that configuration changed, and the datasheet takes
+its values from it. signoff/tramp19.toml spent 4652 s on its rows and 1116 s
+on its faults there, against 1709 s and 590 s for the same decks in the run
+of cf66b34, and the schematic configuration 1068 s on its seven corners.
+The same decks therefore took 1.9 to 2.7 times as long on the machine of
+that run, and the timings of the table above are not comparable with it. Either run is
+over the 25 minutes that the control-logic work budgeted for CI and over the
+30 minutes that the specification aims at, in spite of the coarser steps of
+the burst, model-ramp and vccd-on runs, and this is listed in
+signoff/pending.
 
 ## 3 Layout
 
