@@ -5,7 +5,6 @@
 import argparse
 import re
 import sys
-from pathlib import Path
 
 import merge_extracted
 from merge_extracted import MergeError

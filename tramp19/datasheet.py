@@ -8,8 +8,8 @@ from pathlib import Path
 
 from . import datasheet_plots as plots
 from . import stamp
-from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, COPY_HEADER, DOC, OUT, PRODUCT,
-                               RECORD_COLUMNS, RECORDS, SCHEMATIC_CONFIG, SCHEMATIC_COPY_HEADER,
+from .datasheet_inputs import (BURST_PROVENANCE, BURST_RECORDS, CONFIG, DOC, OUT, PRODUCT,
+                               RECORD_COLUMNS, RECORDS, SCHEMATIC_CONFIG,
                                SCHEMATIC_VALUES_COPY, TOP_NETLIST, VALUES_COPY, DatasheetError,
                                copy_values, listing, parse_values, read_config, read_ports,
                                read_logic, read_product, read_provenance, read_record,
@@ -62,11 +62,11 @@ def fill_readme(text, blocks, path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def _values(source, copy, config, header):
+def _values(source, copy, config):
     """Values, stamp and the stamp line for the copy, from a run's values.csv or else
     from the committed copy, which needs no new stamp line."""
     if source is None:
-        return *read_values(copy, config, header), None
+        return *read_values(copy, config), None
     values = parse_values(read_text(source), source, config)
     try:
         stamp_line = stamp.stamp()
@@ -113,9 +113,9 @@ def generate(values_source=None, schematic_source=None):
                                  f"{listing(commands)}, {path} names {command}")
 
     # every input is read before anything is written
-    values, values_stamp, stamp_line = _values(values_source, VALUES_COPY, config, COPY_HEADER)
+    values, values_stamp, stamp_line = _values(values_source, VALUES_COPY, config)
     schematic_values, schematic_stamp, schematic_line = _values(
-        schematic_source, SCHEMATIC_VALUES_COPY, schematic_config, SCHEMATIC_COPY_HEADER)
+        schematic_source, SCHEMATIC_VALUES_COPY, schematic_config)
 
     planned = plots.plan_plots(record_command, words(len(spec)), burst_command)
     provenance = (("Records in doc/records", record_command, record_stamp),
@@ -127,11 +127,11 @@ def generate(values_source=None, schematic_source=None):
                        provenance, logic, (schematic_config, schematic_values))
 
     if values_source is not None:
-        copy_values(values_source, VALUES_COPY, stamp_line)
+        copy_values(values_source, VALUES_COPY, stamp_line, config.path)
         print(f"wrote {VALUES_COPY}")
     if schematic_source is not None:
         copy_values(schematic_source, SCHEMATIC_VALUES_COPY, schematic_line,
-                    SCHEMATIC_COPY_HEADER)
+                    schematic_config.path)
         print(f"wrote {SCHEMATIC_VALUES_COPY}")
     import matplotlib
 

@@ -4,8 +4,8 @@
 import textwrap
 from dataclasses import dataclass
 
-from .datasheet_inputs import (CONFIG, EXTRACTED, MODEL, SCHEMATIC, SCHEMATIC_RUN, SIGNOFF_RUN,
-                               TYPICAL, DatasheetError, figure_text, listing, words)
+from .datasheet_inputs import (CONFIG, EXTRACTED, MODEL, SCHEMATIC, SIGNOFF_RUN, TYPICAL,
+                               DatasheetError, figure_text, listing, run_command, words)
 
 CONFIG_NAME = str(CONFIG)
 
@@ -121,7 +121,7 @@ def _fold(rows, values):
     return groups
 
 
-def _row_lines(config, values, source=None, run=SIGNOFF_RUN):
+def _row_lines(config, values, source=None):
     """Lines of the rows held without mismatch, Min and Max over the specification's corners."""
     spec = config.spec_names
     lines = []
@@ -147,7 +147,7 @@ def _row_lines(config, values, source=None, run=SIGNOFF_RUN):
                      "" if typical is None else figure_text(typical),
                      "" if typical_only else figure_text(highest),
                      chosen.unit, _limit_cell(chosen, missed, len(subset)),
-                     source or chosen.source, run)
+                     source or chosen.source, run_command(config.path))
             lines.append(Line(cells, missed, chosen.stretch,
                               tuple(row.name for row in group["rows"]), chosen.figure))
     return lines
@@ -158,7 +158,7 @@ def schematic_lines(config, values):
     sampled = [row.name for row in config.rows if row.samples]
     if sampled:
         raise DatasheetError(f"{config.path}: mismatch rows {listing(sampled)} are not tabled")
-    return _row_lines(config, values, SCHEMATIC, SCHEMATIC_RUN)
+    return _row_lines(config, values, SCHEMATIC)
 
 
 def electrical_lines(config, values, model_record, schematic=()):

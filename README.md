@@ -201,9 +201,9 @@ figure at tt and at its worst corner.
 | Model output noise density, estimate from .noise | model | -145.9 dBm/Hz | -144.3 dBm/Hz, ff_3v6_cold | |
 
 In the "Source" sense of the datasheet the model rows are the model against
-the extracted core, the logic and reset rows the RTL, the compression row on
-the schematic the schematic (below), and every other row the extracted core,
-the burst rows with the RTL running in co-simulation. That
+the extracted core, the logic and reset rows the RTL, the schematic
+compression row the schematic configuration (below), and every other row the
+extracted core, the burst rows with the RTL running in co-simulation. That
 run met every binding row and every project row at every corner except the
 five rows of the flow bench, and caught all three planted faults, the logic
 fault among them. The flow bench failed there because the stock flow took
@@ -253,9 +253,10 @@ corners above and at ff_3v0_hot_low (ff, 3.0 V, 85 C, low passives, vccd
 note 94). In the CI run below it gave SIGNOFF PASS with 19.8 dBm at tt and
 16.7 dBm at worst (ff_3v0_hot_low). The schematic reads 1.9 dB more than
 the extracted core at tt, because it carries no gate or wire resistance and
-keeps its own junction areas, smaller than the drawn mid nodes'. With the estimates the driver tanks
-peak at 1.90 GHz at tt on both, and the schematic's small-signal gain there
-is 21.8 dB against 20.8 dB (sparam bench in scratch configurations).
+keeps its own junction areas, smaller than the drawn mid nodes'. With the
+estimates the driver tanks peak at 1.90 GHz at tt on both, and the
+schematic's small-signal gain there is 21.8 dB against 20.8 dB (sparam bench
+in scratch configurations).
 
 The budgets of the stepped-power work were the rows of the specification
 held as before, the off state 35 dB or more under full power, a quiescent
@@ -321,11 +322,11 @@ its values from it. signoff/tramp19.toml spent 4652 s on its rows and 1116 s
 on its faults there, against 1709 s and 590 s for the same decks in the run
 of cf66b34, and the schematic configuration 1068 s on its seven corners.
 The same decks therefore took 1.9 to 2.7 times as long on the machine of
-that run, and the timings of the table above are not comparable with it. Either run is
-over the 25 minutes that the control-logic work budgeted for CI and over the
-30 minutes that the specification aims at, in spite of the coarser steps of
-the burst, model-ramp and vccd-on runs, and this is listed in
-signoff/pending.
+that run, and the timings of the table above are not comparable with it.
+Either run is over the 25 minutes that the control-logic work budgeted for
+CI and over the 30 minutes that the specification aims at, in spite of the
+coarser steps of the burst, model-ramp and vccd-on runs, and this is listed
+in signoff/pending.
 
 ## 3 Layout
 
