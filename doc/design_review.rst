@@ -508,8 +508,9 @@ revision.
 6. Findings in sign-off
 =======================
 
-The following table lists a finding made after the reviews, in the same
-form. Its results come from ``signoff run signoff/tramp19_schematic.toml``.
+The following table lists the findings made after the reviews, in the same
+form. The result of S1 comes from ``signoff run signoff/tramp19_schematic.toml``;
+S2 changed documents alone.
 
 .. list-table::
    :header-rows: 1
@@ -528,6 +529,13 @@ form. Its results come from ``signoff run signoff/tramp19_schematic.toml``.
      - Wire estimates read off the extraction (design note 94).
      - Row op1db_schematic, seven corners.
      - 16.72 dBm worst (ff_3v0_hot_low), met.
+   * - S2
+     - Supplies rising together in 20 ns at ff_3v6_hot_high overstress the
+       thin-oxide gates; the rating said any order.
+     - Serious
+     - Rating and sequencing rows name the edges run.
+     - Sequencing bench, those edges only.
+     - Faster joint edges not run; stated as failing.
 
 7. Minor findings
 =================

@@ -23,7 +23,8 @@ BENCH_CONDITIONS = {
     "model":       "fitted per corner",
     "overdrive":   "+6 dBm available",
     "off":         "iref absent",
-    "sequencing":  "supply orders and vccd steps",
+    "sequencing":  ("vdd and iref ramped over 10 us, vddpa stepped on in 100 ns, either first; "
+                    "vccd steps"),
     "segment_static": "segment bias alone",
     "steps":       "each power level",
     "level_step":  "level steps",

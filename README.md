@@ -174,7 +174,7 @@ figure at tt and at its worst corner.
 | Supply current without iref, both pins | off | 0.012 uA | 0.033 uA, ff_3v6_hot | at most 10 uA |
 | Highest bias line without iref | off | 28.6 mV | 34.5 mV, ff_3v6_hot_high | at most 50 mV |
 | Stress peaks without iref (thin VDS, VGS, VDG) | off | 0.27, 1.07, 1.07 V | 0.36 V (ff_3v6_hot), 1.14, 1.14 V (ss_3v0_cold) | at most 1.95 V |
-| Stress peaks in the supply orders and vccd cases (thin VDS, VGS, VDG) | sequencing | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.70 V | at most 1.95 V |
+| Stress peaks with vdd and iref ramped over 10 us and vddpa stepped on in 100 ns, either first, and in the vccd cases (thin VDS, VGS, VDG) | sequencing | 1.25, 1.44, 1.21 V | 1.54 V, 1.59 V, 1.70 V | at most 1.95 V |
 | Cascode and driver VGD, off and in sequencing | off, sequencing | 3.30, 3.27 V | 3.68, 3.57 V, ff_3v6_cold | at most 5.5 V |
 | Worst current density against the kit's limit | current_density | 0.878 | | at most 1 |
 | Small-signal power gain at 1.9 GHz | sparam | 20.8 dB | 18.2 dB, ff_3v6_hot | at least 15 dB |
